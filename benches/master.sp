@@ -1,0 +1,57 @@
+* sandbar-biquad tuning loop from en, with the filter's switch gates as the phase load
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include sg13g2_stdcell.spice
+.include build/netlist/leaves.spice
+.include spice/sb_loop.spice
+.include build/logic/sb_ctrl.spice
+.param vdd=1.2
+.param code=8
+
+xbias ibias bias_on por ib_fa ib_fb ib_master ib_comp ib_ramp vcm_f vcm_m vdd vss sb_bias
+xctrl clk en por bias_on run ready vdd vss sb_ctrl
+xloop clk run trim0 trim1 trim2 trim3 vcm_m ib_master ib_comp ib_ramp phi phib vctrl vdd vss sb_loop
+
+* FILTER'S LOAD
+* the filter's 42 units put 42 switch gates on each phase, their channels at VG
+xlphi phi vg_load vg_load vss sb_gate_load
+xlphib phib vg_load vg_load vss sb_gate_load
+vvg vg_load 0 0.25
+cw_phi phi 0 100f
+cw_phib phib 0 100f
+xop_a ib_fa vdd sb_bias_load
+xop_b ib_fb vdd sb_bias_load
+
+.subckt sb_gate_load g d s b
+xm0 d g s b sg13_lv_nmos w=0.5u l=1.6u ng=1 m=42
+.ends sb_gate_load
+.subckt sb_bias_load pin vdd
+xm0 pin pin vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
+.ends sb_bias_load
+
+* SUPPLY, BIAS, CLOCK AND ENABLE
+vdd vdd 0 {vdd}
+vss vss 0 0
+vbias_supply bias_supply 0 {vdd}
+.include benches/bias_source.spice
+vclk clk_src 0 pulse(0 {vdd} 10n 1n 1n 61.5n 125n)
+rclk clk_src clk 100
+ven en_src 0 pulse(0 {vdd} 200n 1n 1n 1 2)
+ren en_src en 1k
+
+* TRIM CODE
+vt0 t0 0 {vdd*(code-2*floor(code/2))}
+vt1 t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vt2 t2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vt3 t3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+rt0 t0 trim0 1k
+rt1 t1 trim1 1k
+rt2 t2 trim2 1k
+rt3 t3 trim3 1k
+
+.control
+save v(phi) v(vctrl) v(xloop.xmaster.lev_hi) v(xloop.xmaster.lev_lo) v(xloop.xmaster.vgm_p) v(xloop.xmaster.vgm_n)
+tran 1n 10u 0 2n
+wrdata master.dat v(phi) v(vctrl) v(xloop.xmaster.lev_hi) v(xloop.xmaster.lev_lo) v(xloop.xmaster.vgm_p) v(xloop.xmaster.vgm_n)
+.endc

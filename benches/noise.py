@@ -1,0 +1,100 @@
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from sandbar import duty  # noqa: E402
+from sandbar.waveform import MeasureError, read  # noqa: E402
+
+FOLDER = Path(os.environ["SIGNOFF_DIR"])
+HEADER = os.environ["SIGNOFF_HEADER"]
+NETLIST = os.environ["SIGNOFF_NETLIST"]
+VDD = float(os.environ["SIGNOFF_VDD"])
+
+
+def ngspice(name, text):
+    deck = FOLDER / f"{name}.sp"
+    deck.write_text(text)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=FOLDER, capture_output=True, text=True)
+    (FOLDER / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode or re.search(r"(?m)^(Error|.*Timestep too small|.*aborted)", done.stdout + done.stderr):
+        sys.exit(f"noise: ngspice failed in {name}; see {FOLDER / name}.log")
+    return done.stdout
+
+
+def unit_for_noise(netlist, duty_cycle):
+    """The unit cell as R_u/D behind a closed switch: rhigh and switch lengths scaled by 1/D."""
+    match = re.search(r"(?ims)^\.subckt sb_sru .*?^\.ends", Path(netlist).read_text())
+    if not match:
+        sys.exit("noise: the netlist has no sb_sru")
+    lines = []
+    for line in match[0].splitlines():
+        if re.search(r"\brhigh\b", line) or re.search(r"\bsg13_lv_nmos\b.*", line) and " phi " in f" {line} ":
+            line = re.sub(r"\bl=(\S+)", lambda m: f"l={{{m[1]}/{duty_cycle:.6f}}}", line)
+        lines.append(line)
+    text = "\n".join(lines)
+    if text.count("/") < 2:
+        sys.exit("noise: could not find the unit's resistor and phi switch")
+    return text
+
+
+# DUTY CYCLE FROM A SHORT LOCKED RUN
+# The tuning loop starts near lock from preset states, as in the whole-circuit run.
+ngspice("duty", f"""* duty cycle for the noise estimate
+.include {HEADER}
+.include {NETLIST}
+.include {ROOT}/benches/top_fixture.spice
+.param amplitude=0
+.control
+save v(xdut.phi)
+tran 1n 4u 0 2n
+wrdata duty.dat v(xdut.phi)
+.endc
+.end
+""")
+try:
+    time, waves = read(FOLDER / "duty.dat", ["phi"])
+    _, duties = duty.periods(time, waves["phi"], VDD)
+    duty_cycle = duty.final_duty(duties)
+except MeasureError as error:
+    sys.exit(f"noise: {error}")
+
+# NOISE OF THE FILTER WITH EVERY UNIT AS R_u/D
+# ngspice keeps the first definition of a subcircuit, so this unit replaces the switched one.
+text = ngspice("noise", f"""* output noise, each switched unit as R_u/D behind a closed switch
+.include {HEADER}
+{unit_for_noise(NETLIST, duty_cycle)}
+.include {NETLIST}
+.include {ROOT}/spice/sb_filter.spice
+xbias ibias vdd por ib_fa ib_fb ib_m ib_comp ib_ramp vcm_f vcm_m vdd vss sb_bias
+xfilter inp inn outp outn vdd vss vcm_f ib_fa ib_fb vdd vss sb_filter
+vdd vdd 0 {{vdd}}
+vss vss 0 0
+vbias_supply bias_supply 0 {{vdd}}
+ibias bias_supply ibias 10u
+vsp sp 0 dc 0.45 ac 1
+vsn sn 0 dc 0.45
+rsp sp inp 5k
+rsn sn inn 5k
+cload_p outp 0 2p
+cload_n outn 0 2p
+rm_m ib_m vdd 10k
+rm_c ib_comp vdd 10k
+rm_r ib_ramp vdd 10k
+.control
+noise v(outp,outn) vsp dec 40 10k 1meg
+setplot noise2
+let out_uvrms = onoise_total*1e6
+print out_uvrms
+.endc
+.end
+""")
+values = re.findall(r"(?m)^out_uvrms\s*=\s*(\S+)", text)
+if not values or not math.isfinite(float(values[-1])) or float(values[-1]) <= 0:
+    sys.exit("noise: ngspice gave no output noise")
+print(f"duty = {duty_cycle:.4f}")
+print(f"out_uvrms = {float(values[-1]):.2f}")

@@ -1,0 +1,11 @@
+* sandbar-biquad whole circuit: 100 kHz tone for 20 us from near lock
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include benches/top_fixture.spice
+
+.control
+save v(sp) v(sn) v(outp) v(outn) v(xdut.phi) v(xdut.vctrl)
+tran 1n 20u 0 2n
+wrdata whole.dat v(sp,sn) v(outp,outn)
+.endc

@@ -1,0 +1,118 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases
+by hand. A second review of the plan and the specification followed. This table keeps each failing
+case, its severity, the fix in the design and the run that covers it. Where no run covers a case
+yet, the reason is given and the item stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR1
+     - At slow the ramp ends each period above vctrl, so the comparator output is high at every
+       clock edge; a short set pulse ends before the comparator recovers, reset wins and D falls to
+       about 0.03. Worst at fast with 350 mV of overdrive.
+     - blocks the product
+     - The ramp is held discharged while phi is low and starts at set. Reset is blanked for about
+       10 ns after set (13 ns at tt, 17.7 ns at slow, 11.4 ns at fast in the latch bench).
+     - ``latch`` bench from full overdrive at every corner (rows ``latch_blanking``,
+       ``latch_low_control``, ``latch_monotonic``); ``master`` at codes 3 and 13
+   * - DR2
+     - Every trim code moves D by the same share as f0; with the first plan a slow die on code 11
+       and a fast die on code 4 locked outside 0.3 to 0.85.
+     - misses a row
+     - The unit switch carries 16% of the unit (13 kOhm of 81 kOhm at tt), which compresses the
+       corner spread of D.
+     - ``master`` row ``loop_duty`` at codes 3, 8 and 13 at every corner
+   * - DR3
+     - A slow integrator loses Cref charge, the R branch gains, and the filter integrators lose
+       f0; the terms scale differently, so a fast die drifts about 1.6% after trim.
+     - misses a row
+     - The master integrator is ``sb_opamp`` itself. Each side sees one unit, so its
+       capacitor is 4.4 pF per side, which makes G/C equal to the mean of the filter's. p2 starts
+       at phi's falling edge.
+     - model rows after trim and ``agree``: not built yet, listed
+   * - DR4
+     - Cref's charge saws the drive level, and Cref samples what R averages, so D drifts with
+       temperature.
+     - degrades margin
+     - Each level is decoupled by about 100 pF of MOS capacitance.
+     - ``master`` prints ``level_ripple_mv``; model rows not built yet
+   * - DR5
+     - With en tied high while vdd ramps, nothing resets the logic, and ready can rise before the
+       loop runs.
+     - degrades margin
+     - A power-on reset in ``sb_bias``, gated with en, clears ``sb_ctrl`` and holds the latch;
+       the counter saturates and ready rises at 150 periods.
+     - ``startup`` with en low during the ramp and with en tied high; the Icarus reset test row is
+       not built yet, listed
+   * - DR6
+     - A Q = 4 band-pass settles with a 12.7 us envelope, so a 20 us run with a poor preset reads
+       start-up as gain.
+     - false pass or fail
+     - The whole-circuit run starts from preset states (logic running, loop near lock, filter at
+       the tone's steady state), and the gain comes from a fit of the last 10 us to the tone plus
+       the filter's damped response.
+     - ``whole`` rows ``tone_typical`` and ``tone``; ``tests/test_tone.py``
+   * - DR7
+     - 30 minutes on 8 cores is the whole CI limit of a 2-core machine.
+     - blocks landing
+     - CI is budgeted in core-minutes and the README lists each bench's time.
+     - the README's CI table
+   * - DR8
+     - Budget arithmetic: edge skew, quantisation and noise at fast were understated.
+     - degrades margin
+     - The budgets were rebuilt with the corrected terms.
+     - ``noise`` at every corner; model rows not built yet
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - case
+     - failing case
+     - severity
+     - fix or state
+     - covered by
+   * - 1
+     - Cref pushed into one input of the fully differential integrator lifts both virtual grounds
+       by Q/(2 C_int), and R and Cref see different lifts.
+     - misses a row
+     - The master is built fully differential: Cref is two halves charged to levels 0.2 V above
+       and below the virtual ground, and one unit per side runs from the same two levels, so
+       neither branch injects common-mode charge and the master needs no bleeders.
+     - ``master`` prints the virtual-ground common mode and its ripple (``ground_mean_v``,
+       ``ground_ripple_mv``)
+   * - 2
+     - With en low the op-amps are off and the units pull the outputs to vss; the integrating
+       capacitors carry the virtual grounds below vss, and a PMOS input gate sees more than the
+       supply.
+     - overstress
+     - Not built yet: virtual-ground clamps released by run, and a disable transient at 1.32 V.
+     - listed
+   * - 3
+     - With the master's output common mode at 0.22 V, the other output has no headroom at slow
+       and D clips below its expected value at code 13.
+     - misses a row
+     - The master's common-mode reference is 0.30 V (a quarter of vdd from ``sb_bias``).
+     - ``master`` at code 13 at slow; the comparison with the expected D is not built yet, listed
+   * - 4
+     - No bench measures f0 on transistors, so a phi width difference between filter and master
+       is invisible to every row.
+     - misses a row
+     - ``whole`` derives f0 from the output phase at 100 kHz (``make f0``). The phi width at the
+       loaded filter and master switches is not measured yet.
+     - ``whole`` prints ``f0_khz``; the width measurement is listed
