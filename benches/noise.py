@@ -26,9 +26,18 @@ def ngspice(name, text):
     return done.stdout
 
 
+def netlist_text(path):
+    """The netlist with the files that it includes read in."""
+    def read(match):
+        near = Path(path).parent / match[1]
+        return netlist_text(near if near.exists() else ROOT / match[1])
+
+    return re.sub(r"(?im)^\.include\s+\"?([^\"\s]+)\"?", read, Path(path).read_text())
+
+
 def unit_for_noise(netlist, duty_cycle):
     """The unit cell as R_u/D behind a closed switch: rhigh and switch lengths scaled by 1/D."""
-    match = re.search(r"(?ims)^\.subckt sb_sru .*?^\.ends", Path(netlist).read_text())
+    match = re.search(r"(?ims)^\.subckt sb_sru .*?^\.ends", netlist_text(netlist))
     if not match:
         sys.exit("noise: the netlist has no sb_sru")
     lines = []

@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases
-by hand. A second review of the plan and the specification followed. This table keeps each failing
-case, its severity, the fix in the design and the run that covers it. Where no run covers a case
-yet, the reason is given and the item stands in ``signoff/pending``.
+Before design work, reviewers who had no part in the plan worked concrete cases through it by hand.
+A second reading of the plan and the specification followed, again without simulation. The tables
+keep each failing case, its severity, the fix in the design and the run that covers it. Where no
+run covers a case yet, the reason is given and the item stands in ``signoff/pending``.
 
 First review
 ------------

@@ -38,6 +38,17 @@ Fix: the divider is ratioed for its load (40.15u, 26.95u and 2.58u of rhigh). Th
 0.435 V and 0.054 V and the master's virtual ground 0.243 V, against 0.245 V and 0.257 V in the two
 filter integrators.
 
+Dump nodes floated below vss
+-----------------------------
+
+Each integrator's dump node (and the master's) has no DC path while phi is high: every unit is
+then switched to its virtual ground. The phib switches' turn-off charge drove the dump nodes to
+-0.38 V (filter) and -0.31 V (master) in the first whole-circuit run, so the switch junctions
+conducted and the units' far ends jumped at each phib edge. ngspice also stalled there with
+"timestep too small".
+
+Fix: about 2.4 pF of cap_cmim on each dump node holds it near VG through phi.
+
 Counter clock kept the whole circuit slow
 -----------------------------------------
 
@@ -54,9 +65,14 @@ the README's CI table).
 Bench failures
 --------------
 
-- An ideal 10 uA source into the bias pin stalled ngspice's time step ("timestep too small",
-  trouble at the bias pin) at the first comparator edge. The benches now feed the pin from a PMOS
-  mirror on its own supply with 1 pF of pad capacitance (``benches/bias_source.spice``).
+- Whole-circuit runs stopped with "timestep too small" at random times, always naming a node of the
+  bias network (the bias pin, a mirror tail, the comparator's bias pin). A 1 TOhm shunt from every
+  node to ground (``rshunt=1e12``) cured it in a run that stalled without it at 0.4 us. Every
+  bench now runs with it; the shunt is far below any conductance of the circuit. Each rhigh of the
+  kit carries an internal thermal node, which is our first suspect for the node with no DC path.
+- On the way, the benches' bias source became a PMOS mirror on its own supply with 1 pF of pad
+  capacitance (``benches/bias_source.spice``), and the bias block's cascode mirror became a plain
+  long-channel mirror. Neither cured the stall by itself.
 - With gear and ``reltol=1e-3`` a standard-cell flop lost its state between clock edges in a long
   run (run fell with no clock and no reset). In a logic-only run of 2 us, both that setting and the
   trapezoidal method at ``reltol=1e-4`` left run low at the 8th period. Every bench runs with

@@ -32,7 +32,7 @@ def header(corner):
              f".lib {models}/cornerRES.lib res_{c['res']}", f".lib {models}/cornerCAP.lib cap_{c['cap']}",
              f".lib {models}/cornerHBT.lib hbt_{c['hbt']}",
              f".lib {models}/cornerDIO.lib dio_{c['process'] if c['process'] != 'tt' else 'tt'}",
-             ".option seed=1 method=gear reltol=1e-4", f".temp {c['temp']}", f".param vdd={c['vdd']}"]
+             ".option seed=1 method=gear reltol=1e-4 rshunt=1e12", f".temp {c['temp']}", f".param vdd={c['vdd']}"]
     return "\n".join(lines) + "\n"
 
 

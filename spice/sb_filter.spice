@@ -62,6 +62,12 @@ xrbb4_n1 rbb4_n_1 rbb4_n_2 dump_b phi phib vss sb_sru
 xrbb4_n2 rbb4_n_2 rbb4_n_3 dump_b phi phib vss sb_sru
 xrbb4_n3 rbb4_n_3 vgb_n dump_b phi phib vss sb_sru
 
+* DUMP NODES
+* A dump node has no DC path while phi is high, and the phib switches' turn-off charge drove it
+* below vss. About 2.4 pF on each holds it near VG through that phase.
+xcd_a dump_a vss cap_cmim w=40u l=40u m=1
+xcd_b dump_b vss cap_cmim w=40u l=40u m=1
+
 * WIRE LOADS
 xw0 vga_p vss cparasitic C=20f
 xw1 vga_n vss cparasitic C=20f
