@@ -44,8 +44,7 @@ Dump nodes floated below vss
 Each integrator's dump node (and the master's) has no DC path while phi is high: every unit is
 then switched to its virtual ground. The phib switches' turn-off charge drove the dump nodes to
 -0.38 V (filter) and -0.31 V (master) in the first whole-circuit run, so the switch junctions
-conducted and the units' far ends jumped at each phib edge. ngspice also stalled there with
-"timestep too small".
+conducted and the units' far ends jumped at each phib edge.
 
 Fix: about 2.4 pF of cap_cmim on each dump node holds it near VG through phi.
 
@@ -65,14 +64,17 @@ the README's CI table).
 Bench failures
 --------------
 
-- Whole-circuit runs stopped with "timestep too small" at random times, always naming a node of the
-  bias network (the bias pin, a mirror tail, the comparator's bias pin). A 1 TOhm shunt from every
-  node to ground (``rshunt=1e12``) cured it in a run that stalled without it at 0.4 us. Every
-  bench now runs with it; the shunt is far below any conductance of the circuit. Each rhigh of the
-  kit carries an internal thermal node, which is our first suspect for the node with no DC path.
+- Long runs stopped with "timestep too small" at a clock edge, naming a node of the bias block (the
+  bias pin, ``bias_off``, a mirror tail). Relaxing abstol or vntol, KLU and more Newton
+  iterations moved the stop but did not cure it. Taking out the power-on reset cured it, and so did
+  a shorter delay device alone: the reset's delay node hung on a 0.5u/80u PMOS, held so weakly that
+  ngspice could not settle it at the edges. The device is now 0.5u/20u, with the delay capacitor
+  grown from 2 pF to 3.8 pF to keep the release delay. The benches also keep ``rshunt=1e12`` (a
+  1 TOhm shunt on every node), far below any conductance of the circuit.
 - On the way, the benches' bias source became a PMOS mirror on its own supply with 1 pF of pad
-  capacitance (``benches/bias_source.spice``), and the bias block's cascode mirror became a plain
-  long-channel mirror. Neither cured the stall by itself.
+  capacitance (``benches/bias_source.spice``), the bias block's cascode mirror became a plain
+  long-channel mirror, and the comparator and ramp got a 0.6 pF bypass on their bias pins against
+  their own switching kicks. None of these cured the stall by itself.
 - With gear and ``reltol=1e-3`` a standard-cell flop lost its state between clock edges in a long
   run (run fell with no clock and no reset). In a logic-only run of 2 us, both that setting and the
   trapezoidal method at ``reltol=1e-4`` left run low at the 8th period. Every bench runs with

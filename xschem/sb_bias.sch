@@ -153,16 +153,16 @@ C {lab_pin.sym} 780 560 0 0 {name=l90 lab=detect_b}
 C {lab_pin.sym} 820 590 0 0 {name=l91 lab=vss}
 C {lab_pin.sym} 820 560 0 0 {name=l92 lab=vss}
 T {holds delay at vss until detect} 860 540 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 480 0 0 {name=MCH l=80u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 480 0 0 {name=MCH l=20u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 450 0 0 {name=l93 lab=vdd}
 C {lab_pin.sym} 780 480 0 0 {name=l94 lab=vss}
 C {lab_pin.sym} 820 510 0 0 {name=l95 lab=delay}
 C {lab_pin.sym} 820 480 0 0 {name=l96 lab=vdd}
-T {0.5u/80u: about 0.1 uA into C3, 1 us after 0.9 V even at fast on a 100 us ramp} 860 460 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 520 0 0 {name=C3 model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
+T {0.5u/20u: about 0.4 uA into C3; at 80u the delay node was so weakly held that ngspice stalled} 860 460 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1100 520 0 0 {name=C3 model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
 C {lab_pin.sym} 1100 490 0 0 {name=l97 lab=delay}
 C {lab_pin.sym} 1100 550 0 0 {name=l98 lab=vss}
-T {about 2 pF: sets the release delay} 1140 500 0 0 0 0.2 0.2 {}
+T {about 3.8 pF: sets the release delay with MCH} 1140 500 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 700 0 0 {name=MP3 l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 670 0 0 {name=l99 lab=vdd}
 C {lab_pin.sym} -20 700 0 0 {name=l100 lab=delay}

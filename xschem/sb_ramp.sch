@@ -52,3 +52,9 @@ C {lab_pin.sym} 300 290 0 0 {name=l26 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 600 260 0 0 {name=C12 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 600 230 0 0 {name=l27 lab=phin}
 C {lab_pin.sym} 600 290 0 0 {name=l28 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5000 -2000 0 0 {name=MBYP l=5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4980 -2000 0 0 {name=lbyp1 lab=ibias}
+C {lab_pin.sym} 5020 -2030 0 0 {name=lbyp2 lab=vdd}
+C {lab_pin.sym} 5020 -1970 0 0 {name=lbyp3 lab=vdd}
+C {lab_pin.sym} 5020 -2000 0 0 {name=lbyp4 lab=vdd}
+T {10u/5u gate to vdd, about 0.6 pF: holds the bias line against this block's switching kicks} 5040 -2020 0 0 0.2 0.2 {}
