@@ -1,43 +1,34 @@
 import math
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from sandbar import duty  # noqa: E402
+from sandbar import command, duty  # noqa: E402
 from sandbar.waveform import MeasureError, read  # noqa: E402
 
-FOLDER = Path(os.environ["SIGNOFF_DIR"])
-HEADER = os.environ["SIGNOFF_HEADER"]
-NETLIST = os.environ["SIGNOFF_NETLIST"]
-VDD = float(os.environ["SIGNOFF_VDD"])
+try:
+    CORNER = command.Corner()
+except MeasureError as error:
+    sys.exit(f"noise: {error}")
+FOLDER, HEADER, NETLIST, VDD = CORNER.folder, CORNER.header, CORNER.netlist, CORNER.vdd
 
 
 def ngspice(name, text):
-    deck = FOLDER / f"{name}.sp"
-    deck.write_text(text)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=FOLDER, capture_output=True, text=True)
-    (FOLDER / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode or re.search(r"(?m)^(Error|.*Timestep too small|.*aborted)", done.stdout + done.stderr):
-        sys.exit(f"noise: ngspice failed in {name}; see {FOLDER / name}.log")
-    return done.stdout
-
-
-def netlist_text(path):
-    """The netlist with the files that it includes read in."""
-    def read(match):
-        near = Path(path).parent / match[1]
-        return netlist_text(near if near.exists() else ROOT / match[1])
-
-    return re.sub(r"(?im)^\.include\s+\"?([^\"\s]+)\"?", read, Path(path).read_text())
+    try:
+        return command.ngspice(FOLDER, name, text)
+    except MeasureError as error:
+        sys.exit(f"noise: {error}")
 
 
 def unit_for_noise(netlist, duty_cycle):
     """The unit cell as R_u/D behind a closed switch: rhigh and switch lengths scaled by 1/D."""
-    match = re.search(r"(?ims)^\.subckt sb_sru .*?^\.ends", netlist_text(netlist))
+    try:
+        text = command.netlist_text(netlist, ROOT)
+    except MeasureError as error:
+        sys.exit(f"noise: {error}")
+    match = re.search(r"(?ims)^\.subckt sb_sru .*?^\.ends", text)
     if not match:
         sys.exit("noise: the netlist has no sb_sru")
     lines = []

@@ -1,18 +1,17 @@
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from sandbar import stability  # noqa: E402
+from sandbar import command, stability  # noqa: E402
 from sandbar.waveform import MeasureError  # noqa: E402
 
-FOLDER = Path(os.environ["SIGNOFF_DIR"])
-HEADER = os.environ["SIGNOFF_HEADER"]
-NETLIST = os.environ["SIGNOFF_NETLIST"]
-VDD = float(os.environ["SIGNOFF_VDD"])
+try:
+    CORNER = command.Corner()
+except MeasureError as error:
+    sys.exit(f"stability: {error}")
+FOLDER, HEADER, NETLIST, VDD = CORNER.folder, CORNER.header, CORNER.netlist, CORNER.vdd
 SWEEP = "dec 40 1k 2g"
 HOLD = 0.25  # virtual-ground level held at DC where an integrator has no DC feedback
 PROBES = ["load_p", "load_n", "drive_p", "drive_n", "series_p", "series_n"]
@@ -23,44 +22,18 @@ def fail(message):
 
 
 # NETLIST TEXT
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
-def netlist_text(path, seen=None):
-    """A netlist file with its .include files pulled in, relative paths tried from the file and from the root."""
-    path = Path(path)
-    seen = set() if seen is None else seen
-    if path.resolve() in seen:
-        return ""
-    seen.add(path.resolve())
-    if not path.is_file():
-        fail(f"cannot read the netlist {path}")
-    lines = []
-    for line in logical_lines(path.read_text()):
-        match = re.match(r"(?i)\s*\.inc(?:lude)?\s+['\"]?([^'\"\s]+)", line)
-        if match:
-            candidates = [Path(match[1]), path.parent / match[1], ROOT / match[1]]
-            found = next((candidate for candidate in candidates if candidate.is_file()), None)
-            if found is None:
-                fail(f"{path}: cannot find the included {match[1]}")
-            lines.append(netlist_text(found, seen))
-        else:
-            lines.append(line)
-    return "\n".join(lines)
+def netlist_text(path):
+    try:
+        return command.netlist_text(path, ROOT)
+    except MeasureError as error:
+        fail(str(error))
 
 
 def subcircuit(text, name):
     match = re.search(rf"(?ims)^\s*\.subckt\s+{name}\s.*?^\s*\.ends\b[^\n]*", text)
     if not match:
         fail(f"no subcircuit {name} in the netlist")
-    lines = logical_lines(match[0])
+    lines = command.logical_lines(match[0])
     return lines[0].split()[2:], lines[1:-1]
 
 
@@ -235,13 +208,10 @@ print v({load_p}) v({load_n})
 def ngspice(name, text):
     for old in (FOLDER / name).glob("*.dat"):
         old.unlink()
-    (FOLDER / f"{name}.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=FOLDER, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (FOLDER / f"{name}.log").write_text(log)
-    if done.returncode or re.search(r"(?m)^(Error|.*Timestep too small|.*aborted)", log):
-        fail(f"ngspice failed in {name}; see {FOLDER / name}.log")
-    return done.stdout
+    try:
+        return command.ngspice(FOLDER, name, text)
+    except MeasureError as error:
+        fail(str(error))
 
 
 def check_outputs(name, text, vdd):

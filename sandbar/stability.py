@@ -3,31 +3,12 @@ from pathlib import Path
 
 import numpy as np
 
-from sandbar.waveform import MeasureError
+from sandbar.waveform import MeasureError, read_rows
 
 
 def read_ac(path, names):
     """Complex vectors of an ngspice wrdata file from an AC run: frequency, real and imaginary part per vector."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such AC data file")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != 3 * len(names):
-            raise MeasureError(f"{path}:{number}: {len(words)} columns, expected {3 * len(names)}")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not a number in '{line.strip()}'") from None
-        if not all(map(math.isfinite, values)):
-            raise MeasureError(f"{path}:{number}: a value is not finite")
-        rows.append(values)
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: fewer than two frequencies")
-    data = np.array(rows)
+    data = read_rows(path, 3 * len(names), "AC data")
     frequency = data[:, 0]
     if np.any(data[:, 0::3] != frequency[:, None]):
         raise MeasureError(f"{path}: the vectors do not share one frequency column")

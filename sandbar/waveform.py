@@ -8,18 +8,18 @@ class MeasureError(Exception):
     pass
 
 
-def read(path, names):
-    """Columns of an ngspice wrdata file, which repeats the time column before each vector."""
+def read_rows(path, width, what):
+    """The rows of an ngspice wrdata file, each of width numbers, all finite."""
     path = Path(path)
     if not path.is_file():
-        raise MeasureError(f"{path}: no such waveform file")
+        raise MeasureError(f"{path}: no such {what} file")
     rows = []
     for number, line in enumerate(path.read_text().splitlines(), 1):
         words = line.split()
         if not words:
             continue
-        if len(words) != 2 * len(names):
-            raise MeasureError(f"{path}:{number}: {len(words)} columns, expected {2 * len(names)}")
+        if len(words) != width:
+            raise MeasureError(f"{path}:{number}: {len(words)} columns, expected {width}")
         try:
             values = [float(word) for word in words]
         except ValueError:
@@ -29,7 +29,12 @@ def read(path, names):
         rows.append(values)
     if len(rows) < 2:
         raise MeasureError(f"{path}: fewer than two samples")
-    data = np.array(rows)
+    return np.array(rows)
+
+
+def read(path, names):
+    """Columns of an ngspice wrdata file, which repeats the time column before each vector."""
+    data = read_rows(path, 2 * len(names), "waveform")
     time = data[:, 0]
     if np.any(np.diff(time) <= 0):
         raise MeasureError(f"{path}: time does not increase")
