@@ -66,11 +66,13 @@ Bench failures
 
 - Long runs stopped with "timestep too small" at a clock edge, naming a node of the bias block (the
   bias pin, ``bias_off``, a mirror tail). Relaxing abstol or vntol, KLU and more Newton
-  iterations moved the stop but did not cure it. Taking out the power-on reset cured it, and so did
-  a shorter delay device alone: the reset's delay node hung on a 0.5u/80u PMOS, held so weakly that
-  ngspice could not settle it at the edges. The device is now 0.5u/20u, with the delay capacitor
-  grown from 2 pF to 3.8 pF to keep the release delay. The benches also keep ``rshunt=1e12`` (a
-  1 TOhm shunt on every node), far below any conductance of the circuit.
+  iterations moved the stop but did not cure it. The tuning-loop run that stopped at 2.5 us ran
+  its whole 10 us with the sequencer replaced by sources, so the stop starts in the synthesised
+  logic, whose nets carried no capacitance but the cells' own. Each logic net now carries a 2 fF
+  estimated wire load, as the analog schematics do. The power-on reset's delay device also went
+  from 0.5u/80u to 0.5u/20u (with 3.8 pF in place of 2 pF to keep the release delay), because its
+  node was held so weakly, and the benches keep ``rshunt=1e12`` (a 1 TOhm shunt on every node),
+  far below any conductance of the circuit.
 - On the way, the benches' bias source became a PMOS mirror on its own supply with 1 pF of pad
   capacitance (``benches/bias_source.spice``), the bias block's cascode mirror became a plain
   long-channel mirror, and the comparator and ramp got a 0.6 pF bypass on their bias pins against

@@ -7,6 +7,7 @@ import re
 import sys
 
 SUPPLY_PINS = ("VDD", "VSS")
+WIRE_LOAD = "2f"
 
 
 # Pin order comes from the kit's cell SPICE, because write_spice orders pins by
@@ -58,6 +59,7 @@ def write_netlist(design, top, cell_pins, output):
         names[port["bits"][0]] = spice_name(port_name)
 
     lines = [f".subckt {top} {' '.join(ports + list(SUPPLY_PINS))}"]
+    nets = set()
     for index, (instance, cell) in enumerate(sorted(module["cells"].items())):
         cell_type = cell["type"]
         if cell_type not in cell_pins:
@@ -78,6 +80,10 @@ def write_netlist(design, top, cell_pins, output):
                 raise ValueError(f"{instance}: pin {pin} is tied to a constant {bits}")
             nodes.append(names.get(bits[0], f"n{bits[0]}"))
         lines.append(f"X{index} {' '.join(nodes)} {cell_type}")
+        nets.update(node for node in nodes if node not in SUPPLY_PINS)
+
+    # Each net carries an estimated wire load, as the analog schematics do.
+    lines += [f"XW_{net} {net} VSS cparasitic C={WIRE_LOAD}" for net in sorted(nets)]
     lines.append(f".ends {top}")
 
     with open(output, "w") as handle:
