@@ -37,10 +37,10 @@ cload_n outn 0 2p
 
 .control
 save v(outp) v(outn) v(xdut.xfilter.lp_p) v(xdut.xfilter.lp_n) v(xdut.xloop.xmaster.mo_p) v(xdut.vctrl) v(xdut.phi) v(vdd)
-tran 1n 16u 0 2n
+tran 1n 12u 0 2n
 wrdata startup_en_low.dat v(outp) v(outn) v(xdut.xfilter.lp_p) v(xdut.xfilter.lp_n) v(xdut.xloop.xmaster.mo_p) v(xdut.vctrl) v(xdut.phi)
 alterparam en_tied=1
 reset
-tran 1n 16u 0 2n
+tran 1n 12u 0 2n
 wrdata startup_en_high.dat v(outp) v(outn) v(xdut.xfilter.lp_p) v(xdut.xfilter.lp_n) v(xdut.xloop.xmaster.mo_p) v(xdut.vctrl) v(xdut.phi)
 .endc

@@ -44,13 +44,32 @@ capacitor array in the reference is the production trim. No gate voltage is tune
 
 ## Results
 
-RESULTS_TABLE
+The figures below are from the schematic (xschem netlists, junction areas from the kit's model,
+estimated wire loads), simulated in ngspice with `method=gear reltol=1e-4 rshunt=1e12`. Each names
+its run: "CI" is the `signoff run` of `.ci/run` on a clean clone of the final netlists, and a
+"design run" is `make bench` on the netlists named beside it. Rows that are not met yet stand in
+`signoff/pending`.
 
-Every figure above is from the schematic (xschem netlists with junction areas from the kit's model
-and estimated wire loads), simulated in ngspice. Nothing is drawn yet, and no figure comes from an
-extracted layout or from the model, which is not built yet. The noise figure is a `.noise` estimate
-with each switched unit taken as R_u/D behind a closed switch, because ngspice has no periodic noise
-analysis.
+| figure | tt | slow | fast | limit | run |
+|---|---|---|---|---|---|
+| tone gain at 100 kHz (dB) | 0.82 | | | -1.5 to 1.5 at tt, -3 to 3 elsewhere | design run before the dump capacitors and the final bias block, stopped at 18.2 us; fit over 8.2 to 18.2 us, reltol 1e-3 |
+| locked duty cycle, code 8 | 0.511 | | | 0.30 to 0.85 | design run before the dump capacitors |
+| locked duty cycle, code 3 | | | 0.324 | 0.30 to 0.85 | design run with the dump capacitors, before the final bias block |
+| loop settling from en (us) | 4.19 | | 4.06 (code 3) | 20 | the same two design runs |
+| output noise, 10 kHz to 1 MHz (uV rms) | 146.2 | | | 200 | CI |
+| supply current (mA) | 0.880 | | | 1.1 at tt | CI run of the commit before the logic's wire loads |
+| filter op-amp phase margin, differential / common mode (deg) | 70.3 / 80.4 | | | 45 | design run of the final netlists |
+| master op-amp phase margin, differential / common mode (deg) | 72.6 / 79.0 | | | 45 | design run of the final netlists |
+| latch: shortest phi-high from full overdrive (ns) | 13.06 | | | 8 (project row) | design run before the bias bypass in the comparator and ramp |
+| latch: duty cycle at vctrl = 0.02 V | 0.104 | | | 0.05 (project row) | the same design run |
+
+Every tuning-loop run at the slow corner, and the one at the fast corner at code 3, stopped in
+ngspice with "timestep too small" at a clock edge. The failure notes (`doc/failures.rst`) say what
+was tried. Such a row shows no figure here and is listed as not met.
+
+Nothing is drawn yet, and no figure comes from an extracted layout or from the model, which is
+not built yet. The noise figure is a `.noise` estimate with each switched unit taken as R_u/D
+behind a closed switch, because ngspice has no periodic noise analysis.
 
 ## Use
 
@@ -69,7 +88,13 @@ cell and planted fault that is not built yet, stands in `signoff/pending` with i
 
 ## CI time
 
-CI_TABLE
+CI must stay within 180 core-minutes with faults and build, so that a 2-core machine finishes
+inside the 120-minute limit. It does not yet: a whole-circuit transient alone takes longer than the
+10 minutes on one core that the budget gives it, and this stands in `signoff/pending` as
+`ci_budget`. The table gives each bench's run time in the CI run of the final netlists on 8
+cores, each run sharing the machine with seven others, so a run alone is faster.
+
+CI_TIMES
 
 ## Packages
 
