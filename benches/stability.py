@@ -33,7 +33,7 @@ def subcircuit(text, name):
     match = re.search(rf"(?ims)^\s*\.subckt\s+{name}\s.*?^\s*\.ends\b[^\n]*", text)
     if not match:
         fail(f"no subcircuit {name} in the netlist")
-    lines = command.logical_lines(match[0])
+    lines = command.logical_lines(match[0].lstrip())
     return lines[0].split()[2:], lines[1:-1]
 
 

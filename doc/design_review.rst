@@ -31,7 +31,7 @@ First review
      - Every trim code moves D by the same share as f0; with the first plan a slow die on code 11
        and a fast die on code 4 locked outside 0.3 to 0.85.
      - misses a row
-     - The unit switch carries 16% of the unit (13 kOhm of 81 kOhm at tt), which compresses the
+     - The unit switch carries 17% of the unit (13 kOhm of 78 kOhm at tt), which compresses the
        corner spread of D.
      - ``master`` row ``loop_duty`` at codes 3, 8 and 13 at every corner
    * - DR3
@@ -95,7 +95,8 @@ Second review
        and below the virtual ground, and one unit per side runs from the same two levels, so
        neither branch injects common-mode charge and the master needs no bleeders.
      - ``master`` prints the virtual-ground common mode and its ripple (``ground_mean_v``,
-       ``ground_ripple_mv``)
+       ``ground_ripple_mv``); the ripple reads 25 mV peak to peak at tt and is not explained yet,
+       so the case is listed
    * - 2
      - With en low the op-amps are off and the units pull the outputs to vss; the integrating
        capacitors carry the virtual grounds below vss, and a PMOS input gate sees more than the

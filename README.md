@@ -53,9 +53,8 @@ its run: "CI" is the `signoff run` of `.ci/run` on a clean clone of the final ne
 | figure | tt | slow | fast | limit | run |
 |---|---|---|---|---|---|
 | tone gain at 100 kHz (dB) | 0.82 | | | -1.5 to 1.5 at tt, -3 to 3 elsewhere | design run before the dump capacitors and the final bias block, stopped at 18.2 us; fit over 8.2 to 18.2 us, reltol 1e-3 |
-| locked duty cycle, code 8 | 0.511 | | | 0.30 to 0.85 | design run before the dump capacitors |
-| locked duty cycle, code 3 | | | 0.324 | 0.30 to 0.85 | design run with the dump capacitors, before the final bias block |
-| loop settling from en (us) | 4.19 | | 4.06 (code 3) | 20 | the same two design runs |
+| locked duty cycle, code 3 / 8 / 13 | 0.487 / 0.510 / 0.538 | stopped | stopped at code 3 / 0.340 / 0.358 | 0.30 to 0.85 | CI |
+| loop settling from en to within 1% (us) | 4.06 | stopped | 3.94 | 20 | CI |
 | output noise, 10 kHz to 1 MHz (uV rms) | 146.2 | | | 200 | CI |
 | supply current (mA) | 0.880 | | | 1.1 at tt | CI run of the commit before the logic's wire loads |
 | filter op-amp phase margin, differential / common mode (deg) | 70.3 / 80.4 | | | 45 | design run of the final netlists |
