@@ -55,12 +55,12 @@ its run: "CI" is the `signoff run` of `.ci/run` on a clean clone of the final ne
 | tone gain at 100 kHz (dB) | 0.82 | | | -1.5 to 1.5 at tt, -3 to 3 elsewhere | design run before the dump capacitors and the final bias block, stopped at 18.2 us; fit over 8.2 to 18.2 us, reltol 1e-3 |
 | locked duty cycle, code 3 / 8 / 13 | 0.487 / 0.510 / 0.538 | stopped | stopped at code 3 / 0.340 / 0.358 | 0.30 to 0.85 | CI |
 | loop settling from en to within 1% (us) | 4.06 | stopped | 3.94 | 20 | CI |
-| output noise, 10 kHz to 1 MHz (uV rms) | 146.2 | | | 200 | CI |
-| supply current (mA) | 0.880 | | | 1.1 at tt | CI run of the commit before the logic's wire loads |
-| filter op-amp phase margin, differential / common mode (deg) | 70.3 / 80.4 | | | 45 | design run of the final netlists |
-| master op-amp phase margin, differential / common mode (deg) | 72.6 / 79.0 | | | 45 | design run of the final netlists |
-| latch: shortest phi-high from full overdrive (ns) | 13.06 | | | 8 (project row) | design run before the bias bypass in the comparator and ramp |
-| latch: duty cycle at vctrl = 0.02 V | 0.104 | | | 0.05 (project row) | the same design run |
+| output noise, 10 kHz to 1 MHz (uV rms) | 146.2 | 124.3 | 174.5 | 200 | CI |
+| supply current (mA) | 0.880 | | | 1.1 at tt | CI |
+| filter op-amp phase margin, differential / common mode (deg) | 70.3 / 80.4 | 80.3 / 83.9 | 59.9 / 75.5 | 45 | CI inputs; the bench rerun by hand after a fix to its netlist reader |
+| master op-amp phase margin, differential / common mode (deg) | 72.6 / 79.0 | 82.9 / 82.8 | 63.0 / 73.7 | 45 | the same |
+| latch: shortest phi-high from full overdrive (ns) | 13.06 | 18.49 | 11.58 | 8 (project row) | CI |
+| latch: duty cycle at vctrl = 0.02 V | 0.104 | 0.148 | 0.093 | 0.05 (project row) | CI |
 
 Every tuning-loop run at the slow corner, and the one at the fast corner at code 3, stopped in
 ngspice with "timestep too small" at a clock edge. The failure notes (`doc/failures.rst`) say what
