@@ -69,7 +69,9 @@ Bench failures
   iterations moved the stop but did not cure it. The tuning-loop run that stopped at 2.5 us ran
   its whole 10 us with the sequencer replaced by sources, so the stop starts in the synthesised
   logic, whose nets carried no capacitance but the cells' own. Each logic net now carries a 2 fF
-  estimated wire load, as the analog schematics do. The power-on reset's delay device also went
+  estimated wire load, as the analog schematics do. That did not cure it: the tuning-loop runs at
+  the slow corner still stop within 1.2 us, and the whole-circuit runs, whose sequencer is preset
+  with its clock gated, stop near 9 to 10 us at the slow and fast corners. The cause is open. The power-on reset's delay device also went
   from 0.5u/80u to 0.5u/20u (with 3.8 pF in place of 2 pF to keep the release delay), because its
   node was held so weakly, and the benches keep ``rshunt=1e12`` (a 1 TOhm shunt on every node),
   far below any conductance of the circuit.

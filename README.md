@@ -93,7 +93,19 @@ inside the 120-minute limit. It does not yet: a whole-circuit transient alone ta
 `ci_budget`. The table gives each bench's run time in the CI run of the final netlists on 8
 cores, each run sharing the machine with seven others, so a run alone is faster.
 
-CI_TIMES
+| bench | runs | minutes per run | note |
+|---|---|---|---|
+| build (netlists, synthesis) and pytest | 1 | under 1 | |
+| master | 12 (three corners, codes 3, 8 and 13, and code 8 again for settling) | 18 to 20 at tt and fast | slow runs stop within 2 minutes |
+| whole | 3 | WHOLE_TIME | |
+| startup | 3 | STARTUP_TIME | slow and fast runs stopped at 9.9 us and 4.6 us, after 16 and 12 minutes |
+| noise | 3 | 8 to 9.5 | |
+| supply | 1 | 8.3 | |
+| stability | 3 | under 1 | |
+| latch | 3 | 1 | |
+| planted fault (latch at three corners) | 3 | 1 | |
+
+The startup runs in this table were 16 us each; the committed bench runs 12 us each.
 
 ## Packages
 
