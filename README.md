@@ -62,9 +62,11 @@ its run: "CI" is the `signoff run` of `.ci/run` on a clean clone of the final ne
 | latch: shortest phi-high from full overdrive (ns) | 13.06 | 18.49 | 11.58 | 8 (project row) | CI |
 | latch: duty cycle at vctrl = 0.02 V | 0.104 | 0.148 | 0.093 | 0.05 (project row) | CI |
 
-Every tuning-loop run at the slow corner, and the one at the fast corner at code 3, stopped in
-ngspice with "timestep too small" at a clock edge. The failure notes (`doc/failures.rst`) say what
-was tried. Such a row shows no figure here and is listed as not met.
+Every tuning-loop run at the slow corner and the one at the fast corner at code 3, the whole-circuit
+runs at the slow and fast corners and every start-up run stopped in ngspice with "timestep too
+small" at a clock edge, and the whole-circuit run at tt hit its 20-minute limit in that CI run.
+The failure notes (`doc/failures.rst`) say what was tried. Such a row shows no figure from CI here
+and is listed as not met.
 
 Nothing is drawn yet, and no figure comes from an extracted layout or from the model, which is
 not built yet. The noise figure is a `.noise` estimate with each switched unit taken as R_u/D
@@ -97,15 +99,16 @@ cores, each run sharing the machine with seven others, so a run alone is faster.
 |---|---|---|---|
 | build (netlists, synthesis) and pytest | 1 | under 1 | |
 | master | 12 (three corners, codes 3, 8 and 13, and code 8 again for settling) | 18 to 20 at tt and fast | slow runs stop within 2 minutes |
-| whole | 3 | WHOLE_TIME | |
-| startup | 3 | STARTUP_TIME | slow and fast runs stopped at 9.9 us and 4.6 us, after 16 and 12 minutes |
+| whole | 3 | over 20 at tt, where that run hit its 20-minute limit | slow and fast runs stopped at 10.0 us and 9.1 us, after 20 and 18 minutes |
+| startup | 3 | all three stopped | at 5.9 us (tt), 9.9 us (slow) and 4.6 us (fast), after 28, 16 and 12 minutes |
 | noise | 3 | 8 to 9.5 | |
 | supply | 1 | 8.3 | |
 | stability | 3 | under 1 | |
 | latch | 3 | 1 | |
 | planted fault (latch at three corners) | 3 | 1 | |
 
-The startup runs in this table were 16 us each; the committed bench runs 12 us each.
+That run took 49.5 minutes on 8 cores. Its start-up runs were 16 us each, where the committed bench
+runs 12 us each, and the whole-circuit limit is now 75 minutes.
 
 ## Packages
 
