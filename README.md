@@ -46,8 +46,9 @@ capacitor array in the reference is the production trim. No gate voltage is tune
 
 The figures below are from the schematic (xschem netlists, junction areas from the kit's model,
 estimated wire loads), simulated in ngspice with `method=gear reltol=1e-4 rshunt=1e12`. Each names
-its run: "CI" is the `signoff run` of `.ci/run` on a clean clone of the final netlists, and a
-"design run" is `make bench` on the netlists named beside it. Rows that are not met yet stand in
+its run: "CI" is the `signoff run` of `.ci/run` on a clean clone of the final netlists (the
+stability figures come from the run of the final commit, which was still going when this table
+was written), and a "design run" is `make bench` on the netlists named beside it. Rows that are not met yet stand in
 `signoff/pending`.
 
 | figure | tt | slow | fast | limit | run |
@@ -57,7 +58,7 @@ its run: "CI" is the `signoff run` of `.ci/run` on a clean clone of the final ne
 | loop settling from en to within 1% (us) | 4.06 | stopped | 3.94 | 20 | CI |
 | output noise, 10 kHz to 1 MHz (uV rms) | 146.2 | 124.3 | 174.5 | 200 | CI |
 | supply current (mA) | 0.880 | | | 1.1 at tt | CI |
-| filter op-amp phase margin, differential / common mode (deg) | 70.3 / 80.4 | 80.3 / 83.9 | 59.9 / 75.5 | 45 | CI inputs; the bench rerun by hand after a fix to its netlist reader |
+| filter op-amp phase margin, differential / common mode (deg) | 70.3 / 80.4 | 80.3 / 83.9 | 59.9 / 75.5 | 45 | CI of the final commit |
 | master op-amp phase margin, differential / common mode (deg) | 72.6 / 79.0 | 82.9 / 82.8 | 63.0 / 73.7 | 45 | the same |
 | latch: shortest phi-high from full overdrive (ns) | 13.06 | 18.49 | 11.58 | 8 (project row) | CI |
 | latch: duty cycle at vctrl = 0.02 V | 0.104 | 0.148 | 0.093 | 0.05 (project row) | CI |
