@@ -25,31 +25,33 @@ build/netlist/leaves.spice: $(NETLISTS)
 	@printf '.include %s\n' $(NETLISTS) > $@
 
 # LOGIC
-logic: build/logic/sb_ctrl.spice build/logic/run_state.ic
+# The analog benches run sb_ctrl event-driven in Icarus through d_cosim; Yosys maps it to kit cells.
+logic: build/logic/sb_ctrl_cosim.vvp build/logic/sb_ctrl.v
 
-build/logic/run_state.ic: build/logic/sb_ctrl.spice synth/run_state.py
-	$(PYTHON) synth/run_state.py $< xdut.xctrl $@
+CELL_VERILOG := $(KIT)/libs.ref/sg13g2_stdcell/verilog
+build/logic/sb_ctrl_cosim.vvp: benches/logic/sb_ctrl_cosim.sv rtl/sb_ctrl.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -gno-specify -o $@ -s sb_ctrl_cosim $^ $(CELL_VERILOG)/sg13g2_udp.v $(CELL_VERILOG)/sg13g2_stdcell.v
 
 # Yosys scripts do not expand $$PDK_ROOT, so the Liberty is linked under build/logic.
-build/logic/sb_ctrl.spice: rtl/sb_ctrl.sv synth/sb_ctrl.ys synth/spice_netlist.py
+build/logic/sb_ctrl.v: rtl/sb_ctrl.sv synth/sb_ctrl.ys
 	@mkdir -p $(@D)
 	ln -sf $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib build/logic/stdcell_typ.lib
 	TMPDIR=/tmp yosys -q -l build/logic/yosys.log -s synth/sb_ctrl.ys
-	$(PYTHON) synth/spice_netlist.py build/logic/sb_ctrl.json $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice $@
 
 # WHOLE CIRCUIT AT TYPICAL
 sim: all
-	$(PYTHON) -m sandbar.run whole --corner tt --out build/sim/whole/tt
+	signoff sim signoff/sandbar.toml whole --corner tt
 
-# Centre frequency on transistors, from the whole circuit's phase at 100 kHz.
+# Centre frequency on transistors, from the biquad fit of the whole circuit at typical.
 f0: all
-	$(PYTHON) -m sandbar.run whole --corner tt --out build/sim/whole/tt | grep -E 'f0_khz|gain_db'
+	signoff sim signoff/sandbar.toml whole --corner tt | grep -E 'f0_khz|q =|gain_db'
 
 # One bench at one corner while designing: make bench BENCH=master CORNER=slow
 BENCH ?= whole
 CORNER ?= tt
 bench: all
-	$(PYTHON) -m sandbar.run $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH)/$(CORNER)
+	signoff sim signoff/sandbar.toml $(BENCH) --corner $(CORNER)
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -5,7 +5,8 @@
 .include sg13g2_stdcell.spice
 .include build/netlist/leaves.spice
 .include spice/sb_loop.spice
-.include build/logic/sb_ctrl.spice
+.include spice/sb_ctrl.spice
+.model sb_ctrl_logic d_cosim simulation="ivlng" delay=100p sim_args=["$ROOT/build/logic/sb_ctrl_cosim.vvp"]
 .param vdd=1.2
 .param code=8
 

@@ -44,11 +44,13 @@ def unit_for_noise(netlist, duty_cycle):
 
 # DUTY CYCLE FROM A SHORT LOCKED RUN
 # The tuning loop starts near lock from preset states, as in the whole-circuit run.
+# The fixture sets vdd for plain runs, so the corner's header comes after it.
 ngspice("duty", f"""* duty cycle for the noise estimate
-.include {HEADER}
 .include {NETLIST}
 .include {ROOT}/benches/top_fixture.spice
+.model sb_ctrl_logic d_cosim simulation="ivlng" delay=100p sim_args=["{ROOT}/build/logic/sb_ctrl_cosim.vvp" "+running"]
 .param amplitude=0
+.include {HEADER}
 .control
 save v(xdut.phi)
 tran 1n 4u 0 2n

@@ -3,6 +3,7 @@
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include benches/top_fixture.spice
+.model sb_ctrl_logic d_cosim simulation="ivlng" delay=100p sim_args=["$ROOT/build/logic/sb_ctrl_cosim.vvp" "+running"]
 
 .control
 save i(vdd)

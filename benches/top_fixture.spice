@@ -37,8 +37,8 @@ rsp sp inp 5k
 rsn sn inn 5k
 
 * PRESET STATES
-* The logic starts running, the loop near lock, and the filter at its steady state for this tone.
-.include build/logic/run_state.ic
+* The logic starts running (the deck gives its model +running), the loop near lock, and the filter
+* at its steady state for this tone.
 .ic v(xdut.vctrl)=0.248 v(xdut.xloop.xmaster.mo_p)=0.376
 .ic v(xdut.xloop.xmaster.vgm_p)=0.242 v(xdut.xloop.xmaster.vgm_n)=0.242
 .ic v(outp)=0.45 v(outn)=0.45 v(xdut.xfilter.lp_p)=0.325 v(xdut.xfilter.lp_n)=0.575

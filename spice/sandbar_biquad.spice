@@ -1,6 +1,6 @@
 .include sb_filter.spice
 .include sb_loop.spice
-.include ../build/logic/sb_ctrl.spice
+.include sb_ctrl.spice
 
 .subckt sandbar_biquad inp inn outp outn clk ibias en trim0 trim1 trim2 trim3 ready vdd vss
 xbias ibias bias_on por ib_fa ib_fb ib_master ib_comp ib_ramp vcm_f vcm_m vdd vss sb_bias

@@ -1,13 +1,9 @@
-* sandbar-biquad start-up from every node at zero, en low during the supply ramp and en tied high
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
 .include sg13g2_stdcell.spice
 .include build/netlist/leaves.spice
 .include spice/sandbar_biquad.spice
 .param vdd=1.2
 .param ramp=2u
-.param en_at=3u
+.param en_at=2.5u
 .param en_tied=0
 
 xdut inp inn outp outn clk ibias en 0 0 0 trim3 ready vdd vss sandbar_biquad
@@ -34,13 +30,3 @@ rsp sp inp 5k
 rsn sn inn 5k
 cload_p outp 0 2p
 cload_n outn 0 2p
-
-.control
-save v(outp) v(outn) v(xdut.xfilter.lp_p) v(xdut.xfilter.lp_n) v(xdut.xloop.xmaster.mo_p) v(xdut.vctrl) v(xdut.phi) v(vdd)
-tran 1n 12u 0 2n
-wrdata startup_en_low.dat v(outp) v(outn) v(xdut.xfilter.lp_p) v(xdut.xfilter.lp_n) v(xdut.xloop.xmaster.mo_p) v(xdut.vctrl) v(xdut.phi)
-alterparam en_tied=1
-reset
-tran 1n 12u 0 2n
-wrdata startup_en_high.dat v(outp) v(outn) v(xdut.xfilter.lp_p) v(xdut.xfilter.lp_n) v(xdut.xloop.xmaster.mo_p) v(xdut.vctrl) v(xdut.phi)
-.endc
