@@ -6,11 +6,12 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from sandbar import command, duty  # noqa: E402
-from sandbar.waveform import MeasureError, read  # noqa: E402
+from sandbar.waveform import MeasureError, period_means, read  # noqa: E402
 
 RAMP = 2e-6
 EN_AT = 2.5e-6
-STOP = 10e-6
+STOP = 12e-6
+CLOCK = 125e-9
 TOLERANCE = 0.02
 WINDOW = 2e-6
 SIGNALS = {
@@ -37,11 +38,17 @@ def logic_levels(time, waves, vdd):
 
 
 def settle(time, waves, start, vdd):
-    """Latest time after start at which an op-amp output common mode or the duty cycle is still 2% off."""
+    """Latest time after start at which an op-amp output common mode or the duty cycle is still 2% off.
+
+    Each common mode is averaged over whole clock periods first, so its switching ripple does not read as
+    settling.
+    """
+    count = int(time[-1] / CLOCK)
+    centres = CLOCK * (np.arange(count) + 0.5)
     times = []
     for plus, minus in (("out_p", "out_n"), ("lp_p", "lp_n"), ("master_p", "master_n")):
-        common = (waves[plus] + waves[minus]) / 2
-        times.append(duty.settle_of_level(time, common, start, TOLERANCE, WINDOW))
+        common = period_means(time, (waves[plus] + waves[minus]) / 2, 0.0, count, CLOCK)
+        times.append(duty.settle_of_level(centres, common, start, TOLERANCE, WINDOW))
     starts, duties = duty.periods(time, waves["phi"], vdd)
     times.append(duty.settling_time(starts, duties, start, TOLERANCE))
     return max(times)

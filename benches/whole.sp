@@ -8,5 +8,5 @@
 .control
 save v(sp) v(sn) v(outp) v(outn) v(xdut.phi) v(xdut.vctrl)
 tran 1n 20u 0 2n
-wrdata whole.dat v(sp,sn) v(outp,outn)
+wrdata whole.dat v(sp,sn) v(outp,outn) v(xdut.phi)
 .endc

@@ -48,3 +48,17 @@ def crossings(time, values, level, rising):
     edges = edges[above[edges + 1] == rising]
     t0, t1, v0, v1 = time[edges], time[edges + 1], values[edges], values[edges + 1]
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def period_means(time, values, start, count, period):
+    """Means of values over count whole periods from start, exact for the linear interpolation of the run."""
+    if count < 1 or start < time[0] or start + count * period > time[-1] * (1 + 1e-12):
+        raise MeasureError(f"{count} periods of {period:.4g} s from {start:.4g} s do not fit in the run to {time[-1]:.4g} s")
+    steps = np.diff(time)
+    integral = np.concatenate([[0.0], np.cumsum(steps * (values[1:] + values[:-1]) / 2)])
+    edges = start + period * np.arange(count + 1)
+    index = np.clip(np.searchsorted(time, edges, side="right") - 1, 0, len(time) - 2)
+    into = edges - time[index]
+    slope = (values[index + 1] - values[index]) / steps[index]
+    at_edges = integral[index] + values[index] * into + slope * into * into / 2
+    return np.diff(at_edges) / period
