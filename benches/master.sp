@@ -15,17 +15,17 @@ xctrl clk en por bias_on run ready vdd vss sb_ctrl
 xloop clk run trim0 trim1 trim2 trim3 vcm_m ib_master ib_comp ib_ramp phi phib vctrl vdd vss sb_loop
 
 * FILTER'S LOAD
-* the filter's 42 units put 42 switch gates on each phase, their channels at VG
-xlphi phi vg_load vg_load vss sb_gate_load
-xlphib phib vg_load vg_load vss sb_gate_load
+* the filter's branches put 42 switch gates on phi and 18 on phib, their channels at VG
+xlphi phi vg_load vg_load vss sb_gate_load count=42
+xlphib phib vg_load vg_load vss sb_gate_load count=18
 vvg vg_load 0 0.25
 cw_phi phi 0 100f
 cw_phib phib 0 100f
 xop_a ib_fa vdd sb_bias_load
 xop_b ib_fb vdd sb_bias_load
 
-.subckt sb_gate_load g d s b
-xm0 d g s b sg13_lv_nmos w=0.5u l=1.6u ng=1 m=42
+.subckt sb_gate_load g d s b count=42
+xm0 d g s b sg13_lv_nmos w=0.5u l=1.6u ng=1 m={count}
 .ends sb_gate_load
 .subckt sb_bias_load pin vdd
 xm0 pin pin vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1

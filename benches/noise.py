@@ -5,7 +5,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from sandbar import command, duty  # noqa: E402
+from sandbar import command, duty, units  # noqa: E402
 from sandbar.waveform import MeasureError, read  # noqa: E402
 
 try:
@@ -22,24 +22,11 @@ def ngspice(name, text):
         sys.exit(f"noise: {error}")
 
 
-def unit_for_noise(netlist, duty_cycle):
-    """The unit cell as R_u/D behind a closed switch: rhigh and switch lengths scaled by 1/D."""
+def units_for_noise(netlist, duty_cycle):
     try:
-        text = command.netlist_text(netlist, ROOT)
+        return units.for_noise(command.netlist_text(netlist, ROOT), duty_cycle)
     except MeasureError as error:
         sys.exit(f"noise: {error}")
-    match = re.search(r"(?ims)^\.subckt sb_sru .*?^\.ends", text)
-    if not match:
-        sys.exit("noise: the netlist has no sb_sru")
-    lines = []
-    for line in match[0].splitlines():
-        if re.search(r"\brhigh\b", line) or re.search(r"\bsg13_lv_nmos\b.*", line) and " phi " in f" {line} ":
-            line = re.sub(r"\bl=(\S+)", lambda m: f"l={{{m[1]}/{duty_cycle:.6f}}}", line)
-        lines.append(line)
-    text = "\n".join(lines)
-    if text.count("/") < 2:
-        sys.exit("noise: could not find the unit's resistor and phi switch")
-    return text
 
 
 # DUTY CYCLE FROM A SHORT LOCKED RUN
@@ -66,10 +53,10 @@ except MeasureError as error:
     sys.exit(f"noise: {error}")
 
 # NOISE OF THE FILTER WITH EVERY UNIT AS R_u/D
-# ngspice keeps the first definition of a subcircuit, so this unit replaces the switched one.
+# ngspice keeps the first definition of a subcircuit, so these cells replace the switched ones.
 text = ngspice("noise", f"""* output noise, each switched unit as R_u/D behind a closed switch
 .include {HEADER}
-{unit_for_noise(NETLIST, duty_cycle)}
+{units_for_noise(NETLIST, duty_cycle)}
 .include {NETLIST}
 .include {ROOT}/spice/sb_filter.spice
 xbias ibias vdd por ib_fa ib_fb ib_m ib_comp ib_ramp vcm_f vcm_m vdd vss sb_bias

@@ -5,25 +5,13 @@ xa vga_p vga_n outp outn vcm ib_a vdd vss sb_opamp
 xca_p vga_p outn cap_cmim w=81.6u l=81.6u m=1
 xca_n vga_n outp cap_cmim w=81.6u l=81.6u m=1
 
-* input: four units in series on each leg
-xrin_p0 inp rin_p_1 dump_a phi phib vss sb_sru
-xrin_p1 rin_p_1 rin_p_2 dump_a phi phib vss sb_sru
-xrin_p2 rin_p_2 rin_p_3 dump_a phi phib vss sb_sru
-xrin_p3 rin_p_3 vga_p dump_a phi phib vss sb_sru
-xrin_n0 inn rin_n_1 dump_a phi phib vss sb_sru
-xrin_n1 rin_n_1 rin_n_2 dump_a phi phib vss sb_sru
-xrin_n2 rin_n_2 rin_n_3 dump_a phi phib vss sb_sru
-xrin_n3 rin_n_3 vga_n dump_a phi phib vss sb_sru
+* input: a four-unit branch on each leg
+xrin_p inp vga_p dump_a phi phib vss sb_sru4
+xrin_n inn vga_n dump_a phi phib vss sb_sru4
 
-* damping: four units, outputs crossed onto the inputs
-xrq_p0 outp rq_p_1 dump_a phi phib vss sb_sru
-xrq_p1 rq_p_1 rq_p_2 dump_a phi phib vss sb_sru
-xrq_p2 rq_p_2 rq_p_3 dump_a phi phib vss sb_sru
-xrq_p3 rq_p_3 vga_n dump_a phi phib vss sb_sru
-xrq_n0 outn rq_n_1 dump_a phi phib vss sb_sru
-xrq_n1 rq_n_1 rq_n_2 dump_a phi phib vss sb_sru
-xrq_n2 rq_n_2 rq_n_3 dump_a phi phib vss sb_sru
-xrq_n3 rq_n_3 vga_p dump_a phi phib vss sb_sru
+* damping: four-unit branches, outputs crossed onto the inputs
+xrq_p outp vga_n dump_a phi phib vss sb_sru4
+xrq_n outn vga_p dump_a phi phib vss sb_sru4
 
 * low-pass output back, legs crossed for the negative resistor
 xr2_p0 lp_p vga_n dump_a phi phib vss sb_sru
@@ -31,15 +19,9 @@ xr2_n0 lp_n vga_p dump_a phi phib vss sb_sru
 
 * bleeders: 1.25 units of conductance to vss hold VG near 0.25 V
 xrba1_p0 vss vga_p dump_a phi phib vss sb_sru
-xrba4_p0 vss rba4_p_1 dump_a phi phib vss sb_sru
-xrba4_p1 rba4_p_1 rba4_p_2 dump_a phi phib vss sb_sru
-xrba4_p2 rba4_p_2 rba4_p_3 dump_a phi phib vss sb_sru
-xrba4_p3 rba4_p_3 vga_p dump_a phi phib vss sb_sru
+xrba4_p vss vga_p dump_a phi phib vss sb_sru4
 xrba1_n0 vss vga_n dump_a phi phib vss sb_sru
-xrba4_n0 vss rba4_n_1 dump_a phi phib vss sb_sru
-xrba4_n1 rba4_n_1 rba4_n_2 dump_a phi phib vss sb_sru
-xrba4_n2 rba4_n_2 rba4_n_3 dump_a phi phib vss sb_sru
-xrba4_n3 rba4_n_3 vga_n dump_a phi phib vss sb_sru
+xrba4_n vss vga_n dump_a phi phib vss sb_sru4
 
 * INTEGRATOR B: low-pass output
 xb vgb_p vgb_n lp_p lp_n vcm ib_b vdd vss sb_opamp
@@ -51,16 +33,10 @@ xr3_n0 outn vgb_n dump_b phi phib vss sb_sru
 * bleeders: 0.75 units of conductance
 xrbb2_p0 vss rbb2_p_1 dump_b phi phib vss sb_sru
 xrbb2_p1 rbb2_p_1 vgb_p dump_b phi phib vss sb_sru
-xrbb4_p0 vss rbb4_p_1 dump_b phi phib vss sb_sru
-xrbb4_p1 rbb4_p_1 rbb4_p_2 dump_b phi phib vss sb_sru
-xrbb4_p2 rbb4_p_2 rbb4_p_3 dump_b phi phib vss sb_sru
-xrbb4_p3 rbb4_p_3 vgb_p dump_b phi phib vss sb_sru
+xrbb4_p vss vgb_p dump_b phi phib vss sb_sru4
 xrbb2_n0 vss rbb2_n_1 dump_b phi phib vss sb_sru
 xrbb2_n1 rbb2_n_1 vgb_n dump_b phi phib vss sb_sru
-xrbb4_n0 vss rbb4_n_1 dump_b phi phib vss sb_sru
-xrbb4_n1 rbb4_n_1 rbb4_n_2 dump_b phi phib vss sb_sru
-xrbb4_n2 rbb4_n_2 rbb4_n_3 dump_b phi phib vss sb_sru
-xrbb4_n3 rbb4_n_3 vgb_n dump_b phi phib vss sb_sru
+xrbb4_n vss vgb_n dump_b phi phib vss sb_sru4
 
 * DUMP NODES
 * A dump node has no DC path while phi is high, and the phib switches' turn-off charge drove it
