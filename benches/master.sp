@@ -15,9 +15,9 @@ xctrl clk en por bias_on run ready vdd vss sb_ctrl
 xloop clk run trim0 trim1 trim2 trim3 vcm_m ib_master ib_comp ib_ramp phi phib vctrl vdd vss sb_loop
 
 * FILTER'S LOAD
-* the filter's branches put 42 switch gates on phi and 18 on phib, their channels at VG
+* the filter's branches put 42 switch gates on each phase, their channels at VG
 xlphi phi vg_load vg_load vss sb_gate_load count=42
-xlphib phib vg_load vg_load vss sb_gate_load count=18
+xlphib phib vg_load vg_load vss sb_gate_load count=42
 vvg vg_load 0 0.25
 cw_phi phi 0 100f
 cw_phib phib 0 100f

@@ -61,8 +61,8 @@ First review
        start-up as gain.
      - false pass or fail
      - The whole-circuit run starts from preset states (logic running, loop near lock, filter at
-       the tone's steady state), and the gain comes from a fit of the last 10 us to the tone plus
-       the filter's damped response.
+       the tone's steady state), and the gain comes from a fit of the biquad itself from lock to
+       the end of the run (R2 below).
      - ``whole`` rows ``tone_typical`` and ``tone``; ``tests/test_tone.py``
    * - DR7
      - 30 minutes on 8 cores is the whole CI limit of a 2-core machine.
@@ -117,3 +117,109 @@ Second review
      - ``whole`` derives f0 from the output phase at 100 kHz (``make f0``). The phi width at the
        loaded filter and master switches is not measured yet.
      - ``whole`` prints ``f0_khz``; the width measurement is listed
+
+Review of the first circuit
+---------------------------
+
+The first circuit was read as netlists and waveforms, and its long runs were repeated with the
+logic event-driven. A reader who had no part in the change then read the changed plan. Each
+finding below was checked before the design took its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix or state
+     - covered by
+   * - R1
+     - The synthesised logic as 600 transistors took 60% of every Newton step; the whole circuit
+       took 27 minutes for 20 us at tt and the slow-corner loop runs stopped.
+     - blocks landing
+     - ``sb_ctrl`` runs event-driven in Icarus through d_cosim, between kit inverters on clk, en
+       and por and kit buffers on bias_on, run and ready, with 100 ps bridges and ``xtrtol=7``.
+     - every bench that runs the logic; the README's CI table
+   * - R2
+     - The gain fit of a tone plus a free damped term over 10 to 20 us moved by 0.4 dB with the
+       window's start.
+     - false pass or fail
+     - The whole bench fits the biquad itself (f0, Q and peak gain, with the initial state
+       linear) from lock to the end of the run, on means over whole clock periods, and prints the
+       Q of a window ending 4 us earlier beside it.
+     - ``whole``; ``tests/test_tone.py`` on synthetic biquad responses at 98 and 102 kHz with
+       8 MHz ripple
+   * - R3
+     - Q is 4.75 at tt, 19% above 4, and no row saw it.
+     - degrades the product
+     - The fix of R12, and a project row ``quality`` (Q within 5% of 4 at every corner).
+     - ``whole`` prints ``q``; row ``quality``
+   * - R4
+     - A runner of the project's own repeated the sign-off tool's corner table.
+     - own check beside the tool
+     - Removed. ``make sim``, ``make bench`` and ``make f0`` call ``signoff sim``.
+     - the Makefile
+   * - R5
+     - The master's netlist carries copies of ``sb_opamp`` and ``sb_sru``, and ngspice keeps the
+       first ``.subckt`` of a name, so an extracted master could silently lose to a schematic copy.
+     - false pass of the extracted rows
+     - Not built yet: the master is not drawn. The log and a probe of an inner net of the
+       extracted master will show which netlist ran.
+     - listed with the master's layout
+   * - R6
+     - D at slow code 13 and at fast code 3 sat 6.6% and 8% inside the window.
+     - degrades margin
+     - Margins printed per corner. The mismatch samples of the unit ratio and Cref are not built
+       yet.
+     - ``master`` at codes 3, 8 and 13 at every corner
+   * - R7
+     - The stability bench finds the master's integrator by its instance line, which a flat
+       extracted master does not have.
+     - misses two rows once extracted
+     - Not built yet: it comes with the extracted master.
+     - listed with the master's layout
+   * - R8
+     - A wrapper that turns an unknown input into 0 reads a tied-high en as 0 while the supply
+       rises, which clears the registers whatever the power-on reset does.
+     - false pass of ``startup``
+     - Below a supply threshold the wrapper gives the logic unknown inputs, so its registers keep
+       their unknown state. Above it, an input between the bridge's thresholds reads as the
+       inactive level of por and clk and never as a reset. Only a real por pulse or a low en
+       clears the registers, and ``startup`` fails when a logic output sits at the bridge's
+       undefined level after the ramp.
+     - ``startup`` with en tied high; the recorded run with the power-on reset held inactive
+       (``make record-dead-por``)
+   * - R9
+     - The trim procedure assumes Q; on a part with Q = 4.75 a 5% error before trim leaves 1.4%.
+     - false pass of the after-trim row
+     - The procedure will assume the Q measured on transistors. Not built yet.
+     - model rows, listed
+   * - R10
+     - The CI sum of the first plan was well over 180 core-minutes.
+     - blocks landing
+     - The plan's CI table; tolerances only in the deck that needs them.
+     - the README's CI table
+   * - R11
+     - A planted model fault in the drawn master moves no model figure, because its extracted
+       layout does not change.
+     - blocks a planted fault
+     - The model fault will sit in a block that stays schematic. Not built yet.
+     - listed with the model
+   * - R12
+     - R_Q and R_in were four whole units in series, with three switches at nodes that carry the
+       signal; the branch conducted 1/4.37 to 1/4.89 of a unit over the input common mode, which
+       raised Q and moved the gain by about 1 dB.
+     - misses a row, degrades Q and THD
+     - ``sb_sru4``: four unit rhigh in series, four unit phi switches in series at the virtual
+       ground, one phib switch from the string's end to the dump node. R_in, R_Q and the
+       four-unit bleeders use it.
+     - ``branch`` rows ``branch_ratio_low`` and ``branch_ratio_high`` at every corner; ``whole``
+       prints ``q``
+   * - R13
+     - The whole circuit at fast stops with "timestep too small" at a comparator trip under every
+       option tried, and the start-up run with en tied high stops at tt, naming ibias.
+     - blocks the tone row at fast
+     - FIX_R13
+     - ``whole`` and ``startup`` at every corner
+

@@ -86,3 +86,55 @@ Bench failures
 - ``.ic`` is ignored when ngspice reaches the operating point only through its transient fallback,
   and with ``uic`` the kit's OSDI transistors do not take the initial conditions. The preset states
   therefore rely on a converged operating point, which the two design fixes above restored.
+
+Q about 9% above 4
+------------------
+
+The filter alone at tt, with ideal 8 MHz phases at D = 0.51, gave Q = 4.35 from the decay of a
+step response. We split the error by replacing parts of it in that deck:
+
+====================================================================  ====
+filter-only step deck at tt                                           Q
+====================================================================  ====
+as drawn                                                              4.35
+ideal op-amps (high-gain VCVS, output common mode held)               4.08
+ideal op-amps, ideal switches and resistors, still switched           4.00
+units as plain R_u/D, ideal op-amps                                   4.00
+units as plain R_u/D, real op-amps                                    4.10
+switched, single-pole op-amp model with the 26.5 MHz crossover        4.33
+bleeders replaced by an ideal common-mode hold, dump nodes at 0.25 V  4.36
+dump nodes held at 0.25 V                                             4.35
+0.2 ns phase edges                                                    4.35
+2 ns gap between phi and phib                                         4.24
+2 ns overlap of phi and phib                                          4.40
+====================================================================  ====
+
+Two causes account for it. The bleeders, the dump nodes and the edge times do not.
+
+- Each four-unit branch reached its virtual ground through four switches and its dump node through
+  one. Its string end therefore moved by three switch drops at every phase change, and the charge
+  for the string's node capacitance was drawn from the virtual ground during phi. R_in and R_Q read
+  about 2% high while switching, although the branch measures 4.000 units with phi held high.
+- The units pass current only while phi is high, so the op-amp's error voltage during phi is 1/D
+  times that of a continuous integrator, and the next stage samples it only then. The excess phase
+  raised Q by about 6.4% (2 Q w0 / (D wt)), twice the 3% of a continuous integrator with the same
+  loop. The single-pole op-amp model gives nearly the whole effect.
+
+Fix: the dump path of sb_sru4 is four unit switches in series, as its phi path (Q = 3.99 with
+ideal op-amps, 4.25 with real ones). Each integrating capacitor has a 670 Ohm rppd resistor in
+series, about 1/(wt C). Its drop follows the same pulsed current as the op-amp's error, so the
+cancellation does not depend on D. It does not track wt, though: the product of rppd, C and the
+loop crossover is about 1.35 times its tt value at slow and 0.74 times at fast, so Q ends 1% low at
+slow and 3% high at fast, where D is smallest.
+
+=======  =====  ========  =======
+corner   D      Q before  Q after
+=======  =====  ========  =======
+tt       0.51   4.35      4.00
+slow     0.772  4.22      3.96
+fast     0.330  4.62      4.13
+=======  =====  ========  =======
+
+D at slow and fast keeps D / (R_u C) at its tt value. The filter op-amps' phase margin with the
+lead resistors is 67.3, 76.6 and 57.3 degrees at tt, slow and fast (70.4, 80.4 and 59.8 before).
+The output noise estimate at tt is 140.6 uV rms with both fixes.

@@ -48,9 +48,27 @@ T {and none at a node that carries the signal} 440 -400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 50 0 0 {name=M5 l=1.6u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 50 0 0 {name=l25 lab=phib}
 C {lab_pin.sym} 420 20 0 0 {name=l26 lab=x}
-C {lab_pin.sym} 420 80 0 0 {name=l27 lab=dump}
+C {lab_pin.sym} 420 80 0 0 {name=l27 lab=d1}
 C {lab_pin.sym} 420 50 0 0 {name=l28 lab=vss}
-T {unit switch, as sb_sru, dumps the string's end while phi is low} 440 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 150 0 0 {name=M6 l=1.6u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 150 0 0 {name=l43 lab=phib}
+C {lab_pin.sym} 420 120 0 0 {name=l44 lab=d1}
+C {lab_pin.sym} 420 180 0 0 {name=l45 lab=d2}
+C {lab_pin.sym} 420 150 0 0 {name=l46 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 250 0 0 {name=M7 l=1.6u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 250 0 0 {name=l47 lab=phib}
+C {lab_pin.sym} 420 220 0 0 {name=l48 lab=d2}
+C {lab_pin.sym} 420 280 0 0 {name=l49 lab=d3}
+C {lab_pin.sym} 420 250 0 0 {name=l50 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 350 0 0 {name=M8 l=1.6u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 350 0 0 {name=l51 lab=phib}
+C {lab_pin.sym} 420 320 0 0 {name=l52 lab=d3}
+C {lab_pin.sym} 420 380 0 0 {name=l53 lab=dump}
+C {lab_pin.sym} 420 350 0 0 {name=l54 lab=vss}
+T {four unit switches, as the phi string, dump the string's end while phi is low.} 440 30 0 0 0.2 0.2 {}
+T {With a single switch here x moved by three switch drops at every phase change,} 440 50 0 0 0.2 0.2 {}
+T {and charging the string's node capacitance took about 2% of the branch's current} 440 70 0 0 0.2 0.2 {}
+T {from the virtual ground, so R_in and R_Q read high and Q rose by as much} 440 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 800 200 0 0 {name=C1 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 800 170 0 0 {name=l29 lab=n1}
 C {lab_pin.sym} 800 230 0 0 {name=l30 lab=vss}
@@ -72,4 +90,13 @@ C {lab_pin.sym} 1300 230 0 0 {name=l40 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1400 200 0 0 {name=C7 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 1400 170 0 0 {name=l41 lab=s3}
 C {lab_pin.sym} 1400 230 0 0 {name=l42 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1500 200 0 0 {name=C8 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1500 170 0 0 {name=l55 lab=d1}
+C {lab_pin.sym} 1500 230 0 0 {name=l56 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1600 200 0 0 {name=C9 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1600 170 0 0 {name=l57 lab=d2}
+C {lab_pin.sym} 1600 230 0 0 {name=l58 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1700 200 0 0 {name=C10 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1700 170 0 0 {name=l59 lab=d3}
+C {lab_pin.sym} 1700 230 0 0 {name=l60 lab=vss}
 T {wire load of each inner node, as on sb_sru's switch node} 800 250 0 0 0.2 0.2 {}
