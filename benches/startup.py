@@ -1,19 +1,14 @@
 import sys
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from sandbar import command, duty  # noqa: E402
-from sandbar.waveform import MeasureError, period_means, read  # noqa: E402
+from sandbar import command, startup  # noqa: E402
+from sandbar.waveform import MeasureError, read  # noqa: E402
 
 RAMP = 2e-6
 EN_AT = 2.5e-6
 STOP = 12e-6
-CLOCK = 125e-9
-TOLERANCE = 0.02
-WINDOW = 2e-6
 SIGNALS = {
     "out_p": "v(outp)", "out_n": "v(outn)",
     "lp_p": "v(xdut.xfilter.lp_p)", "lp_n": "v(xdut.xfilter.lp_n)",
@@ -26,32 +21,6 @@ LOGIC = ("bias_on", "run", "ready")
 
 def fail(message):
     sys.exit(f"startup: {message}")
-
-
-def logic_levels(time, waves, vdd):
-    """Each logic output at the end of the run must be at a rail: the bridge puts an unknown at vdd/2."""
-    end = time >= time[-1] - 100e-9
-    for name in LOGIC:
-        level = float(np.mean(waves[name][end]))
-        if abs(level - vdd / 2) < 0.4 * vdd:
-            fail(f"the logic's {name} is undefined ({level:.3f} V) after the supply ramp: no reset reached the registers")
-
-
-def settle(time, waves, start, vdd):
-    """Latest time after start at which an op-amp output common mode or the duty cycle is still 2% off.
-
-    Each common mode is averaged over whole clock periods first, so its switching ripple does not read as
-    settling.
-    """
-    count = int(time[-1] / CLOCK)
-    centres = CLOCK * (np.arange(count) + 0.5)
-    times = []
-    for plus, minus in (("out_p", "out_n"), ("lp_p", "lp_n"), ("master_p", "master_n")):
-        common = period_means(time, (waves[plus] + waves[minus]) / 2, 0.0, count, CLOCK)
-        times.append(duty.settle_of_level(centres, common, start, TOLERANCE, WINDOW))
-    starts, duties = duty.periods(time, waves["phi"], vdd)
-    times.append(duty.settling_time(starts, duties, start, TOLERANCE))
-    return max(times)
 
 
 def run(corner, name, en_tied):
@@ -70,8 +39,10 @@ wrdata {name}.dat {vectors}
 .end
 """)
     time, waves = read(corner.folder / f"{name}.dat", list(SIGNALS))
-    logic_levels(time, waves, corner.vdd)
-    return settle(time, waves, RAMP if en_tied else EN_AT, corner.vdd)
+    unknown = startup.undefined(time, waves, LOGIC, corner.vdd)
+    if unknown:
+        raise MeasureError(f"{', '.join(unknown)} undefined after the supply ramp in {name}: no reset reached the registers")
+    return startup.settle(time, waves, RAMP if en_tied else EN_AT, corner.vdd)
 
 
 try:
