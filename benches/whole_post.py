@@ -8,16 +8,18 @@ from sandbar.waveform import MeasureError, read  # noqa: E402
 
 FREQUENCY = 100e3
 EARLIEST = 1e-6
+LOCKED = 0.002
 EARLIER = 4e-6
 
 try:
     vdd = float(os.environ["SIGNOFF_VDD"])
     time, waves = read(Path(os.environ["SIGNOFF_DIR"]) / "whole.dat", ["source", "output", "phi"])
 
-    # The fit starts at 1 us, or later where the duty cycle of phi is still more than 1% from its final
-    # value, because f0 moves until the loop is locked.
+    # The fit holds f0 fixed, and f0 follows D, so it starts at 1 us or later, once the duty cycle of
+    # phi stays within 0.2% of its final value. From the 1% point the last of the loop's settling read
+    # as Q (4.31 against 4.02 on one slow-corner run).
     starts, duties = duty.periods(time, waves["phi"], vdd)
-    start = max(EARLIEST, time[0] + duty.settling_time(starts, duties, time[0]))
+    start = max(EARLIEST, time[0] + duty.settling_time(starts, duties, time[0], LOCKED))
 
     # The fit averages over whole clock periods, measured on phi, which removes the switching ripple.
     period = (starts[-1] - starts[0]) / (len(starts) - 1)

@@ -1,8 +1,8 @@
 Design failures
 ===============
 
-Each failure below was met while the first circuit was brought up at the typical corner. Each
-entry gives what was seen, its cause and the fix that is now in the design or the bench.
+Each failure below was met while the first circuit was brought up and repaired. Each entry gives
+what was seen, its cause and the fix that is now in the design or the bench.
 
 Master preset could latch at the supply
 ---------------------------------------
@@ -48,44 +48,29 @@ conducted and the units' far ends jumped at each phib edge.
 
 Fix: about 2.4 pF of cap_cmim on each dump node holds it near VG through phi.
 
-Counter clock kept the whole circuit slow
------------------------------------------
+Logic as transistors kept the whole circuit slow
+------------------------------------------------
 
-The control logic is about 600 transistors, more than the rest of the macro together, and its
-twelve flops were clocked at 8 MHz for ever. ngspice evaluates every device at every step, and the
-logic's fast internal edges added steps, so a whole-circuit run took about three times as long as
-the analog part alone.
+The synthesised control logic was about 600 transistors, more than the rest of the macro, and took
+about 60% of every Newton iteration even with its clock gated once ready was up. The whole circuit
+took 27 minutes for its 20 us at tt, and the loop runs at the slow corner stopped within 1.2 us.
 
-Fix: the logic's clock passes through the kit's latch-based clock gate, which stops every flop once
-ready is up and restarts when en falls. This also keeps 8 MHz logic activity away from the filter
-while it runs. The gate does not reduce the device count, so the whole-circuit run stays long (see
-the README's CI table).
+Fix: ``sb_ctrl`` runs event-driven in Icarus through d_cosim in every analog bench. It meets the
+analog nets through kit cells simulated as transistors (an inverter on each of clk, en and por, a
+buffer on each of bias_on, run and ready), with 100 ps bridges. Yosys still maps it to kit cells.
+The kit's clock gate stays in the RTL, so the logic is quiet beside the filter once ready is up.
 
-Bench failures
---------------
+Four-unit branches followed the signal
+--------------------------------------
 
-- Long runs stopped with "timestep too small" at a clock edge, naming a node of the bias block (the
-  bias pin, ``bias_off``, a mirror tail). Relaxing abstol or vntol, KLU and more Newton
-  iterations moved the stop but did not cure it. The tuning-loop run that stopped at 2.5 us ran
-  its whole 10 us with the sequencer replaced by sources, so the stop starts in the synthesised
-  logic, whose nets carried no capacitance but the cells' own. Each logic net now carries a 2 fF
-  estimated wire load, as the analog schematics do. That did not cure it: the tuning-loop runs at
-  the slow corner still stop within 1.2 us, and the whole-circuit runs, whose sequencer is preset
-  with its clock gated, stop near 9 to 10 us at the slow and fast corners. The cause is open. The power-on reset's delay device also went
-  from 0.5u/80u to 0.5u/20u (with 3.8 pF in place of 2 pF to keep the release delay), because its
-  node was held so weakly, and the benches keep ``rshunt=1e12`` (a 1 TOhm shunt on every node),
-  far below any conductance of the circuit.
-- On the way, the benches' bias source became a PMOS mirror on its own supply with 1 pF of pad
-  capacitance (``benches/bias_source.spice``), the bias block's cascode mirror became a plain
-  long-channel mirror, and the comparator and ramp got a 0.6 pF bypass on their bias pins against
-  their own switching kicks. None of these cured the stall by itself.
-- With gear and ``reltol=1e-3`` a standard-cell flop lost its state between clock edges in a long
-  run (run fell with no clock and no reset). In a logic-only run of 2 us, both that setting and the
-  trapezoidal method at ``reltol=1e-4`` left run low at the 8th period. Every bench runs with
-  ``method=gear reltol=1e-4``, which counted correctly in the same run.
-- ``.ic`` is ignored when ngspice reaches the operating point only through its transient fallback,
-  and with ``uic`` the kit's OSDI transistors do not take the initial conditions. The preset states
-  therefore rely on a converged operating point, which the two design fixes above restored.
+R_in and R_Q were four whole units in series, so three of their switches sat at nodes that carry
+the signal, and their on-resistance followed those nodes. Four units in series measured 4.08, 4.20
+and 4.57 units with the far end at 0.35, 0.45 and 0.60 V (tt), which raised Q and moved the gain by
+1.1 dB over the input common mode in a filter-only run with ideal phases.
+
+Fix: ``sb_sru4`` puts four unit rhigh in series, then four unit phi switches in series at the
+virtual ground. It measures 3.999 to 4.000 units over the same range at tt, and the gain moved by
+0.10 dB over the input common mode in the same filter-only run.
 
 Q about 9% above 4
 ------------------
@@ -138,3 +123,75 @@ fast     0.330  4.62      4.13
 D at slow and fast keeps D / (R_u C) at its tt value. The filter op-amps' phase margin with the
 lead resistors is 67.3, 76.6 and 57.3 degrees at tt, slow and fast (70.4, 80.4 and 59.8 before).
 The output noise estimate at tt is 140.6 uV rms with both fixes.
+
+Runs that stopped at a comparator trip
+--------------------------------------
+
+The loop with the bias block, preset near lock with the sequencer replaced by sources, stopped at
+the fast corner with "timestep too small" at 1.93 us, naming ``ibias``. The same deck ran its
+10 us at the typical corner and stopped at 0.57 us at the typical corner moved to 105 C. The stops
+we examined fell on a comparator trip, where phi falls.
+
+The node in the message is only the first node of the matrix. With a resistor to a new node placed
+first and the phi wire load next, the same stop named ``phi``. With the bias block replaced by
+ideal current sinks and voltage references, the loop still stopped (7.4 us), naming the node that
+was then first. With ngspice's debug output on, the solution at the stop was NaN. The bias pin and
+its mirror are therefore not the cause.
+
+We compiled a copy of the kit's PSP source with a check on its terminal voltages and currents. The
+trip has no breakpoint, so it is entered with a step of up to 2 ns. The first Newton iterates then
+throw the logic nodes of the latch and of the master's two-phase generator to tens or thousands of
+volts, and now and then much further (1e5 to 1e13 V). The kit's PSP applies no voltage limiting.
+With NMOS gate current on, the gate and junction currents at such voltages exceed 1e100 A or turn
+to NaN, and so does the solution. Every retry at a smaller step then failed too, as if it started
+from that iterate. With NMOS gate current off in every device, iterates still reached 3e8 V and Newton
+recovered each time, which is why switching the gate current off in the models made the runs pass.
+Switching it off in single blocks or devices only moved the stop (for example 15.7 us with the
+comparator's middle inverter alone).
+
+With the whole circuit the same stop came at other times and corners: the whole-circuit run at
+slow stopped at 2.98 us, and the start-up run at tt with en tied high stopped at 6.33 us, naming
+ibias again.
+
+Fix, in the benches: the whole-circuit and start-up benches hold the maximum step to 0.5 ns. Every
+run that had stopped then ran through (whole circuit at slow, tt and fast, start-up at tt), at about
+the same cost as before, because the trips dominate the step count. This lowers the odds of a stop
+and does not remove its cause, which lies in the model's missing limiting and in the retry, not in
+a node of the design: in a reduced deck at fast, iterates above 100 V still occurred at eight time
+points in 10 us at 0.5 ns, and at 0.25 ns one trip still went above 1 kV. The tuning-loop, noise
+and supply benches keep the 2 ns step, under which they ran at every corner.
+
+Bench failures
+--------------
+
+- While the logic ran as transistors, long runs stopped with "timestep too small" at a clock edge.
+  Relaxing abstol or vntol, KLU, more Newton iterations and 2 fF wire loads on the logic's nets
+  moved the stop but did not cure it. The power-on reset's delay device also went from 0.5u/80u to
+  0.5u/20u (with 3.8 pF in place of 2 pF to keep the release delay), because its node was held so
+  weakly, and the benches keep ``rshunt=1e12`` (a 1 TOhm shunt on every node), far below any
+  conductance of the circuit. The stops that remained with the logic event-driven are the next
+  section's.
+- On the way, the benches' bias source became a PMOS mirror on its own supply with 1 pF of pad
+  capacitance (``benches/bias_source.spice``), the bias block's cascode mirror became a plain
+  long-channel mirror, and the comparator and ramp got a 0.6 pF bypass on their bias pins against
+  their own switching kicks. None of these cured the stall by itself.
+- With gear and ``reltol=1e-3`` a standard-cell flop lost its state between clock edges in a long
+  run (run fell with no clock and no reset). In a logic-only run of 2 us, both that setting and the
+  trapezoidal method at ``reltol=1e-4`` left run low at the 8th period. Every bench runs with
+  ``method=gear reltol=1e-4``, which counted correctly in the same run.
+- ``.ic`` is ignored when ngspice reaches the operating point only through its transient fallback,
+  and with ``uic`` the kit's OSDI transistors do not take the initial conditions. The preset states
+  therefore rely on a converged operating point, which the two design fixes above restored.
+- d_cosim does not survive a ``reset`` between two transients in one deck ("mismatched
+  XSPICE/co-simulator input counts: 4/0"), so the start-up bench runs its two cases (en low during
+  the ramp, en tied high) as two decks of one command bench.
+- The start-up bench first compared each op-amp output common mode with its final value sample by
+  sample, so the 8 MHz switching ripple on the low-pass outputs and the master read as a level that
+  never settled. It now averages each common mode over whole clock periods first.
+- The noise bench's short locked run included the corner's header before the bench fixture, whose
+  ``.param vdd=1.2`` then won, so that run ran at 1.2 V at every corner. The header now comes last
+  in every deck a command bench writes.
+- The first biquad fit resampled the run on a uniform grid, and the 8 MHz ripple alone pulled the
+  gain 0.2 dB low for a 1 to 12 us window on a synthetic run. The fit now works on means over whole
+  clock periods, which remove the ripple and its harmonics exactly.
+

@@ -5,11 +5,11 @@ xa vga_p vga_n outp outn vcm ib_a vdd vss sb_opamp
 xca_p vga_p za_p cap_cmim w=81.6u l=81.6u m=1
 xca_n vga_n za_n cap_cmim w=81.6u l=81.6u m=1
 
-* lead resistors: rppd 2u x 4.9u, 670 Ohm at tt, about 1/(wt C) for the 26.5 MHz loop
+* lead resistors: rppd 2u x 5.9u, 800 Ohm at tt, a little above 1/(wt C) for the 26.5 MHz loop
 * The units pass current only while phi is high, so the op-amp's error voltage is 1/D times that of
 * a continuous integrator and raised Q by about 6%. The drop across these resistors cancels it.
-xrza_p za_p outn vss rppd w=2u l=4.9u m=1 b=0
-xrza_n za_n outp vss rppd w=2u l=4.9u m=1 b=0
+xrza_p za_p outn vss rppd w=2u l=5.9u m=1 b=0
+xrza_n za_n outp vss rppd w=2u l=5.9u m=1 b=0
 
 * input: a four-unit branch on each leg
 xrin_p inp vga_p dump_a phi phib vss sb_sru4
@@ -33,8 +33,8 @@ xrba4_n vss vga_n dump_a phi phib vss sb_sru4
 xb vgb_p vgb_n lp_p lp_n vcm ib_b vdd vss sb_opamp
 xcb_p vgb_p zb_p cap_cmim w=81.6u l=81.6u m=1
 xcb_n vgb_n zb_n cap_cmim w=81.6u l=81.6u m=1
-xrzb_p zb_p lp_n vss rppd w=2u l=4.9u m=1 b=0
-xrzb_n zb_n lp_p vss rppd w=2u l=4.9u m=1 b=0
+xrzb_p zb_p lp_n vss rppd w=2u l=5.9u m=1 b=0
+xrzb_n zb_n lp_p vss rppd w=2u l=5.9u m=1 b=0
 xr3_p0 outp vgb_p dump_b phi phib vss sb_sru
 xr3_n0 outn vgb_n dump_b phi phib vss sb_sru
 
