@@ -114,8 +114,8 @@ Second review
      - No bench measures f0 on transistors, so a phi width difference between filter and master
        is invisible to every row.
      - misses a row
-     - ``whole`` derives f0 from the output phase at 100 kHz (``make f0``). The phi width at the
-       loaded filter and master switches is not measured yet.
+     - ``whole`` fits f0 from the biquad's response over the run (``make f0``). The phi width at
+       the loaded filter and master switches is not measured yet.
      - ``whole`` prints ``f0_khz``; the width measurement is listed
 
 Review of the first circuit
@@ -220,6 +220,11 @@ finding below was checked before the design took its fix.
      - The whole circuit at fast stops with "timestep too small" at a comparator trip under every
        option tried, and the start-up run with en tied high stops at tt, naming ibias.
      - blocks the tone row at fast
-     - FIX_R13
+     - The named node is only the first node of the matrix. The kit's PSP has no voltage limiting,
+       and a comparator trip has no breakpoint, so with a 2 ns step the first Newton iterates
+       threw the latch's logic nodes to kilovolts, where NMOS gate current turned the solution to
+       NaN. The whole-circuit and start-up benches hold the maximum step to 0.5 ns, under which
+       every run that had stopped ran through. That lowers the odds of a stop and does not remove
+       them, so the case stays listed (``comparator_trip_stops``).
      - ``whole`` and ``startup`` at every corner
 

@@ -106,11 +106,11 @@ Two causes account for it. The bleeders, the dump nodes and the edge times do no
   loop. The single-pole op-amp model gives nearly the whole effect.
 
 Fix: the dump path of sb_sru4 is four unit switches in series, as its phi path (Q = 3.99 with
-ideal op-amps, 4.25 with real ones). Each integrating capacitor has a 670 Ohm rppd resistor in
-series, about 1/(wt C). Its drop follows the same pulsed current as the op-amp's error, so the
+ideal op-amps, 4.25 with real ones). Each integrating capacitor has an rppd resistor in series, a
+little above 1/(wt C). Its drop follows the same pulsed current as the op-amp's error, so the
 cancellation does not depend on D. It does not track wt, though: the product of rppd, C and the
-loop crossover is about 1.35 times its tt value at slow and 0.74 times at fast, so Q ends 1% low at
-slow and 3% high at fast, where D is smallest.
+loop crossover is about 1.35 times its tt value at slow and 0.74 times at fast, so Q comes out
+highest at fast, where D is smallest. With 670 Ohm the filter-only deck gave:
 
 =======  =====  ========  =======
 corner   D      Q before  Q after
@@ -120,9 +120,11 @@ slow     0.772  4.22      3.96
 fast     0.330  4.62      4.13
 =======  =====  ========  =======
 
-D at slow and fast keeps D / (R_u C) at its tt value. The filter op-amps' phase margin with the
-lead resistors is 67.3, 76.6 and 57.3 degrees at tt, slow and fast (70.4, 80.4 and 59.8 before).
-The output noise estimate at tt is 140.6 uV rms with both fixes.
+D at slow and fast keeps D / (R_u C) at its tt value. The whole circuit with 670 Ohm gave Q = 3.98,
+4.02 and 4.24 at tt, slow and fast, so fast missed the 5% row. The resistor is now 800 Ohm (rppd
+2u x 5.9u), and the whole circuit gives Q = 3.93, 3.98 and 4.18 (``make bench BENCH=whole`` at each
+corner on the netlists of the commit that made the change). The filter op-amps' phase margin is
+66.7 and 56.8 degrees at tt and fast (70.4 and 59.8 without the resistors).
 
 Runs that stopped at a comparator trip
 --------------------------------------
