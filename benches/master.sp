@@ -52,7 +52,10 @@ rt2 t2 trim2 1k
 rt3 t3 trim3 1k
 
 .control
+* The kit's PSP has no voltage limiting, and a comparator trip has no breakpoint, so the step is
+* held to 0.25 ns. At 2 ns the run at fast, code 13, stopped at a trip, and at 0.5 ns the run at
+* slow, code 3.
 save v(phi) v(vctrl) v(xloop.xmaster.lev_hi) v(xloop.xmaster.lev_lo) v(xloop.xmaster.vgm_p) v(xloop.xmaster.vgm_n)
-tran 1n 10u 0 2n
+tran 1n 10u 0 0.25n
 wrdata master.dat v(phi) v(vctrl) v(xloop.xmaster.lev_hi) v(xloop.xmaster.lev_lo) v(xloop.xmaster.vgm_p) v(xloop.xmaster.vgm_n)
 .endc

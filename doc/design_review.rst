@@ -223,8 +223,9 @@ finding below was checked before the design took its fix.
      - The named node is only the first node of the matrix. The kit's PSP has no voltage limiting,
        and a comparator trip has no breakpoint, so with a 2 ns step the first Newton iterates
        threw the latch's logic nodes to kilovolts, where NMOS gate current turned the solution to
-       NaN. The whole-circuit and start-up benches hold the maximum step to 0.5 ns, under which
-       every run that had stopped ran through. That lowers the odds of a stop and does not remove
-       them, so the case stays listed (``comparator_trip_stops``).
+       NaN. The whole-circuit and start-up benches hold the maximum step to 0.5 ns and the
+       tuning-loop bench to 0.25 ns, under which every run that had stopped ran through. That
+       lowers the odds of a stop and does not remove them (a tuning-loop run that passed at 2 ns
+       stopped at 0.5 ns), so the case stays listed (``comparator_trip_stops``).
      - ``whole`` and ``startup`` at every corner
 

@@ -155,13 +155,19 @@ With the whole circuit the same stop came at other times and corners: the whole-
 slow stopped at 2.98 us, and the start-up run at tt with en tied high stopped at 6.33 us, naming
 ibias again.
 
-Fix, in the benches: the whole-circuit and start-up benches hold the maximum step to 0.5 ns. Every
-run that had stopped then ran through (whole circuit at slow, tt and fast, start-up at tt), at about
-the same cost as before, because the trips dominate the step count. This lowers the odds of a stop
-and does not remove its cause, which lies in the model's missing limiting and in the retry, not in
-a node of the design: in a reduced deck at fast, iterates above 100 V still occurred at eight time
-points in 10 us at 0.5 ns, and at 0.25 ns one trip still went above 1 kV. The tuning-loop, noise
-and supply benches keep the 2 ns step, under which they ran at every corner.
+The tuning-loop bench stopped the same way in the sign-off run, at fast on code 13 (2.56 us).
+
+Mitigation, in the benches: the whole-circuit and start-up benches hold the maximum step to 0.5 ns,
+and the tuning-loop bench to 0.25 ns. Every run that had stopped then ran through (whole circuit at
+slow, tt and fast, start-up at every corner, the tuning loop at every corner and code), at about the
+same cost for the first two, because the trips dominate the step count, and at about 1.3 times the
+cost for the tuning loop. This lowers the odds of a stop and does not remove its cause, which lies
+in the model's missing limiting and in the retry, not in a node of the design. The tuning loop at
+0.5 ns shows it: the run at slow on code 3, which had passed at 2 ns, stopped at 2.51 us. In a
+reduced deck at fast, iterates above 100 V still occurred at eight time points in 10 us at 0.5 ns,
+and at 0.25 ns one trip still went above 1 kV. The noise and supply benches keep the 2 ns step,
+under which their short locked runs went through at every corner. The case stays in
+``signoff/pending`` as ``comparator_trip_stops``.
 
 Bench failures
 --------------
