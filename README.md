@@ -2,7 +2,7 @@
 
 sandbar-biquad is a 100 kHz, Q = 4 band-pass biquad macro for the IF of a narrowband sub-GHz
 receiver, in IHP SG13G2 on 1.2 V sg13_lv devices. It is a fully differential Brackett-Sedra biquad
-in switched-R-MOSFET-C form: every resistor is an rhigh resistor in series with an NMOS switch at an
+in switched-R-MOSFET-C form. Every resistor is an rhigh resistor in series with an NMOS switch at an
 op-amp virtual ground, and one switch duty cycle D sets every conductance to D/R. A master loop
 sets D so that a switched-R branch draws the same charge per clock period as a switched cap_cmim
 reference, so the centre frequency follows the 8 MHz clock and a capacitor ratio. A 4-bit binary
@@ -11,23 +11,29 @@ capacitor array in the reference is the production trim. No gate voltage is tune
 ## Block diagram
 
 ```
- inp/inn ─► sb_filter: 2 x sb_opamp integrators, 42 sb_sru units, 10 pF cap_cmim ─► outp/outn (2 pF)
+ inp/inn ─► sb_filter: 2 x sb_opamp integrators, sb_sru and sb_sru4 branches, 10 pF cap_cmim ─► outp/outn (2 pF)
                ▲ phi, phib (one duty cycle for every switch)
  clk ─► sb_dclatch: set pulse, reset blanking, NAND SR latch, matched drivers ◄─ sb_comp ◄─ sb_ramp
                │ phi                                                          ▲ vctrl
                ▼                                                              │
         sb_master: two sb_sru units against two Cref halves + trim[3:0], sb_opamp integrator
  ibias ─► sb_bias: mirrors, common-mode references, power-on reset
- en ─► sb_ctrl (logic, kit cells): synchroniser, saturating counter, run, ready
+ en ─► sb_ctrl (logic): synchroniser, saturating counter, run, ready
 ```
 
 | level | source | contents |
 |---|---|---|
 | `sandbar_biquad` | `spice/sandbar_biquad.spice` | top: bias, logic, loop, filter |
-| `sb_filter` | `spice/sb_filter.spice` | two integrators and their unit networks |
+| `sb_filter` | `spice/sb_filter.spice` | two integrators with lead resistors, their branches and bleeders |
 | `sb_loop` | `spice/sb_loop.spice` | master, ramp, comparator, latch |
-| leaves | `xschem/*.sch` | `sb_opamp`, `sb_sru`, `sb_master`, `sb_ramp`, `sb_comp`, `sb_dclatch`, `sb_bias` |
-| `sb_ctrl` | `rtl/sb_ctrl.sv` | synthesised by Yosys to kit cells and written as SPICE |
+| `sb_ctrl` | `spice/sb_ctrl.spice` | the logic in the analog benches: kit cells at its ports, bridges, d_cosim |
+| leaves | `xschem/*.sch` | `sb_opamp`, `sb_sru`, `sb_sru4`, `sb_master`, `sb_ramp`, `sb_comp`, `sb_dclatch`, `sb_bias` |
+| logic | `rtl/sb_ctrl.sv` | run by Icarus inside ngspice, and mapped by Yosys to kit cells |
+
+`sb_sru` is one unit (rhigh, a phi switch to the virtual ground and a phib switch to the op-amp's
+dump node). `sb_sru4` is a four-unit branch with its four resistors in series, then four switches in
+series on each phase, so that every switch sits at the virtual ground or the dump node. R_in, R_Q
+and the four-unit bleeders use it.
 
 ## Ports
 
@@ -44,42 +50,67 @@ capacitor array in the reference is the production trim. No gate voltage is tune
 
 ## Results
 
-The figures below are from the schematic (xschem netlists, junction areas from the kit's model,
-estimated wire loads), simulated in ngspice with `method=gear reltol=1e-4 rshunt=1e12`. Each names
-its run: "CI" is the `signoff run` of `.ci/run` on a clean clone of the final netlists (the
-stability figures come from the run of the final commit, which was still going when this table
-was written), and a "design run" is `make bench` on the netlists named beside it. Rows that are not met yet stand in
-`signoff/pending`.
+The figures below come from the schematics (xschem netlists, junction areas from the kit's model,
+estimated wire loads), simulated in ngspice with `method=gear reltol=1e-4 rshunt=1e12 xtrtol=7`,
+with the control logic event-driven in Icarus. They are from the sign-off run of `.ci/run` on a
+clean clone of commit 6c60342. Nothing is drawn yet, so no figure comes from an extracted layout,
+and the model is not built yet. The noise figure is a `.noise` estimate with each switched unit
+taken as R_u/D behind a closed switch, because ngspice has no periodic noise analysis.
 
-| figure | tt | slow | fast | limit | run |
-|---|---|---|---|---|---|
-| tone gain at 100 kHz (dB) | 0.82 | | | -1.5 to 1.5 at tt, -3 to 3 elsewhere | design run before the dump capacitors and the final bias block, stopped at 18.2 us; fit over 8.2 to 18.2 us, reltol 1e-3 |
-| locked duty cycle, code 3 / 8 / 13 | 0.487 / 0.510 / 0.538 | stopped | stopped at code 3 / 0.340 / 0.358 | 0.30 to 0.85 | CI |
-| loop settling from en to within 1% (us) | 4.06 | stopped | 3.94 | 20 | CI |
-| output noise, 10 kHz to 1 MHz (uV rms) | 146.2 | 124.3 | 174.5 | 200 | CI |
-| supply current (mA) | 0.880 | | | 1.1 at tt | CI |
-| filter op-amp phase margin, differential / common mode (deg) | 70.3 / 80.4 | 80.3 / 83.9 | 59.9 / 75.5 | 45 | CI of the final commit |
-| master op-amp phase margin, differential / common mode (deg) | 72.6 / 79.0 | 82.9 / 82.8 | 63.0 / 73.7 | 45 | the same |
-| latch: shortest phi-high from full overdrive (ns) | 13.06 | 18.49 | 11.58 | 8 (project row) | CI |
-| latch: duty cycle at vctrl = 0.02 V | 0.104 | 0.148 | 0.093 | 0.05 (project row) | CI |
+| figure | tt | slow | fast | limit |
+|---|---|---|---|---|
+| tone gain at 100 kHz (dB) | -0.30 | -0.34 | -0.07 | -1.5 to 1.5 at tt, -3 to 3 at every corner |
+| f0 from the same fit (kHz) | 101.42 | 101.16 | 101.28 | no row |
+| Q from the same fit | 3.93 | 3.98 | 4.18 | 3.8 to 4.2 (project row) |
+| locked duty cycle, code 3 / 8 / 13 | 0.487 / 0.510 / 0.538 | 0.722 / 0.757 / 0.797 | 0.324 / 0.339 / 0.358 | 0.30 to 0.85 |
+| loop settling from en to within 1% (us) | 4.06 | 3.56 | 3.94 | 20 |
+| output noise, 10 kHz to 1 MHz (uV rms) | 140.2 | 118.6 | 167.8 | 200 |
+| supply current (mA) | 0.880 | | | 1.1 at tt |
+| filter op-amp phase margin, differential / common mode (deg) | 66.7 / 80.2 | 75.9 / 83.8 | 56.8 / 75.1 | 45 |
+| master op-amp phase margin, differential / common mode (deg) | 72.6 / 79.0 | 82.9 / 82.8 | 63.0 / 73.7 | 45 |
+| start-up settling, en low / en tied high (us) | 4.51 / 5.01 | 6.31 / 6.81 | 4.01 / 4.51 | 20 |
+| four-unit branch, lowest / highest ratio over 0.35 to 0.60 V | 3.9992 / 4.0002 | 3.9986 / 3.9999 | 4.0014 / 4.0027 | 3.92 to 4.08 (project rows) |
+| latch: shortest phi-high from full overdrive (ns) | 13.06 | 18.49 | 11.58 | 8 (project row) |
+| latch: duty cycle at vctrl = 0.02 V | 0.104 | 0.148 | 0.093 | 0.05 (project row) |
 
-Every tuning-loop run at the slow corner and the one at the fast corner at code 3, the whole-circuit
-runs at the slow and fast corners and every start-up run stopped in ngspice with "timestep too
-small" at a clock edge, and the whole-circuit run at tt hit its 20-minute limit in that CI run.
-The failure notes (`doc/failures.rst`) say what was tried. Such a row shows no figure from CI here
-and is listed as not met.
+The planted fault (the latch's blanking capacitor drawn at 2u x 2u instead of 8u x 8u) was caught
+by the `latch_blanking` row. The start-up bench with the logic's power-on reset held inactive fails as it
+must (`doc/records/startup_dead_por.txt`).
 
-Nothing is drawn yet, and no figure comes from an extracted layout or from the model, which is
-not built yet. The noise figure is a `.noise` estimate with each switched unit taken as R_u/D
-behind a closed switch, because ngspice has no periodic noise analysis.
+The whole-circuit gain comes from a fit of the band-pass biquad itself (f0, Q and peak gain, with
+the initial state linear) to means over whole clock periods, from the time the duty cycle stays
+within 0.2% of its final value to the end of the 20 us run. On the tt run of the table the gain
+moves with the window's start as follows:
+
+| fit from (us) | gain (dB) | f0 (kHz) | Q | residual (mV rms) |
+|---|---|---|---|---|
+| 0.5 | -0.448 | 101.19 | 8.77 | 0.904 |
+| 1.0 | -0.344 | 101.31 | 5.31 | 0.463 |
+| 2.0 | -0.300 | 101.41 | 4.01 | 0.072 |
+| 3.0 | -0.297 | 101.41 | 3.99 | 0.047 |
+| 3.6 (the bench's start, D within 0.2%) | -0.299 | 101.42 | 3.93 | 0.032 |
+| 4.0 | -0.298 | 101.42 | 3.96 | 0.027 |
+| 6.0 | -0.295 | 101.42 | 3.90 | 0.011 |
+
+A window that starts before the loop has settled reads the last of the settling as response,
+which the residual shows. Q is pinned only by the filter's natural response, which decays in about
+15 us, so the bench also prints the Q of a window ending 4 us earlier (`q_early`) as its spread.
+
+Every row of the model, the agreement with the extracted master and the logic stands in
+`signoff/pending`, as do the cells and faults not built yet. The tuning-loop, whole-circuit and
+start-up benches run with a held maximum step, because the kit's PSP has no voltage limiting and a
+comparator trip without a breakpoint stopped some runs with "timestep too small". That lowers the
+odds of a stop and does not remove them; `doc/failures.rst` has the cause and the evidence.
 
 ## Use
 
     make sim     # the whole circuit at typical: 20 us with a 100 kHz tone, prints its figures
     make test    # measurement tests, then signoff run on every configuration in signoff/
 
-`make bench BENCH=master CORNER=slow` runs one bench at one corner while designing, and `make f0`
-prints the centre frequency from the whole circuit's phase at 100 kHz.
+`make bench BENCH=master CORNER=slow` runs one bench at one corner through `signoff sim`, and
+`make f0` prints the centre frequency, Q and gain of the biquad fitted to the whole-circuit run at
+tt. `make record-dead-por` repeats the start-up bench on a copy whose logic has no power-on reset
+and writes `doc/records/startup_dead_por.txt`; that run must fail, and it does.
 
 ## Sign-off
 
@@ -91,28 +122,28 @@ cell and planted fault that is not built yet, stands in `signoff/pending` with i
 ## CI time
 
 CI must stay within 180 core-minutes with faults and build, so that a 2-core machine finishes
-inside the 120-minute limit. It does not yet: a whole-circuit transient alone takes longer than the
-10 minutes on one core that the budget gives it, and this stands in `signoff/pending` as
-`ci_budget`. The table gives each bench's run time in the CI run of the final netlists on 8
-cores, each run sharing the machine with seven others, so a run alone is faster.
+inside the 120-minute limit. The table gives each bench's run time in the sign-off run of the
+table above, on 8 cores with up to six runs at once.
 
-| bench | runs | minutes per run | note |
-|---|---|---|---|
-| build (netlists, synthesis) and pytest | 1 | under 1 | |
-| master | 12 (three corners, codes 3, 8 and 13, and code 8 again for settling) | 18 to 20 at tt and fast | slow runs stop within 2 minutes |
-| whole | 3 | over 20 at tt, where that run hit its 20-minute limit | slow and fast runs stopped at 10.0 us and 9.1 us, after 20 and 18 minutes |
-| startup | 3 | all three stopped | at 5.9 us (tt), 9.9 us (slow) and 4.6 us (fast), after 28, 16 and 12 minutes |
-| noise | 3 | 8 to 9.5 | |
-| supply | 1 | 8.3 | |
-| stability | 3 | under 1 | |
-| latch | 3 | 1 | |
-| planted fault (latch at three corners) | 3 | 1 | |
+| bench | runs | minutes a run |
+|---|---|---|
+| build (netlists, Icarus, Yosys) and pytest | 1 | under 1 |
+| whole | 3 | 9.7 at tt, 10.3 at slow, 9.8 at fast |
+| master | 12 (three corners, codes 3, 8 and 13, and code 8 again for settling) | 3.3 to 3.6 |
+| startup (two transients a run) | 3 | 8.5 to 9.1 |
+| noise (short locked run, then .noise) | 3 | 1.7 to 2.0 |
+| supply | 1 | 1.8 |
+| latch | 3 | 0.8 |
+| stability | 3 | 0.1 |
+| branch | 3 | under 0.1 |
+| planted fault (latch at three corners) | 3 | 53 s in all |
 
-That run took 49.5 minutes on 8 cores. Its start-up runs were 16 us each, where the committed bench
-runs 12 us each, and the whole-circuit limit is now 75 minutes.
+That run took 16.7 minutes on 8 cores, 110 core-minutes in all with the build and the tests.
+The whole-circuit run is over the 10 minutes on one core that the plan gives it at the slow
+corner, which stands in `signoff/pending` as `ci_budget`.
 
 ## Packages
 
-The measurement code uses numpy and pytest from PyPI. The EDA tools (ngspice, xschem, Yosys with
-read_slang, Icarus Verilog) come with the machine; `.ci/run` installs Debian's packages of any that
-is missing.
+The measurement code uses numpy and pytest from PyPI. The EDA tools (ngspice with d_cosim, xschem,
+Yosys with read_slang, Icarus Verilog) come with the machine; `.ci/run` installs Debian's packages
+of any that is missing.
