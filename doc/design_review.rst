@@ -2,7 +2,8 @@ Design review
 =============
 
 Before design work, reviewers who had no part in the plan worked concrete cases through it by hand.
-A second reading of the plan and the specification followed, again without simulation. The tables
+A second reading of the plan and the specification followed, again without simulation. The first
+circuit was then reviewed from its netlists and runs. The tables
 keep each failing case, its severity, the fix in the design and the run that covers it. Where no
 run covers a case yet, the reason is given and the item stands in ``signoff/pending``.
 

@@ -153,7 +153,7 @@ comparator's middle inverter alone).
 
 With the whole circuit the same stop came at other times and corners: the whole-circuit run at
 slow stopped at 2.98 us, and the start-up run at tt with en tied high stopped at 6.33 us, naming
-ibias again.
+ibias again, both at the 2 ns step.
 
 The tuning-loop bench stopped the same way in the sign-off run, at fast on code 13 (2.56 us).
 
@@ -177,8 +177,8 @@ Bench failures
   moved the stop but did not cure it. The power-on reset's delay device also went from 0.5u/80u to
   0.5u/20u (with 3.8 pF in place of 2 pF to keep the release delay), because its node was held so
   weakly, and the benches keep ``rshunt=1e12`` (a 1 TOhm shunt on every node), far below any
-  conductance of the circuit. The stops that remained with the logic event-driven are the next
-  section's.
+  conductance of the circuit. The stops that remained with the logic event-driven are described
+  under "Runs that stopped at a comparator trip".
 - On the way, the benches' bias source became a PMOS mirror on its own supply with 1 pF of pad
   capacitance (``benches/bias_source.spice``), the bias block's cascode mirror became a plain
   long-channel mirror, and the comparator and ramp got a 0.6 pF bypass on their bias pins against
@@ -197,8 +197,8 @@ Bench failures
   sample, so the 8 MHz switching ripple on the low-pass outputs and the master read as a level that
   never settled. It now averages each common mode over whole clock periods first.
 - The noise bench's short locked run included the corner's header before the bench fixture, whose
-  ``.param vdd=1.2`` then won, so that run ran at 1.2 V at every corner. The header now comes last
-  in every deck a command bench writes.
+  ``.param vdd=1.2`` then won, so that run ran at 1.2 V at every corner. The header now comes after
+  every file that sets vdd for plain runs.
 - The first biquad fit resampled the run on a uniform grid, and the 8 MHz ripple alone pulled the
   gain 0.2 dB low for a 1 to 12 us window on a synthetic run. The fit now works on means over whole
   clock periods, which remove the ripple and its harmonics exactly.
