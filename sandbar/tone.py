@@ -19,28 +19,6 @@ class Biquad:
     residual: float  # V rms
 
 
-def _uniform(time, values, start, stop, count):
-    if start < time[0] or stop > time[-1] or stop <= start:
-        raise MeasureError(f"the window {start:.4g} to {stop:.4g} s is not inside the run ({time[0]:.4g} to {time[-1]:.4g} s)")
-    grid = np.linspace(start, stop, count)
-    return grid, np.interp(grid, time, values)
-
-
-def _solve(columns, values):
-    coefficients, *_ = np.linalg.lstsq(columns, values, rcond=None)
-    residual = values - columns @ coefficients
-    return coefficients, float(residual @ residual)
-
-
-def tone(time, values, frequency, start, stop, count=4000):
-    """Amplitude and phase (rad, of a cosine) of a tone at a known frequency, plus an offset."""
-    grid, samples = _uniform(time, values, start, stop, count)
-    w = 2 * math.pi * frequency
-    columns = np.column_stack([np.ones_like(grid), np.cos(w * grid), np.sin(w * grid)])
-    (offset, a, b), _ = _solve(columns, samples)
-    return math.hypot(a, b), math.atan2(-b, a)
-
-
 def band_pass(frequency, f0, q):
     """H(j 2 pi f) of the band-pass of unit peak gain, (w0/Q) s / (s^2 + (w0/Q) s + w0^2)."""
     s = 2j * math.pi * frequency
@@ -155,12 +133,6 @@ def biquad(time, source, output, frequency, period, start, stop=None, centre=CEN
     f0, q = np.exp(point)
     return Biquad(f0=float(f0), q=float(q), gain_db=20 * math.log10(abs(response)),
                   phase=math.atan2(response.imag, response.real), residual=math.sqrt(residual @ residual / count))
-
-
-def gain_db(output_amplitude, input_amplitude):
-    if not input_amplitude > 0 or not output_amplitude > 0:
-        raise MeasureError(f"amplitudes must be positive: out {output_amplitude}, in {input_amplitude}")
-    return 20 * math.log10(output_amplitude / input_amplitude)
 
 
 def wrapped(phase):

@@ -7,7 +7,6 @@ module sb_ctrl_cosim (
 );
 
   logic powered = 1'b0;
-  logic en_tied_high;
   logic clk;
   logic en;
   logic por;
@@ -19,17 +18,14 @@ module sb_ctrl_cosim (
   // The kit inverters in front invert each input. Below the supply threshold the logic has no
   // defined input at all, so every input is unknown there and the registers keep whatever they
   // hold. A bridge that reads between its thresholds gives the inactive level of por and of the
-  // clock, so the wrapper never hands out a reset or an edge that the circuit does not make. An
-  // unknown en reads 1 where the bench ties en to the supply.
-  initial begin
-    en_tied_high = $test$plusargs("en_tied_high");
-    #0.001 powered = 1'b1;
-  end
+  // clock, so the wrapper never hands out a reset or an edge that the circuit does not make. An en
+  // between the thresholds reads low.
+  initial #0.001 powered = 1'b1;
 
   wire supply_good = powered && in[3] === 1'b1;
 
   assign clk = supply_good ? in[0] === 1'b0 : 1'bx;
-  assign en  = supply_good ? in[1] === 1'b0 || (en_tied_high && in[1] !== 1'b1) : 1'bx;
+  assign en  = supply_good ? in[1] === 1'b0 : 1'bx;
   assign por = supply_good ? in[2] === 1'b0 : 1'bx;
 
   sb_ctrl control (
