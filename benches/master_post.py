@@ -9,6 +9,7 @@ from sandbar import duty  # noqa: E402
 from sandbar.waveform import MeasureError, read  # noqa: E402
 
 EN_RISES = 200e-9
+GUARD = 2e-9
 
 try:
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -29,3 +30,8 @@ ground = (waves["ground_p"][tail] + waves["ground_n"][tail]) / 2
 print(f"level_ripple_mv = {ripple * 1e3:.3f}")
 print(f"ground_mean_v = {np.mean(ground):.4f}")
 print(f"ground_ripple_mv = {np.ptp(ground) * 1e3:.3f}")
+
+# While phi is high the units conduct, and only then does the virtual grounds' level matter; the
+# spikes at the edges come while no unit conducts.
+conducting = duty.inside_high(time, waves["phi"], vdd, GUARD) & tail
+print(f"ground_conducting_ripple_mv = {np.ptp(ground[conducting[tail]]) * 1e3:.3f}")

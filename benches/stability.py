@@ -4,7 +4,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from sandbar import command, stability  # noqa: E402
+from sandbar import command, netlist, stability  # noqa: E402
 from sandbar.waveform import MeasureError  # noqa: E402
 
 try:
@@ -14,6 +14,13 @@ except MeasureError as error:
 FOLDER, HEADER, NETLIST, VDD = CORNER.folder, CORNER.header, CORNER.netlist, CORNER.vdd
 SWEEP = "dec 40 1k 2g"
 HOLD = 0.25  # virtual-ground level held at DC where an integrator has no DC feedback
+
+# The master's integrator by net name: its output and input nets, the prefix of its inner nets in the flat
+# netlist, and the supply and bias nets its own devices reach.
+MASTER_OPAMP = "xa"
+MASTER_OUTPUTS = ["mo_p", "vctrl"]
+MASTER_INPUTS = ["vgm_p", "vgm_n"]
+MASTER_FIXED = ["vdd", "vss", "ibias", "vcm"]
 PROBES = ["load_p", "load_n", "drive_p", "drive_n", "series_p", "series_n"]
 
 
@@ -116,6 +123,34 @@ def probed_copy(name, ports, body, instance, opamp_ports, hold):
     return probed, text, extra, (load_p, load_n)
 
 
+def probed_master(ports, body):
+    """sb_master with its integrator's loops broken at the output nets, found by net name.
+
+    The drawn master is extracted flat, so the schematic's op-amp instance is flattened first with the
+    same net names as the extraction gives, and both go through one path.
+    """
+    if any(line.split()[:1] and line.split()[0].lower() == MASTER_OPAMP for line in body):
+        body = netlist.flatten(body, MASTER_OPAMP, opamp_ports, opamp_body)
+    try:
+        lines, _ = netlist.split_outputs(body, MASTER_OUTPUTS, MASTER_OPAMP, MASTER_FIXED)
+    except MeasureError as error:
+        fail(f"sb_master: {error}")
+    nets = {node for line in lines for node in netlist.element_nodes(line)}
+    missing = [net for net in MASTER_INPUTS if net not in nets]
+    if missing:
+        fail(f"sb_master has no net {', '.join(missing)}")
+    load_p, load_n = MASTER_OUTPUTS
+    lines += ["* LOOP PROBE",
+              f"vprobe_p {load_p} {load_p}_drive dc 0 ac 0",
+              f"vprobe_n {load_n} {load_n}_drive dc 0 ac 0",
+              f"iprobe_p 0 {load_p} dc 0 ac 0",
+              f"iprobe_n 0 {load_n} dc 0 ac 0"]
+    extra = [net for net in [*MASTER_OUTPUTS, *MASTER_INPUTS] if net not in ports]
+    probed = "sb_master_probe"
+    text = "\n".join([f".subckt {probed} {' '.join(ports + extra)}", *lines, f".ends {probed}"]) + "\n"
+    return probed, text, extra, (load_p, load_n)
+
+
 # DECKS
 def filter_fixture(cell, extra, phi_high):
     ports = " ".join(["inp inn outp outn phi phib vcm_f ib_fa ib_fb vdd vss", *extra])
@@ -149,7 +184,7 @@ rm_r ib_ramp vdd 10k
 * START-UP HINTS
 * At slow the operating point of the phi-low state does not converge without these.
 .nodeset v(mo_p)=0.3 v(vctrl)=0.3 v(ibias)=0.55 v(xbias.mirror)=0.32 v(ib_m)=0.68
-.nodeset v(xdut.xa.tail)=0.73 v(xdut.xa.o1p)=0.36 v(xdut.xa.o1n)=0.36 v(xdut.xa.cmfb)=0.33
+.nodeset v(xdut.xa_tail)=0.73 v(xdut.xa_o1p)=0.36 v(xdut.xa_o1n)=0.36 v(xdut.xa_cmfb)=0.33
 .nodeset v(xdut.dump_m)=0.25 v(xdut.ca)=0.25 v(xdut.cb)=0.25
 .nodeset {nodesets}
 """
@@ -252,17 +287,17 @@ def margins(name):
 
 
 # RUNS
-netlist = netlist_text(NETLIST)
-opamp_ports, opamp_body = subcircuit(netlist, "sb_opamp")
+circuit = netlist_text(NETLIST)
+opamp_ports, opamp_body = subcircuit(circuit, "sb_opamp")
 opamp_split = split_opamp(opamp_ports, opamp_body)
 filter_ports, filter_body = subcircuit((ROOT / "spice/sb_filter.spice").read_text(), "sb_filter")
-master_ports, master_body = subcircuit(netlist, "sb_master")
+master_ports, master_body = subcircuit(circuit, "sb_master")
 levels = {
     "filter": dict(ports=filter_ports, body=filter_body, library=f".include {ROOT}/spice/sb_filter.spice",
                    fixture=filter_fixture, name="sb_filter", instances=["xa", "xb"],
                    top="inp inn outp outn phi phib vcm_f ib_fa ib_fb vdd vss".split()),
     "master": dict(ports=master_ports, body=master_body, library="", fixture=master_fixture, name="sb_master",
-                   instances=["XA"], top="phi phib vdd vss vss vss vdd vcm_m ib_m vctrl vdd vss".split()),
+                   instances=[MASTER_OPAMP], top="phi phib vdd vss vss vss vdd vcm_m ib_m vctrl vdd vss".split()),
 }
 if len(levels["filter"]["top"]) != len(filter_ports) or len(levels["master"]["top"]) != len(master_ports):
     fail("a level's port count differs from the one this bench connects")
@@ -274,8 +309,11 @@ try:
         for instance in settings["instances"]:
             for phi_high in (True, False):
                 hold = level == "master" or not phi_high
-                cell, text, extra, loads = probed_copy(settings["name"], settings["ports"], settings["body"],
-                                                       instance, opamp_ports, hold)
+                if level == "master":
+                    cell, text, extra, loads = probed_master(settings["ports"], settings["body"])
+                else:
+                    cell, text, extra, loads = probed_copy(settings["name"], settings["ports"], settings["body"],
+                                                           instance, opamp_ports, hold)
                 held = [net for net in extra if net not in loads]
                 nodes = {"load": [top_node(net, settings["ports"], extra, settings["top"]) for net in loads],
                          "drive": [f"xdut.{net}_drive" for net in loads]}

@@ -24,6 +24,8 @@ try:
     # The fit averages over whole clock periods, measured on phi, which removes the switching ripple.
     period = (starts[-1] - starts[0]) / (len(starts) - 1)
 
+    rise, fall = duty.edge_times(time, waves["phi"], vdd)
+
     fit = tone.biquad(time, waves["source"], waves["output"], FREQUENCY, period, start)
     early = tone.biquad(time, waves["source"], waves["output"], FREQUENCY, period, start, time[-1] - EARLIER)
 except (MeasureError, KeyError, ValueError) as error:
@@ -34,3 +36,6 @@ print(f"f0_khz = {fit.f0 / 1e3:.3f}")
 print(f"q = {fit.q:.3f}")
 print(f"residual_mv = {fit.residual * 1e3:.3f}")
 print(f"q_early = {early.q:.3f}")
+print(f"phi_width_ns = {duty.final_duty(duties) * period * 1e9:.3f}")
+print(f"phi_rise_ns = {rise * 1e9:.3f}")
+print(f"phi_fall_ns = {fall * 1e9:.3f}")

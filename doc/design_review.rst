@@ -96,8 +96,8 @@ Second review
        and below the virtual ground, and one unit per side runs from the same two levels, so
        neither branch injects common-mode charge and the master needs no bleeders.
      - ``master`` prints the virtual-ground common mode and its ripple (``ground_mean_v``,
-       ``ground_ripple_mv``); the ripple reads 25 mV peak to peak at tt and is not explained yet,
-       so the case is listed
+       ``ground_ripple_mv``, ``ground_conducting_ripple_mv``). The 25 to 28 mV are spikes at the
+       edges, explained in the design failure notes (Virtual-ground common-mode spikes)
    * - 2
      - With en low the op-amps are off and the units pull the outputs to vss; the integrating
        capacitors carry the virtual grounds below vss, and a PMOS input gate sees more than the

@@ -169,6 +169,27 @@ and at 0.25 ns one trip still went above 1 kV. The noise and supply benches keep
 under which their short locked runs went through at every corner. The case stays in
 ``signoff/pending`` as ``comparator_trip_stops``.
 
+Virtual-ground common-mode spikes
+---------------------------------
+
+The master bench printed a common-mode ripple of 25 to 28 mV peak to peak on the master's virtual
+grounds, although its two Cref halves and its two units draw no net common-mode charge. A run of the
+master bench at tt, code 8, with every master node saved (6 us, the last periods read at 5 us) shows
+three short spikes in each period and a flat level in between:
+
+- phi's fall pulls both virtual grounds down by 18 mV for about 1 ns, by the turn-off charge of the
+  units' phi switches;
+- the Cref transfer at p2's rise pulls the common mode down by 16 mV for about 2 ns, because the
+  op-amp's output common mode dips while its outputs slew and the virtual grounds follow it through
+  the integrating capacitors. Nothing else holds the virtual grounds' common mode;
+- p2's fall, while phi is high, pulls it down by 4.5 mV for about 1 ns.
+
+The first two come while no unit conducts. The third comes while the units conduct, but each unit's
+current changes by the same amount, so the differential charge does not move, and the switches'
+on-resistance moves by a share of a percent for a nanosecond. We keep the design as it is. The
+bench now also prints the common-mode ripple while phi is high, 2 ns clear of its edges
+(``ground_conducting_ripple_mv``, 7.9 mV in the same run), beside the full figure.
+
 Bench failures
 --------------
 

@@ -47,3 +47,39 @@ def settle_of_level(time, values, start, tolerance, window):
     if len(outside) and time[outside[-1]] >= time[-1] - window:
         raise MeasureError("the level has not settled within the run")
     return 0.0 if not len(outside) else max(0.0, float(time[outside[-1] + 1] - start))
+
+
+def edge_times(time, phi, vdd, count=16):
+    """Mean 10% to 90% rise and fall times of phi over its last count whole edges."""
+    low, high = 0.1 * vdd, 0.9 * vdd
+    result = []
+    for rising in (True, False):
+        first, second = (low, high) if rising else (high, low)
+        starts = crossings(time, phi, first, rising)
+        ends = crossings(time, phi, second, rising)
+        spans = []
+        for start in starts:
+            after = ends[ends > start]
+            if len(after):
+                spans.append(after[0] - start)
+        if len(spans) < count:
+            raise MeasureError(f"phi has only {len(spans)} whole {'rising' if rising else 'falling'} edges")
+        spans = np.array(spans[-count:])
+        if np.any(spans > 0.25 * np.median(np.diff(starts))):
+            raise MeasureError("an edge of phi takes longer than a quarter period")
+        result.append(float(np.mean(spans)))
+    return tuple(result)
+
+
+def inside_high(time, phi, vdd, guard):
+    """Mask of the samples while phi is high, guard seconds clear of both of its edges."""
+    rises = crossings(time, phi, vdd / 2, True)
+    falls = crossings(time, phi, vdd / 2, False)
+    mask = np.zeros(len(time), dtype=bool)
+    for rise in rises:
+        after = falls[falls > rise]
+        if len(after):
+            mask |= (time > rise + guard) & (time < after[0] - guard)
+    if not mask.any():
+        raise MeasureError("phi is never high for longer than twice the guard time")
+    return mask

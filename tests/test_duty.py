@@ -73,3 +73,55 @@ def test_level_settling():
     values = 0.45 - 0.2 * np.exp(-time / 1e-6)
     settle = duty.settle_of_level(time, values, 0.0, 0.02, 2e-6)
     assert settle == pytest.approx(-1e-6 * np.log(0.02 * 0.45 / 0.2), rel=0.02)
+
+
+def trapezoid(periods, rise, fall, vdd=1.2, high=64e-9):
+    """phi with linear edges of the given 0 to vdd durations."""
+    time, values = [], []
+    for k in range(periods):
+        start = k * PERIOD
+        for t, v in [(start, 0), (start + rise, vdd), (start + high, vdd), (start + high + fall, 0)]:
+            time.append(t)
+            values.append(v)
+    return np.array(time), np.array(values, dtype=float)
+
+
+def test_edge_times_of_known_edges():
+    time, values = trapezoid(20, 0.5e-9, 0.25e-9)
+    rise, fall = duty.edge_times(time, values, 1.2)
+    assert rise == pytest.approx(0.4e-9, rel=1e-6)
+    assert fall == pytest.approx(0.2e-9, rel=1e-6)
+
+
+def test_edge_times_keep_rise_and_fall_apart():
+    time, values = trapezoid(20, 0.25e-9, 0.5e-9)
+    rise, fall = duty.edge_times(time, values, 1.2)
+    assert rise == pytest.approx(0.2e-9, rel=1e-6)
+    assert fall == pytest.approx(0.4e-9, rel=1e-6)
+
+
+def test_edge_times_need_enough_edges():
+    time, values = trapezoid(5, 0.5e-9, 0.25e-9)
+    with pytest.raises(MeasureError):
+        duty.edge_times(time, values, 1.2)
+
+
+def test_edge_times_of_a_flat_phi_fail():
+    time = np.linspace(0, 3e-6, 1000)
+    with pytest.raises(MeasureError):
+        duty.edge_times(time, np.full_like(time, 0.6), 1.2)
+
+
+def test_inside_high_keeps_clear_of_the_edges():
+    time = np.linspace(0, 20 * PERIOD, 200001)
+    values = np.interp(time, *trapezoid(21, 0.5e-9, 0.5e-9))
+    mask = duty.inside_high(time, values, 1.2, 2e-9)
+    inside = time[mask] % PERIOD
+    assert inside.min() == pytest.approx(2.25e-9, abs=2e-11)
+    assert inside.max() == pytest.approx(64.25e-9 - 2e-9, abs=2e-11)
+
+
+def test_inside_high_of_a_flat_phi_fails():
+    time = np.linspace(0, 3e-6, 1000)
+    with pytest.raises(MeasureError):
+        duty.inside_high(time, np.zeros_like(time), 1.2, 2e-9)
