@@ -157,7 +157,8 @@ def post_figures(folder, output):
     done = post(folder)
     assert done.returncode == 0, done.stderr
     figures = {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.splitlines())}
-    assert list(figures) == ["gain_db", "f0_khz", "q", "residual_mv", "q_early"]
+    assert list(figures) == ["gain_db", "f0_khz", "q", "residual_mv", "q_early", "phi_width_ns", "phi_rise_ns",
+                             "phi_fall_ns"]
     return figures
 
 
@@ -170,6 +171,9 @@ def test_post_starts_after_lock(tmp_path):
     assert figures["q"] == pytest.approx(4.75, rel=0.05)
     assert figures["q_early"] == pytest.approx(4.75, rel=0.05)
     assert figures["residual_mv"] < 0.02 * RIPPLE * 1e3
+    assert figures["phi_width_ns"] == pytest.approx(62.5, abs=0.01)
+    assert figures["phi_rise_ns"] == pytest.approx(4.0, abs=0.3)
+    assert figures["phi_fall_ns"] == pytest.approx(4.0, abs=0.3)
 
 
 def test_post_early_window_ends_four_us_before_the_run(tmp_path):
