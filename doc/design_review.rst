@@ -117,7 +117,7 @@ Second review
      - misses a row
      - ``whole`` fits f0 from the biquad's response over the run (``make f0``). The phi width at
        the loaded switches is printed by ``whole`` (``phi_width_ns``, ``phi_rise_ns``,
-       ``phi_fall_ns``): 64.14 ns with 0.21 ns and 0.19 ns edges at tt. Filter and master hang on one
+       ``phi_fall_ns``): 64.14 ns with 0.21 ns and 0.19 ns edges at tt (signoff sim of commit 713096a). Filter and master hang on one
        phi net in these netlists, so the width is the same at both; the edge skew that wiring
        resistance adds needs the drawn top level.
      - ``whole`` prints ``f0_khz`` and phi's width
