@@ -6,11 +6,12 @@ PYTHON ?= python3
 LEAVES := sb_opamp sb_sru sb_sru4 sb_master sb_ramp sb_comp sb_dclatch sb_bias
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile $(KIT)/libs.tech/xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
+XSCHEM_LVS := xschem -n -s -q -x --rcfile $(KIT)/libs.tech/xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory; set lvs_ignore 1'
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists logic sim f0 bench record-dead-por test clean
 
-all: netlists logic build/netlist/leaves.spice
+all: netlists logic build/netlist/leaves.spice build/netlist/sb_master_lvs.spice build/gds/sb_master.gds
 
 netlists: $(NETLISTS)
 
@@ -23,6 +24,31 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 
 build/netlist/leaves.spice: $(NETLISTS)
 	@printf '.include %s\n' $(NETLISTS) > $@
+
+# LVS netlist of the master: xschem leaves out the cparasitic wire loads, which carry lvs_ignore=open.
+LVS_PARTS := sb_master sb_opamp sb_sru
+build/netlist/sb_master_lvs.spice: $(LVS_PARTS:%=xschem/%.sch) $(wildcard xschem/*.sym)
+	@mkdir -p $(@D)/lvs $(HOME)/.xschem
+	for cell in $(LVS_PARTS); do \
+	  $(XSCHEM_LVS) -o $(@D)/lvs -N $$cell.spice xschem/$$cell.sch || exit 1; \
+	  grep -q "^\.subckt $$cell" $(@D)/lvs/$$cell.spice || { echo "$$cell: no LVS netlist"; exit 1; }; \
+	done
+	cat $(LVS_PARTS:%=$(@D)/lvs/%.spice) > $@
+	@! grep -qi cparasitic $@ || { echo "$@: wire loads left in"; rm -f $@; exit 1; }
+
+# LAYOUT
+# Magic draws the master with the kit's generators; KLayout then adds the EXTBlock and nSD that Magic leaves off rhigh and rppd.
+MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= /opt/eda/bin/python3
+build/gds/sb_master.gds: layout/sb_master.tcl layout/resistor_layers.py
+	@mkdir -p build/gds/magic
+	cd build/gds/magic && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/sb_master.tcl > sb_master.log 2>&1 < /dev/null
+	@grep -q '^LAYOUT WRITTEN' build/gds/magic/sb_master.log || { tail -20 build/gds/magic/sb_master.log; exit 1; }
+	$(PYTHON_EXE) layout/resistor_layers.py build/gds/magic/sb_master.gds $@
+
+doc/plots/sb_master_layout.png: build/gds/sb_master.gds layout/plot_layout.py
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) layout/plot_layout.py $< $@
 
 # LOGIC
 # The analog benches run sb_ctrl event-driven in Icarus through d_cosim; Yosys maps it to kit cells.

@@ -170,43 +170,43 @@ C {sg13g2_pr/cap_cmim.sym} 1400 2200 0 0 {name=CSN model=cap_cmim w=14.0e-6 l=14
 C {lab_pin.sym} 1400 2170 0 0 {name=l99 lab=outn}
 C {lab_pin.sym} 1400 2230 0 0 {name=l100 lab=cms}
 T {matched to CSP} 1420 2240 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 0 2500 0 0 {name=CP_IBIAS model=cparasitic C=3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 0 2500 0 0 {name=CP_IBIAS lvs_ignore=open model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 0 2470 0 0 {name=l101 lab=ibias}
 C {lab_pin.sym} 0 2530 0 0 {name=l102 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 2500 0 0 {name=CP_TAIL model=cparasitic C=3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 200 2500 0 0 {name=CP_TAIL lvs_ignore=open model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 200 2470 0 0 {name=l103 lab=tail}
 C {lab_pin.sym} 200 2530 0 0 {name=l104 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 2500 0 0 {name=CP_O1P model=cparasitic C=3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 400 2500 0 0 {name=CP_O1P lvs_ignore=open model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 400 2470 0 0 {name=l105 lab=o1p}
 C {lab_pin.sym} 400 2530 0 0 {name=l106 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 2500 0 0 {name=CP_O1N model=cparasitic C=3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 600 2500 0 0 {name=CP_O1N lvs_ignore=open model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 600 2470 0 0 {name=l107 lab=o1n}
 C {lab_pin.sym} 600 2530 0 0 {name=l108 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 2500 0 0 {name=CP_ZP model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 800 2500 0 0 {name=CP_ZP lvs_ignore=open model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 800 2470 0 0 {name=l109 lab=zp}
 C {lab_pin.sym} 800 2530 0 0 {name=l110 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 2500 0 0 {name=CP_ZN model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1000 2500 0 0 {name=CP_ZN lvs_ignore=open model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1000 2470 0 0 {name=l111 lab=zn}
 C {lab_pin.sym} 1000 2530 0 0 {name=l112 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 2500 0 0 {name=CP_OUTP model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1200 2500 0 0 {name=CP_OUTP lvs_ignore=open model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1200 2470 0 0 {name=l113 lab=outp}
 C {lab_pin.sym} 1200 2530 0 0 {name=l114 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1400 2500 0 0 {name=CP_OUTN model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1400 2500 0 0 {name=CP_OUTN lvs_ignore=open model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1400 2470 0 0 {name=l115 lab=outn}
 C {lab_pin.sym} 1400 2530 0 0 {name=l116 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 2800 0 0 {name=CP_CMS model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 0 2800 0 0 {name=CP_CMS lvs_ignore=open model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 0 2770 0 0 {name=l117 lab=cms}
 C {lab_pin.sym} 0 2830 0 0 {name=l118 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 2800 0 0 {name=CP_ETAIL model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 200 2800 0 0 {name=CP_ETAIL lvs_ignore=open model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 200 2770 0 0 {name=l119 lab=etail}
 C {lab_pin.sym} 200 2830 0 0 {name=l120 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 2800 0 0 {name=CP_CMFB model=cparasitic C=3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 400 2800 0 0 {name=CP_CMFB lvs_ignore=open model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 400 2770 0 0 {name=l121 lab=cmfb}
 C {lab_pin.sym} 400 2830 0 0 {name=l122 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 2800 0 0 {name=CP_CMR model=cparasitic C=1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 600 2800 0 0 {name=CP_CMR lvs_ignore=open model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 600 2770 0 0 {name=l123 lab=cmr}
 C {lab_pin.sym} 600 2830 0 0 {name=l124 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 2800 0 0 {name=CP_NBIAS model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 800 2800 0 0 {name=CP_NBIAS lvs_ignore=open model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 800 2770 0 0 {name=l125 lab=nbias}
 C {lab_pin.sym} 800 2830 0 0 {name=l126 lab=vss}
 T {Wire loads: cap_cpara of 1 to 5 fF on every internal net and output} 0 2120 0 0 0.2 0.2 {}

@@ -26,7 +26,7 @@ C {lab_pin.sym} 20 170 0 0 {name=l8 lab=x}
 C {lab_pin.sym} 20 230 0 0 {name=l9 lab=dump}
 C {lab_pin.sym} 20 200 0 0 {name=l10 lab=vss}
 T {equal to M1, so the resistor sees the same load in both phases} 40 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 200 -100 0 0 {name=C1 model=cparasitic C=3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 200 -100 0 0 {name=C1 lvs_ignore=open model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 200 -130 0 0 {name=l11 lab=x}
 C {lab_pin.sym} 200 -70 0 0 {name=l12 lab=vss}
 T {wire load of the switch node} 220 -110 0 0 0.2 0.2 {}
