@@ -16,11 +16,12 @@ SWEEP = "dec 40 1k 2g"
 HOLD = 0.25  # virtual-ground level held at DC where an integrator has no DC feedback
 
 # The master's integrator by net name: its output and input nets, the prefix of its inner nets in the flat
-# netlist, and the supply and bias nets its own devices reach.
+# netlist, the supply and bias nets its own devices reach, and its common-mode sense net.
 MASTER_OPAMP = "xa"
 MASTER_OUTPUTS = ["mo_p", "vctrl"]
 MASTER_INPUTS = ["vgm_p", "vgm_n"]
 MASTER_FIXED = ["vdd", "vss", "ibias", "vcm"]
+MASTER_SENSE = ["xa_cms"]
 PROBES = ["load_p", "load_n", "drive_p", "drive_n", "series_p", "series_n"]
 
 
@@ -132,7 +133,7 @@ def probed_master(ports, body):
     if any(line.split()[:1] and line.split()[0].lower() == MASTER_OPAMP for line in body):
         body = netlist.flatten(body, MASTER_OPAMP, opamp_ports, opamp_body)
     try:
-        lines, _ = netlist.split_outputs(body, MASTER_OUTPUTS, MASTER_OPAMP, MASTER_FIXED)
+        lines, _ = netlist.split_outputs(body, MASTER_OUTPUTS, MASTER_OPAMP, MASTER_FIXED, MASTER_SENSE)
     except MeasureError as error:
         fail(f"sb_master: {error}")
     nets = {node for line in lines for node in netlist.element_nodes(line)}

@@ -48,41 +48,43 @@ def flatten(body, instance, ports, inner):
     return lines
 
 
-def split_outputs(body, outputs, prefix, fixed):
+def split_outputs(body, outputs, prefix, fixed, sense):
     """Move an amplifier's driving elements off its output nets, found by net name in a flat netlist.
 
     An element on an output net belongs to the amplifier when every other node it touches is one of the
     amplifier's inner nets (named PREFIX_...) or a supply or bias net in fixed; those elements move to
-    OUTPUT_drive. The common-mode sense network, the elements joining an output to an inner net that the
-    other output also reaches, stays on the output net with the load, so its loop is broken too.
+    OUTPUT_drive. Elements that join an output to a common-mode sense net stay on the output net with
+    the load, so the common-mode loop is broken too. The sense nets are named, because an extracted
+    netlist couples each output to the other side's inner nets as well.
     Returns the new lines and the number of elements moved from each output.
     """
     outputs = [net.lower() for net in outputs]
     fixed = {net.lower() for net in fixed}
+    sense = {net.lower() for net in sense}
     prefix = prefix.lower() + "_"
-    reached = {net: set() for net in outputs}
-    for line in body:
-        nodes = element_nodes(line)
-        for net in outputs:
-            if net in nodes:
-                reached[net] |= {node for node in nodes if node.startswith(prefix)}
-    sense = set.intersection(*reached.values()) if reached else set()
+    nets = {node for line in body for node in element_nodes(line)}
+    missing = sorted((set(outputs) | sense) - nets)
+    if missing:
+        raise MeasureError(f"no net {', '.join(missing)} in the netlist")
 
-    lines, moved = [], {net: 0 for net in outputs}
+    lines, moved, sensing = [], {net: 0 for net in outputs}, {net: 0 for net in outputs}
     for line in body:
         nodes = element_nodes(line)
         touched = [net for net in outputs if net in nodes]
         if len(touched) == 1:
             net = touched[0]
             others = [node for node in nodes if node != net]
-            inside = all(node.startswith(prefix) or node in fixed for node in others)
-            if inside and not set(others) & sense:
+            if set(others) & sense:
+                sensing[net] += 1
+            elif all(node.startswith(prefix) or node in fixed for node in others):
                 line = with_nodes(line, [f"{net}_drive" if node == net else node for node in nodes])
                 moved[net] += 1
         lines.append(line)
-    for net, count in moved.items():
-        if count == 0:
+    for net in outputs:
+        if moved[net] == 0:
             raise MeasureError(f"no element of the amplifier drives {net}")
+        if sensing[net] == 0:
+            raise MeasureError(f"no sense element joins {net} to {', '.join(sorted(sense))}")
     return lines, moved
 
 

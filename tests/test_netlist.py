@@ -24,6 +24,7 @@ LEVEL = [
     "C7 mo_p vss 1.5f",
 ]
 FIXED = ["vdd", "vss", "ibias", "vcm"]
+SENSE = ["xa_cms"]
 
 
 def flat():
@@ -42,7 +43,7 @@ def test_flatten_names_inner_nets_as_the_extraction_does():
 
 
 def test_driving_elements_move_and_the_load_stays():
-    lines, moved = netlist.split_outputs(flat(), ["mo_p", "vctrl"], "xa", FIXED)
+    lines, moved = netlist.split_outputs(flat(), ["mo_p", "vctrl"], "xa", FIXED, SENSE)
     assert line_of(lines, "Xxa_M6P").split()[1] == "mo_p_drive"
     assert line_of(lines, "Xxa_M7P").split()[1] == "mo_p_drive"
     assert line_of(lines, "Xxa_CCP").split()[2] == "mo_p_drive"
@@ -53,20 +54,34 @@ def test_driving_elements_move_and_the_load_stays():
 
 
 def test_sense_network_stays_with_the_load():
-    lines, _ = netlist.split_outputs(flat(), ["mo_p", "vctrl"], "xa", FIXED)
+    lines, _ = netlist.split_outputs(flat(), ["mo_p", "vctrl"], "xa", FIXED, SENSE)
     assert line_of(lines, "Xxa_RSP").split()[1] == "mo_p"
     assert line_of(lines, "Xxa_RSN").split()[1] == "vctrl"
 
 
+def test_coupling_to_the_other_side_does_not_hide_the_driver():
+    coupled = flat() + ["C9 mo_p xa_o1n 0.2f", "C10 vctrl xa_o1p 0.2f", "C11 vctrl xa_zp 0.1f"]
+    lines, moved = netlist.split_outputs(coupled, ["mo_p", "vctrl"], "xa", FIXED, SENSE)
+    assert line_of(lines, "Xxa_M6P").split()[1] == "mo_p_drive"
+    assert line_of(lines, "Xxa_CCP").split()[2] == "mo_p_drive"
+    assert line_of(lines, "C9").split()[1] == "mo_p_drive"
+    assert moved == {"mo_p": 5, "vctrl": 4}
+
+
+def test_a_missing_sense_net_fails():
+    with pytest.raises(MeasureError):
+        netlist.split_outputs(flat(), ["mo_p", "vctrl"], "xa", FIXED, ["xa_cmsense"])
+
+
 def test_output_order_does_not_change_the_split():
-    first, _ = netlist.split_outputs(flat(), ["mo_p", "vctrl"], "xa", FIXED)
-    second, _ = netlist.split_outputs(flat(), ["vctrl", "mo_p"], "xa", FIXED)
+    first, _ = netlist.split_outputs(flat(), ["mo_p", "vctrl"], "xa", FIXED, SENSE)
+    second, _ = netlist.split_outputs(flat(), ["vctrl", "mo_p"], "xa", FIXED, SENSE)
     assert first == second
 
 
 def test_a_missing_output_net_fails():
     with pytest.raises(MeasureError):
-        netlist.split_outputs(flat(), ["mo_p", "vout"], "xa", FIXED)
+        netlist.split_outputs(flat(), ["mo_p", "vout"], "xa", FIXED, SENSE)
 
 
 def test_an_instance_with_the_wrong_node_count_fails():
