@@ -55,8 +55,8 @@ rt3 t3 trim3 1k
 * bracket's estimate refines it. The drift is linear in the duty cycle to well under 1%.
 let duties = vector(5)
 let drifts = vector(5)
-let duties[0] = 0.25
-let duties[1] = 0.55
+let duties[0] = 0.30
+let duties[1] = 0.575
 let duties[2] = 0.85
 let index = 0
 while index < 5

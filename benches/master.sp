@@ -55,7 +55,10 @@ rt3 t3 trim3 1k
 * The kit's PSP has no voltage limiting, and a comparator trip has no breakpoint, so the step is
 * held to 0.25 ns. At 2 ns the run at fast, code 13, stopped at a trip, and at 0.5 ns the run at
 * slow, code 3.
-save v(phi) v(vctrl) v(xloop.xmaster.lev_hi) v(xloop.xmaster.lev_lo) v(xloop.xmaster.vgm_p) v(xloop.xmaster.vgm_n)
+* xa_tail is the op-amp's tail in the flat extracted master; the schematic names it xa.tail, so a
+* schematic copy that ran in the extracted master's place stops the run here.
+save v(phi) v(vctrl) v(xloop.xmaster.lev_hi) v(xloop.xmaster.lev_lo) v(xloop.xmaster.vgm_p) v(xloop.xmaster.vgm_n) v(xloop.xmaster.xa_tail)
 tran 1n 10u 0 0.25n
 wrdata master.dat v(phi) v(vctrl) v(xloop.xmaster.lev_hi) v(xloop.xmaster.lev_lo) v(xloop.xmaster.vgm_p) v(xloop.xmaster.vgm_n)
+wrdata tail.dat v(xloop.xmaster.xa_tail)
 .endc

@@ -17,6 +17,7 @@ try:
     starts, duties = duty.periods(time, waves["phi"], vdd)
     final = duty.final_duty(duties)
     settle = duty.settling_time(starts, duties, EN_RISES)
+    probe_time, probe = read(Path(os.environ["SIGNOFF_DIR"]) / "tail.dat", ["amplifier_tail"])
 except (MeasureError, KeyError, ValueError) as error:
     sys.exit(f"master: {error}")
 
@@ -29,6 +30,7 @@ print(f"vctrl_ripple_mv = {np.ptp(waves['vctrl'][tail]) * 1e3:.2f}")
 ground = (waves["ground_p"][tail] + waves["ground_n"][tail]) / 2
 print(f"level_ripple_mv = {ripple * 1e3:.3f}")
 print(f"ground_mean_v = {np.mean(ground):.4f}")
+print(f"master_tail_v = {np.mean(probe['amplifier_tail'][probe_time >= starts[-16]]):.4f}")
 print(f"ground_ripple_mv = {np.ptp(ground) * 1e3:.3f}")
 
 # While phi is high the units conduct, and only then does the virtual grounds' level matter; the

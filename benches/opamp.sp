@@ -17,7 +17,9 @@ Ib2 ibias2 0 10u
 
 * DIFFERENTIAL LOOP, BROKEN AT THE INPUT GATES
 * Each input is fed AC through 1 F and biased through 1 GH from the opposite
-* output shifted down by 0.2 V, so the loop is closed at DC only.
+* output shifted down by 0.2 V, so the loop is closed at DC only. vdrive adds
+* a differential step inside that DC loop, so the input difference is vdrive
+* less the output difference, and a DC sweep of it walks the output swing.
 X1 inp1 inn1 outp1 outn1 vcm1 ibias1 vdd1 0 sb_opamp
 Rvcm1 cmref vcm1 100k
 Cl1p outp1 0 2p
@@ -28,8 +30,11 @@ XCI1P outp1 fbn1 cap_cmim w=81.6e-6 l=81.6e-6 m=1
 XCI1N outn1 fbp1 cap_cmim w=81.6e-6 l=81.6e-6 m=1
 Ri1p fbp1 vg 60k
 Ri1n fbn1 vg 60k
-Vshp dcp1 outn1 -0.2
-Vshn dcn1 outp1 -0.2
+Vshp dcp1 drp1 -0.2
+Vshn dcn1 drn1 -0.2
+Edrp drp1 outn1 drive 0 0.5
+Edrn drn1 outp1 drive 0 -0.5
+Vdrive drive 0 0
 Lbp dcp1 inp1 1G
 Lbn dcn1 inn1 1G
 Vinj injp 0 0 ac 0.5
@@ -127,8 +132,46 @@ if abs(outcm - 0.45) > 0.2
   echo operating point failed
   quit 1
 end
+let offset = 1e3*(v(inp1) - v(inn1))
 echo opamp_idd_ua = $&idd
 echo opamp_out_cm_v = $&outcm
+echo opamp_offset_mv = $&offset
+
+* transfer over the output swing
+* The input difference is read against the output difference, less the offset, and its
+* departure from the straight line of the gain at zero output is the input-referred error.
+dc vdrive -0.3 0.3 0.005
+let vod = v(outp1) - v(outn1)
+let vid = v(inp1) - v(inn1)
+let slope = deriv(vod)/deriv(vid)
+let at_zero = -1
+let at_pos = -1
+let at_neg = -1
+let vid_zero = -1
+let vid_pos = -1
+let vid_neg = -1
+meas dc at_zero find slope when vod=0 > meas.log
+meas dc at_pos find slope when vod=0.25 > meas.log
+meas dc at_neg find slope when vod=-0.25 > meas.log
+meas dc vid_zero find vid when vod=0 > meas.log
+meas dc vid_pos find vid when vod=0.25 > meas.log
+meas dc vid_neg find vid when vod=-0.25 > meas.log
+if at_zero <= 0 | at_pos <= 0 | at_neg <= 0 | vid_zero = -1 | vid_pos = -1 | vid_neg = -1
+  echo the output did not reach +-0.25 V
+  quit 1
+end
+let dc_gain = db(at_zero)
+let gain_pos = db(at_pos)
+let gain_neg = db(at_neg)
+let compression = min(gain_pos, gain_neg) - dc_gain
+let error_pos = 1e6*(vid_pos - vid_zero - 0.25/at_zero)
+let error_neg = 1e6*(vid_neg - vid_zero + 0.25/at_zero)
+echo opamp_dc_gain_db = $&dc_gain
+echo opamp_gain_pos_db = $&gain_pos
+echo opamp_gain_neg_db = $&gain_neg
+echo opamp_compression_db = $&compression
+echo opamp_error_pos_uv = $&error_pos
+echo opamp_error_neg_uv = $&error_neg
 
 * differential gain and loop
 ac dec 40 1 1e9

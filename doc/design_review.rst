@@ -168,21 +168,28 @@ finding below was checked before the design took its fix.
      - The master's netlist carries copies of ``sb_opamp`` and ``sb_sru``, and ngspice keeps the
        first ``.subckt`` of a name, so an extracted master could silently lose to a schematic copy.
      - false pass of the extracted rows
-     - Not built yet: the master is not drawn. The log and a probe of an inner net of the
-       extracted master will show which netlist ran.
-     - listed with the master's layout
+     - The drawn master's ``layout`` key names its extraction in the project's configuration, and
+       ``signoff sim`` reports "Extracted netlists" for its runs. The master bench saves
+       ``xa_tail``, a net that only the flat extracted master has (the schematic names it
+       ``xa.tail``), and prints it as ``master_tail_v``, so a schematic copy that ran in its place
+       stops the run.
+     - ``master`` prints ``master_tail_v``
    * - R6
      - D at slow code 13 and at fast code 3 sat 6.6% and 8% inside the window.
      - degrades margin
-     - Margins printed per corner. The mismatch samples of the unit ratio and Cref are not built
-       yet.
-     - ``master`` at codes 3, 8 and 13 at every corner
+     - Margins printed per corner. The unit ratio and Cref/C have rows over 10 mismatch samples
+       at tt (``unit_tracking_spread``, ``cref_ratio_spread``).
+     - ``master`` at codes 3, 8 and 13 at every corner; ``track`` and ``cref``
    * - R7
      - The stability bench finds the master's integrator by its instance line, which a flat
        extracted master does not have.
      - misses two rows once extracted
-     - Not built yet: it comes with the extracted master.
-     - listed with the master's layout
+     - The bench flattens the schematic's op-amp instance with the extraction's net names and then
+       breaks both netlists the same way, by net name: the integrator's outputs ``mo_p`` and
+       ``vctrl``, its inner nets ``xa_*``, its sense net ``xa_cms`` and its inputs ``vgm_p`` and
+       ``vgm_n``. On the first drawn master at tt it gave 62.8 and 63.0 deg (differential and common
+       mode) before the layout key landed; the schematic gives 72.7 and 79.0 deg.
+     - ``stability`` on the extracted master; ``tests/test_netlist.py``
    * - R8
      - A wrapper that turns an unknown input into 0 reads a tied-high en as 0 while the supply
        rises, which clears the registers whatever the power-on reset does.
@@ -208,8 +215,9 @@ finding below was checked before the design took its fix.
      - A planted model fault in the drawn master moves no model figure, because its extracted
        layout does not change.
      - blocks a planted fault
-     - The model fault will sit in a block that stays schematic. Not built yet.
-     - listed with the model
+     - The model fault will sit in a block that stays schematic. Not built yet. The layout's own
+       planted fault (a trim row drawn one unit short) is caught by LVS.
+     - listed with the model; fault ``short_trim_row`` in the master's configuration
    * - R12
      - R_Q and R_in were four whole units in series, with three switches at nodes that carry the
        signal; the branch conducted 1/4.37 to 1/4.89 of a unit over the input common mode, which

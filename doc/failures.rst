@@ -190,6 +190,34 @@ on-resistance moves by a share of a percent for a nanosecond. We keep the design
 bench now also prints the common-mode ripple while phi is high, 2 ns clear of its edges
 (``ground_conducting_ripple_mv``, 7.9 mV in the same run), beside the full figure.
 
+Wiring on the drawn master's reference nodes
+--------------------------------------------
+
+The first drawn master passed DRC and LVS, but its extracted netlist did not balance anywhere in
+the duty window (``balance`` at tt). Its bottom plates carried ca, cb and the trim nodes through long
+Metal4 tracks to spines at the block's edge: 945 fF on ca, 1307 fF on cb and 669 fF between them,
+against 785 fF of Cref a half at mid code, and 120 to 270 fF on each trim node. Every capacitance
+on these nodes swings with them between a level and the virtual ground, so all of it adds to Cref.
+
+Fix: the top plates now carry the reference nets, each block of one net under one TopMetal1 sheet
+over a vss Metal5 bottom plate, and the reference and trim switches sit in a column at the array's
+tabs. ca and cb carry 44 fF and 35 fF (almost all of it the sheets' own edges to vss), the coupling
+between them 0.2 fF, and the trim nodes 2.4 to 7.2 fF. Each half is drawn with 87 units in place of
+92 so that the extracted half matches the planned 722 fF.
+
+Phase generator delay stretched by wiring
+-----------------------------------------
+
+The same layout wired the non-overlapping phase generator through the row channels. The node slow,
+which holds about 100 fF of delay capacitor and falls through a weak pull-down to delay p1 by
+about 20 ns after phi rises, carried 297 fF of wiring, so p1 came about 80 ns late. At fast, where
+phi is high for about 41 ns, p1 never came, and ``balance`` found no sign change of the drift over
+0.30 to 0.85.
+
+Fix: the phase generator is one compact group with local wiring, slow carries 12 fF and every
+other inner net 30 fF at most. ``balance`` on the extracted master then gave 0.329, 0.346 and 0.369
+at fast at codes 3, 8 and 13.
+
 Bench failures
 --------------
 

@@ -60,11 +60,14 @@ proc put {cell name x y} {
 # A pin is {net x y direction}: gates and upper resistor heads go up to the channel above their row,
 # sources, drains, lower heads and taps go down to the channel below.
 set pins {}
+set pinsink pins
 set currentrow 0
 proc pin {net x y direction} {
-    global pins currentrow
+    global currentrow pinsink
+    upvar #0 $pinsink sink
+    if {$currentrow eq "local"} { return }
     set channel [expr {$direction eq "up" ? $currentrow + 1 : $currentrow}]
-    lappend pins [list $net $x $y $direction $channel]
+    lappend sink [list $net $x $y $direction $channel]
 }
 
 # MOS in a row: ytop is the top of the diffusion, fingers alternate drain and source from the left.
@@ -118,7 +121,7 @@ proc depth {spec} {
 set x0 0.0
 set gap 0.6
 proc place_row {index ytop well tap devices} {
-    global x0 gap rowbottom rowtop
+    global x0 gap rowbottom rowtop rowend
     set x $x0
     set bottom $ytop
     foreach spec $devices {
@@ -133,6 +136,7 @@ proc place_row {index ytop well tap devices} {
         set x [expr {$x + $half + $gap}]
     }
     set right $x
+    set rowend($index) $right
     set rowtop($index) [expr {$ytop + 0.65}]
 
     # body tie strip under the row, joined at its left end
@@ -152,26 +156,6 @@ proc place_row {index ytop well tap devices} {
         rect nwell [expr {$x0 - 1.9}] [expr {$bottom - 0.45}] [expr {$right + 0.5}] [expr {$ytop + 0.5}]
     }
     set rowbottom($index) [expr {$bottom - 0.5}]
-}
-
-proc downnets {tap devices} {
-    set nets {}
-    if {$tap ne ""} { lappend nets $tap }
-    foreach spec $devices {
-        lassign $spec kind name w l nf a b c
-        if {$kind in {n p}} { lappend nets $a $c } else { lappend nets $a }
-    }
-    return [lsort -unique $nets]
-}
-
-proc upnets {row} {
-    global pins
-    set nets {}
-    foreach pin $pins {
-        lassign $pin net x y direction channel
-        if {$channel == $row + 1} { lappend nets $net }
-    }
-    return [lsort -unique $nets]
 }
 
 proc maxdepth {devices} {
@@ -224,23 +208,14 @@ lappend rows [list xa_tail xa_tail \
 lappend rows [list xa_etail xa_etail \
     [pair ABBA {p xa_me1 4 1 1 xa_cmfb xa_cms xa_etail} {p xa_me2 4 1 1 xa_cmr vcm xa_etail}]]
 
-# master NMOS: reference switches, trim, preset, run inverter, phase generator, switched units
-set masterN {
-    {n ma1 1 0.13 1 lev_hi p1 ca} {n ma2 1 0.13 1 ca p2 vgm_n}
-    {n mb1 1 0.13 1 lev_lo p1 cb} {n mb2 1 0.13 1 cb p2 vgm_p}
-}
+# master NMOS: trim inverters, run inverter, switched units
+set masterN {}
 foreach bit {0 1 2 3} {
-    lappend masterN [list n mta$bit 1 0.13 1 ca trim$bit ta$bit] [list n mga$bit 0.5 0.13 1 ta$bit trimb$bit vss]
-    lappend masterN [list n mtb$bit 1 0.13 1 cb trim$bit tb$bit] [list n mgb$bit 0.5 0.13 1 tb$bit trimb$bit vss]
     lappend masterN [list n mi$bit 0.5 0.13 1 trimb$bit trim$bit vss]
 }
 lappend masterN \
     {n mr1 1 0.13 1 mo_p runb vctrl} {n mr2 1 0.13 1 vgm_p runb dump_m} {n mr5 1 0.13 1 vgm_n runb dump_m} \
-    {n mr3 0.5 0.13 1 runb run vss} {n mp1 0.3 6 1 slow phi vss} {n mp3 0.5 0.13 1 phid slow vss} \
-    {n mp7 1 0.13 1 nd phi nd1} {n mp8 1 0.13 1 nd1 phid vss} {n mp9 0.5 0.13 1 a1 nd vss} \
-    {n mp13 0.5 0.13 1 q1 nd vss} {n mp14 0.5 0.13 1 q1 p2 vss} {n mp17 0.5 0.13 1 q2 a1 vss} \
-    {n mp18 0.5 0.13 1 q2 p1 vss} {n mb10 0.5 0.13 1 q1b q1 vss} {n mb12 0.5 0.13 1 p1 q1b vss} \
-    {n mb14 0.5 0.13 1 q2b q2 vss} {n mb16 0.5 0.13 1 p2 q2b vss} \
+    {n mr3 0.5 0.13 1 runb run vss} \
     {n u1_m1 0.5 1.6 1 u1_x phi vgm_p} {n u2_m1 0.5 1.6 1 u2_x phi vgm_n} \
     {n u1_m2 0.5 1.6 1 u1_x phib dump_m} {n u2_m2 0.5 1.6 1 u2_x phib dump_m}
 lappend rows [list "" vss $masterN]
@@ -248,11 +223,7 @@ lappend rows [list "" vss $masterN]
 set masterP {}
 foreach bit {0 1 2 3} { lappend masterP [list p mj$bit 1 0.13 1 trimb$bit trim$bit vdd] }
 lappend masterP \
-    {p mr4 1 0.13 1 runb run vdd} {p mp2 1 0.13 1 slow phi vdd} {p mp4 1 0.13 1 phid slow vdd} \
-    {p mp5 1 0.13 1 nd phi vdd} {p mp6 1 0.13 1 nd phid vdd} {p mp10 1 0.13 1 a1 nd vdd} \
-    {p mp11 2 0.13 1 q1m nd vdd} {p mp12 2 0.13 1 q1 p2 q1m} {p mp15 2 0.13 1 q2m a1 vdd} \
-    {p mp16 2 0.13 1 q2 p1 q2m} {p mb11 1 0.13 1 q1b q1 vdd} {p mb13 1 0.13 1 p1 q1b vdd} \
-    {p mb15 1 0.13 1 q2b q2 vdd} {p mb17 1 0.13 1 p2 q2b vdd}
+    {p mr4 1 0.13 1 runb run vdd}
 lappend rows [list vdd vdd $masterP]
 
 # level divider, switched-unit resistors and op-amp resistors, upper head first
@@ -267,20 +238,40 @@ lappend rows [list "" "" {
 # The channel under a row holds Metal3 tracks: low ones for the gates and heads that come up from the row
 # below, high ones for the drains, sources and taps that come down from the row above, so no two Metal2
 # stubs meet. A net in both halves is joined on its spine.
+# The op-amp's differential pairs of nets and the two virtual grounds never share a pair of neighbouring
+# tracks, so a quiet net or the tail lies between them.
 set pitch 0.5
-proc order_tracks {below above} {
-    set order {}
-    foreach net $below { lappend order $net/up }
-    foreach net $above { lappend order $net/down }
-    return $order
+
+# TRACK TABLE
+# channel: tracks from the bottom
+array set tracks {
+    0  {vss/down}
+    1  {lev_hi/up vss/down}
+    2  {lev_hi/up vss/down}
+    3  {lev_hi/up vss/down}
+    4  {lev_hi/up vdd/down}
+    5  {lev_lo/up vdd/down}
+    6  {lev_lo/up vdd/down}
+    7  {lev_lo/up vdd/down}
+    8  {lev_lo/up xa_o1p/down vss/down mo_p/down xa_cmfb/down xa_cmr/down vctrl/down xa_nbias/down xa_o1n/down}
+    9  {xa_o1p/up xa_nbias/up xa_cmfb/up xa_cmr/up xa_o1n/up
+        ibias/down mo_p/down vdd/down vctrl/down xa_etail/down xa_nbias/down xa_tail/down}
+    10 {ibias/up xa_o1p/down xa_tail/down xa_o1n/down}
+    11 {vgm_n/up vgm_p/up xa_cmfb/down xa_cmr/down xa_etail/down}
+    12 {vcm/up xa_cms/up
+        trimb0/down vgm_n/down trimb1/down dump_m/down mo_p/down runb/down vctrl/down trimb2/down trimb3/down
+        u1_x/down u2_x/down vss/down vgm_p/down}
+    13 {phi/up phib/up run/up runb/up trim0/up trim1/up trim2/up trim3/up
+        runb/down trimb0/down trimb1/down trimb2/down trimb3/down vdd/down}
+    14 {run/up trim0/up trim1/up trim2/up trim3/up
+        lev_hi/down lev_lo/down u1_x/down u2_x/down vss/down xa_cms/down xa_zn/down xa_zp/down}
+    15 {xa_o1p/up lev_hi/up mo_p/up vdd/up vctrl/up lev_lo/up xa_o1n/up}
 }
 
 set channelbottom 0.0
 set index 0
 foreach row $rows {
     lassign $row well tap devices
-    set below [expr {$index > 0 ? [upnets [expr {$index - 1}]] : {}}]
-    set tracks($index) [order_tracks $below [downnets $tap $devices]]
     set base($index) [expr {$channelbottom + 0.4}]
     set channeltop [expr {$base($index) + [llength $tracks($index)] * $pitch + 0.3}]
     set extra [expr {$tap ne "" ? 1.6 : 0.5}]
@@ -289,10 +280,180 @@ foreach row $rows {
     set channelbottom [expr {$rowtop($index) + 0.3}]
     incr index
 }
-set tracks($index) [order_tracks [upnets [expr {$index - 1}]] {}]
 set base($index) [expr {$channelbottom + 0.4}]
 set rowsend [expr {$base($index) + [llength $tracks($index)] * $pitch + 0.5}]
-set lastchannel $index
+
+set connectors {}
+proc connect {net x y} { global connectors; lappend connectors [list $net $x $y] }
+
+# PHASE GENERATOR
+# The phase generator is wired in three channels of its own under the switch column, because slow must
+# carry little more than CP1 for p1 to come about 20 ns after phi rises. Only phi, p1, p2, vdd and vss
+# leave the group.
+set groupN {
+    {n mp1 0.3 6 1 slow phi vss} {n mp3 0.5 0.13 1 phid slow vss} {n mp8 1 0.13 1 nd1 phi vss}
+    {n mp7 1 0.13 1 nd phid nd1} {n mp9 0.5 0.13 1 a1 nd vss} {n mp13 0.5 0.13 1 q1 nd vss}
+    {n mp14 0.5 0.13 1 q1 p2 vss} {n mb10 0.5 0.13 1 q1b q1 vss} {n mb12 0.5 0.13 1 p1 q1b vss}
+    {n mp17 0.5 0.13 1 q2 a1 vss} {n mp18 0.5 0.13 1 q2 p1 vss} {n mb14 0.5 0.13 1 q2b q2 vss}
+    {n mb16 0.5 0.13 1 p2 q2b vss}
+}
+set groupP {
+    {p mp2 1 0.13 1 slow phi vdd} {p mp4 1 0.13 1 phid slow vdd} {p mp5 1 0.13 1 nd phi vdd}
+    {p mp6 1 0.13 1 nd phid vdd} {p mp10 1 0.13 1 a1 nd vdd} {p mp11 2 0.13 1 q1m nd vdd}
+    {p mp12 2 0.13 1 q1 p2 q1m} {p mb11 1 0.13 1 q1b q1 vdd} {p mb13 1 0.13 1 p1 q1b vdd}
+    {p mp15 2 0.13 1 q2m a1 vdd} {p mp16 2 0.13 1 q2 p1 q2m} {p mb15 1 0.13 1 q2b q2 vdd}
+    {p mb17 1 0.13 1 p2 q2b vdd}
+}
+
+# group channels 100 to 102, tracks from the bottom
+array set gtracks {
+    100 {vss/down slow/down phid/down nd1/down nd/down a1/down q1/down q1b/down p1/down q2/down q2b/down p2/down}
+    101 {phi/up slow/up phid/up nd/up p2/up q1/up q1b/up a1/up p1/up q2/up q2b/up
+         slow/down phid/down nd/down a1/down q1m/down q1/down q1b/down p1/down q2m/down q2/down q2b/down p2/down vdd/down}
+    102 {phi/up slow/up phid/up nd/up p2/up q1/up q1b/up a1/up p1/up q2/up q2b/up}
+}
+set gpitch 0.8
+set outside {vss vdd phi p1 p2}
+
+set gpins {}
+set pinsink gpins
+set savedx0 $x0
+set rowsright 0
+foreach index [array names rowend] { set rowsright [expr {max($rowsright, $rowend($index))}] }
+set x0 [expr {$rowsright - 24.0}]
+set channelbottom [expr {$rowsend + 1.0}]
+foreach index {100 101} devices [list $groupN $groupP] well {"" vdd} tap {vss vdd} {
+    set gbase($index) [expr {$channelbottom + 0.4}]
+    set channeltop [expr {$gbase($index) + [llength $gtracks($index)] * $gpitch + 0.3}]
+    set currentrow $index
+    place_row $index [expr {$channeltop + 1.6 + [maxdepth $devices]}] $well $tap $devices
+    set channelbottom [expr {$rowtop($index) + 0.3}]
+}
+set gbase(102) [expr {$channelbottom + 0.4}]
+set grouptop [expr {$gbase(102) + [llength $gtracks(102)] * $gpitch + 0.5}]
+set groupleft [expr {$x0 - 1.9}]
+set groupright [expr {max($rowend(100), $rowend(101)) + 0.5}]
+set x0 $savedx0
+set pinsink pins
+set currentrow ""
+
+proc gtracky {channel net} {
+    global gtracks gbase gpitch
+    set k [lsearch -exact $gtracks($channel) $net]
+    if {$k < 0} { error "net $net has no track in group channel $channel" }
+    return [expr {$gbase($channel) + ($k + 0.5) * $gpitch}]
+}
+
+# group stubs
+array set gspan {}
+foreach pin $gpins {
+    lassign $pin net x y direction channel
+    set tagged $net/$direction
+    set yt [gtracky $channel $tagged]
+    rect metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $yt
+    via 2 $x $yt
+    set key "$channel $tagged"
+    if {[info exists gspan($key)]} {
+        lassign $gspan($key) low high
+        set gspan($key) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    } else {
+        set gspan($key) [list $x $x]
+    }
+}
+foreach channel [array names gtracks] {
+    foreach tagged $gtracks($channel) {
+        set key "$channel $tagged"
+        if {![info exists gspan($key)]} { error "group track $tagged in channel $channel has no pin" }
+    }
+}
+
+# CP1 left of the group: bottom plate to vss at x = edge + 0.5, top plate to slow at x = edge + 2.1
+set cpcell [kitcell cap_cmim w 8 l 8 wmax 60 lmax 60]
+set cpedge [expr {$groupleft - 6.0}]
+set cpx [expr {$cpedge - 4.6}]
+set cpy [expr {[gtracky 101 slow/up] + 2.0}]
+put $cpcell cp1 $cpx $cpy
+rect metal5 [expr {$cpedge - 0.5}] [expr {$cpy - 1.0}] [expr {$cpedge + 0.8}] [expr {$cpy - 0.4}]
+via 4 [expr {$cpedge + 0.5}] [expr {$cpy - 0.7}]
+rect metal6 [expr {$cpx + 2.5}] [expr {$cpy + 0.5}] [expr {$cpedge + 2.9}] [expr {$cpy + 2.14}]
+topvia [expr {$cpedge + 2.1}] [expr {$cpy + 1.32}]
+via 4 [expr {$cpedge + 2.1}] [expr {$cpy + 1.32}]
+
+# STRAPS
+# A net on more than one group track is joined by a Metal4 strap beside the group, on the side nearer its
+# pins; the outside nets take the right side and leave from there on Metal3.
+array set gkeys {}
+array set gmean {}
+foreach key [array names gspan] {
+    lassign $key channel tagged
+    set net [lindex [split $tagged /] 0]
+    lappend gkeys($net) $key
+}
+foreach pin $gpins { lappend gmean([lindex $pin 0]) [lindex $pin 1] }
+set middle [expr {($groupleft + $groupright) / 2.0}]
+set strapx(slow) [expr {$cpedge + 2.1}]
+set strapx(vss) [expr {$cpedge + 0.5}]
+set leftx [expr {$groupleft - 0.6}]
+set rightx [expr {$groupright + 0.6}]
+foreach net {phid nd a1 q1 q1b q2 q2b p1 p2 phi} {
+    set xs $gmean($net)
+    set mean [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
+    if {$net ni $outside && $mean < $middle} {
+        set strapx($net) $leftx
+        set leftx [expr {$leftx - 0.6}]
+    } else {
+        set strapx($net) $rightx
+        set rightx [expr {$rightx + 0.6}]
+    }
+}
+if {$leftx + 0.6 < $cpedge + 2.8} { error "group straps run into CP1" }
+set groupright $rightx
+
+foreach net [array names gkeys] {
+    set ys {}
+    foreach key $gkeys($net) {
+        lassign $key channel tagged
+        lassign $gspan($key) low high
+        set yt [gtracky $channel $tagged]
+        if {[info exists strapx($net)]} {
+            set low [expr {min($low, $strapx($net))}]
+            set high [expr {max($high, $strapx($net))}]
+            via 3 $strapx($net) $yt
+            lappend ys $yt
+        }
+        rect metal3 [expr {$low - 0.145}] [expr {$yt - 0.1}] [expr {$high + 0.145}] [expr {$yt + 0.1}]
+    }
+    if {$net eq "slow"} { lappend ys [expr {$cpy + 1.32}] }
+    if {$net eq "vss"} { lappend ys [expr {$cpy - 0.7}] }
+    if {[llength $ys] > 1} {
+        set ys [lsort -real $ys]
+        rect metal4 [expr {$strapx($net) - 0.1}] [expr {[lindex $ys 0] - 0.145}] [expr {$strapx($net) + 0.1}] [expr {[lindex $ys end] + 0.145}]
+    }
+}
+
+# outside nets leave from their highest track, which lies nearest the switch column
+foreach net $outside {
+    set best ""
+    foreach key $gkeys($net) {
+        lassign $key channel tagged
+        set yt [gtracky $channel $tagged]
+        if {$best eq "" || $yt > $best} { set best $yt; set bestkey $key }
+    }
+    set xs [expr {[info exists strapx($net)] && $net ne "vss" ? $strapx($net) : [lindex $gspan($bestkey) 1]}]
+    connect $net $xs $best
+}
+
+# every track in the table must carry a pin, and every pin must have its track
+array set used {}
+foreach pin $pins {
+    lassign $pin net x y direction channel
+    set used($channel,$net/$direction) 1
+}
+foreach channel [array names tracks] {
+    foreach net $tracks($channel) {
+        if {![info exists used($channel,$net)]} { error "track $net in channel $channel has no pin" }
+    }
+}
 
 proc tracky {channel net} {
     global tracks base pitch
@@ -319,66 +480,250 @@ foreach pin $pins {
 }
 
 # REFERENCE AND TRIM ARRAY
-# Unit 2.235 um MIMs at a 3.9 um pitch, top plates on vss under one TopMetal1 sheet, bottom plates taken by
-# Via4 to Metal4 tracks under each row. A and B alternate; the trim bits lie in the middle four rows,
-# each bit of one half point-symmetric to the same bit of the other; D is a dummy on vss.
-set arraymap {
-    DDDDDDDDDDDDDDDDDD
-    DABABABABABABABABD
-    DBABABABABABABABAD
-    DABABABABABABABABD
-    DBABABABABABABABAD
-    DABABABABABABABABD
-    DBABdhdhbfdhdhABAD
-    DABADcgDaDDgcDABBD
-    DBABDcgDDeDgcDABAD
-    DABAhdhdfbhdhdABBD
-    DBABABABABABABABAD
-    DABABABABABABABABD
-    DBABABABABABABABAD
-    DABABABABABABABABD
-    DBABABABABABABABAD
-    DDDDDDDDDDDDDDDDDD
-}
-array set unitnet {D vss A ca B cb a ta0 b ta1 c ta2 d ta3 e tb0 f tb1 g tb2 h tb3}
-set unitpitch 3.9
-set connectors {}
-proc connect {net x y} { global connectors; lappend connectors [list $net $x $y] }
-
-set arrayx [expr {$x0 + 2.0}]
-set arrayy [expr {$rowsend + 3.0}]
+# Unit 2.235 um MIMs with their top plates on ca, cb and the trim nodes and their bottom plates on vss.
+# Each block of one net is a single TopMetal1 sheet over units at the 2.84 um minimum pitch (the generator draws 2.24 um), and the
+# Metal5 under it is vss, so the signal sees no edges inside a block and the substrate not at all.
+# Blocks of different nets are 8.2 um apart, beyond the extractor's 8 um side halo, so they do not couple.
+# Rows from the bottom; the centroid is shared along y: the A blocks and the B blocks are mirrored about
+# the trim band at the centre, and the trim rows alternate the two halves bit by bit.
+# Dummies on vss line the top, the bottom and the left side; the right side is left open for the tabs
+# that take every net to its switch.
+set unitpitch 2.84
+set dummypitch 3.48
+set blockgap 10.0
+set columns 23
+set contacthalf 0.92
 set unitcell [kitcell cap_cmim w 2.235 l 2.235]
-set rows_in_map [llength $arraymap]
-set columns [string length [lindex $arraymap 0]]
-set arrayright [expr {$arrayx + ($columns - 1) * $unitpitch + 2.5}]
-for {set r 0} {$r < $rows_in_map} {incr r} {
-    set line [lindex $arraymap [expr {$rows_in_map - 1 - $r}]]
-    set yc [expr {$arrayy + $r * $unitpitch}]
-    set nets {}
-    foreach letter [split $line ""] { lappend nets $unitnet($letter) }
-    set nets [lsort -unique $nets]
-    set count [llength $nets]
-    for {set c 0} {$c < $columns} {incr c} {
-        set xc [expr {$arrayx + $c * $unitpitch}]
-        set net $unitnet([string index $line $c])
-        put $unitcell "c_${r}_$c" $xc $yc
-        set k [lsearch -exact $nets $net]
-        via 4 [expr {$xc - 1.42}] [expr {$yc + ($k - ($count - 1) / 2.0) * $pitch}]
-    }
-    for {set k 0} {$k < $count} {incr k} {
-        set yt [expr {$yc + ($k - ($count - 1) / 2.0) * $pitch}]
-        rect metal4 [expr {$arrayx - 1.42 - 0.1}] [expr {$yt - 0.1}] $arrayright [expr {$yt + 0.1}]
-        via 3 $arrayright $yt
-        connect [lindex $nets $k] $arrayright $yt
+
+# ROW TABLE
+# The first row of each A and B block is short by 2 or 3 units: 87 units a half, since the sheet's edges and
+# wiring add about 40 fF a half. A short row keeps its dummy in the first column, and its sheet starts further in.
+# {net first count tab} a row segment, y step to the row from the one below
+set arrayrows {
+    {0         {{vss 0 23 0}}}
+    {3.48      {{ca 2 21 0}}}
+    {2.84      {{ca 0 23 1}}}
+    {10.0      {{cb 2 21 1}}}
+    {2.84      {{cb 0 23 0}}}
+    {10.0      {{ta1 21 2 1}}}
+    {3.48      {{tb3 15 8 1}}}
+    {3.48      {{ta2 19 4 1}}}
+    {3.48      {{tb0 22 1 1}}}
+    {3.48      {{ta0 22 1 1}}}
+    {3.48      {{tb2 19 4 1}}}
+    {3.48      {{ta3 15 8 1}}}
+    {3.48      {{tb1 21 2 1}}}
+    {10.0      {{cb 3 20 0}}}
+    {2.84      {{cb 0 23 1}}}
+    {10.0      {{ca 3 20 1}}}
+    {2.84      {{ca 0 23 0}}}
+    {3.48      {{vss 0 23 0}}}
+}
+set tabs {}
+
+set arraywidth [expr {($columns - 1) * $unitpitch + 12.0}]
+set rowright 0
+foreach key [array names span] { set rowright [expr {max($rowright, [lindex $span($key) 1])}] }
+set arrayx [expr {max($x0 + 8.0, $rowright - $arraywidth)}]
+set arrayy [expr {$grouptop + 4.0}]
+set lastx [expr {$arrayx + ($columns - 1) * $unitpitch}]
+set tabx [expr {$lastx + 1.12 + 0.6 + 1.0 + 0.41}]
+set dummyx [expr {$arrayx - $dummypitch}]
+set viax [expr {$dummyx - $contacthalf - 1.53}]
+set sheetleft [expr {$viax - 0.41 - 0.3}]
+
+# units and their sheets
+set y $arrayy
+set previous ""
+set rowys {}
+foreach row $arrayrows {
+    lassign $row step segments
+    set y [expr {$y + $step}]
+    lappend rowys $y
+    foreach segment $segments {
+        lassign $segment net first count tab
+        for {set c $first} {$c < $first + $count} {incr c} {
+            put $unitcell "c_[llength $rowys]_$c" [expr {$arrayx + $c * $unitpitch}] $y
+        }
+        set left [expr {$arrayx + $first * $unitpitch - $contacthalf}]
+        set right [expr {$arrayx + ($first + $count - 1) * $unitpitch + $contacthalf}]
+        set low [expr {$y - $contacthalf}]
+        rect metal6 $left $low $right [expr {$y + $contacthalf}]
+        if {$previous eq $net && $step < 3.0} {
+            set low [expr {$y - $step}]
+            rect metal6 [expr {max($left, $previousleft)}] $low [expr {min($right, $previousright)}] $y
+        }
+
+        # dummy at the left end, with its top plate dropped to the vss Metal5 by a TopVia1
+        if {$net ne "vss"} {
+            set xd $dummyx
+            put $unitcell "d_[llength $rowys]" $xd $y
+            rect metal6 [expr {$viax - 0.82}] [expr {$y - $contacthalf}] [expr {$xd + $contacthalf}] [expr {$y + $contacthalf}]
+            if {$low < $y - $contacthalf} {
+                rect metal6 [expr {$viax - 0.82}] $low [expr {$xd + $contacthalf}] $y
+            }
+        } else {
+            put $unitcell "d_[llength $rowys]" $dummyx $y
+            rect metal6 [expr {$viax - 0.82}] [expr {$y - $contacthalf}] $right [expr {$y + $contacthalf}]
+        }
+        topvia $viax $y
+
+        if {$tab} {
+            rect metal6 [expr {$right - 0.2}] [expr {$y - 0.82}] $tabx [expr {$y + 0.82}]
+            topvia $tabx $y
+            stack 3 5 $tabx $y
+            lappend tabs [list $net $y]
+        }
+        set previous $net
+        set previousleft $left
+        set previousright $right
     }
 }
-set arraytop [expr {$arrayy + ($rows_in_map - 1) * $unitpitch + 1.72}]
-rect metal6 [expr {$arrayx - 1.72}] [expr {$arrayy - 1.72}] [expr {$arrayx + ($columns - 1) * $unitpitch + 1.72}] $arraytop
+set arraytop [expr {$y + 1.72}]
+
+# vss Metal5: one band a block, joined by a strip down the left side
+set bands {}
+set bandlow [lindex $rowys 0]
+set bandhigh $bandlow
+foreach row [lrange $arrayrows 1 end] yr [lrange $rowys 1 end] {
+    if {[lindex $row 0] > 5.0} {
+        lappend bands [list $bandlow $bandhigh]
+        set bandlow $yr
+    }
+    set bandhigh $yr
+}
+lappend bands [list $bandlow $bandhigh]
+foreach band $bands {
+    lassign $band low high
+    rect metal5 $sheetleft [expr {$low - 1.72}] [expr {$lastx + 1.72}] [expr {$high + 1.72}]
+}
+rect metal5 $sheetleft [expr {[lindex $rowys 0] - 1.72}] [expr {$sheetleft + 1.6}] [expr {$y + 1.72}]
+stack 3 5 $viax [lindex $rowys 0]
+connect vss $viax [lindex $rowys 0]
 set sheet [expr {$arraytop + 1.5}]
-rect metal6 [expr {$arrayx + 10}] [expr {$arraytop - 0.5}] [expr {$arrayx + 11.64}] [expr {$sheet + 0.82}]
-topvia [expr {$arrayx + 10.82}] $sheet
-stack 3 5 [expr {$arrayx + 10.82}] $sheet
-connect vss [expr {$arrayx + 10.82}] $sheet
+
+# REFERENCE SWITCHES
+# The Cref and trim switches sit in a column beside the tabs, so every ca, cb, ta and tb connection is a
+# stub of a few um. A slice is a pair of NMOS at one tab: the left one takes its outer terminal to vss or a
+# spine, the middle node goes to the tab, the right one to the ca or cb riser or a spine. Gates, lev_hi,
+# lev_lo and the virtual grounds go to their spines on Metal3.
+# ca and cb rise on Metal4 with a vss Metal4 between them, and only cross each other at right angles.
+set switchx [expr {$tabx + 1.8}]
+set pairstep 1.3
+set tiex [expr {$switchx - 1.305}]
+set riser(ca) [expr {$switchx + $pairstep + 1.6}]
+set riser(vss) [expr {$riser(ca) + 1.0}]
+set riser(cb) [expr {$riser(vss) + 1.0}]
+set columnright [expr {$riser(cb) + 1.0}]
+
+# SLICE TABLE
+# tab net: {left device} {right device}, each {name w left-net gate right-net}; the middle net is the tab's
+array set slices {
+    ca  {{ma1 1 lev_hi p1 ca} {ma2 1 ca p2 vgm_n}}
+    cb  {{mb1 1 lev_lo p1 cb} {mb2 1 cb p2 vgm_p}}
+}
+foreach bit {0 1 2 3} {
+    set slices(ta$bit) [list [list mga$bit 0.5 vss trimb$bit ta$bit] [list mta$bit 1 ta$bit trim$bit ca]]
+    set slices(tb$bit) [list [list mgb$bit 0.5 vss trimb$bit tb$bit] [list mtb$bit 1 tb$bit trim$bit cb]]
+}
+
+# Metal3 line from a point to a riser, with Via3 on the riser
+proc toriser {net x y} {
+    global riser
+    rect metal3 [expr {$x - 0.145}] [expr {$y - 0.1}] [expr {$riser($net) + 0.145}] [expr {$y + 0.1}]
+    via 3 $riser($net) $y
+}
+
+set currentrow local
+array set riserspan {}
+proc reach_riser {net y} {
+    global riserspan
+    if {[info exists riserspan($net)]} {
+        lassign $riserspan($net) low high
+        set riserspan($net) [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
+    } else {
+        set riserspan($net) [list $y $y]
+    }
+}
+
+set placed {}
+foreach tab $tabs {
+    lassign $tab middle y
+    if {$middle in $placed} {
+        toriser $middle $tabx $y
+        reach_riser $middle $y
+        continue
+    }
+    lappend placed $middle
+    lassign $slices($middle) leftdevice rightdevice
+    lassign $leftdevice leftname leftw leftnet leftgate
+    lassign $rightdevice rightname rightw - rightgate rightnet
+    set xl $switchx
+    set xr [expr {$switchx + $pairstep}]
+    set ytop [expr {$y + min($leftw, $rightw) / 2.0}]
+    mos nmos $leftname $xl $ytop $leftw 0.13 1 $leftnet $leftgate $middle
+    mos nmos $rightname $xr $ytop $rightw 0.13 1 $middle $rightgate $rightnet
+
+    # middle node: Metal2 between the inner terminals, Metal3 from the tab over the left device
+    rect metal2 [expr {$xl + 0.255}] [expr {$y - 0.145}] [expr {$xr - 0.255}] [expr {$y + 0.145}]
+    set xm [expr {($xl + $xr) / 2.0}]
+    via 2 $xm $y
+    if {[info exists riser($middle)]} {
+        toriser $middle $tabx $y
+        reach_riser $middle $y
+    } else {
+        rect metal3 [expr {$tabx - 0.145}] [expr {$y - 0.1}] [expr {$xm + 0.145}] [expr {$y + 0.1}]
+    }
+
+    # outer terminals
+    set xo [expr {$xr + 0.255}]
+    via 2 $xo [expr {$y - 0.5}]
+    if {[info exists riser($rightnet)]} {
+        toriser $rightnet $xo [expr {$y - 0.5}]
+        reach_riser $rightnet [expr {$y - 0.5}]
+    } else {
+        connect $rightnet $xo [expr {$y - 0.5}]
+    }
+    set xo [expr {$xl - 0.255}]
+    if {$leftnet eq "vss"} {
+        rect metal1 $tiex [expr {$y - 0.1}] $xo [expr {$y + 0.1}]
+        rect metal2 [expr {$xo - 0.1}] [expr {$y - 0.6}] [expr {$xo + 0.1}] [expr {$y + 0.2}]
+    } else {
+        rect metal2 [expr {$xo - 0.1}] [expr {$y - 1.0}] [expr {$xo + 0.1}] [expr {$y - 0.4}]
+        via 2 $xo [expr {$y - 1.0}]
+        connect $leftnet $xo [expr {$y - 1.0}]
+    }
+
+    # gates: the right one straight up to Metal3, the left one 0.6 um higher
+    set yg [expr {$ytop + 0.5}]
+    stack 1 3 $xr $yg
+    connect $rightgate $xr $yg
+    rect metal2 [expr {$xl - 0.1}] $yg [expr {$xl + 0.1}] [expr {$yg + 0.6}]
+    via 2 $xl [expr {$yg + 0.6}]
+    connect $leftgate $xl [expr {$yg + 0.6}]
+}
+foreach net [array names slices] {
+    if {$net ni $placed} { error "switch slice $net has no tab" }
+}
+
+# body tie down the column, joined to the vss riser and the vss spine halfway between the two lowest tabs
+set tielow [expr {[lindex [lsort -real -index 1 $tabs] 0 1] - 1.5}]
+set tiehigh [expr {[lindex [lsort -real -index 1 $tabs] end 1] + 2.0}]
+rect psd [expr {$tiex - 0.18}] $tielow [expr {$tiex + 0.18}] $tiehigh
+rect metal1 [expr {$tiex - 0.13}] $tielow [expr {$tiex + 0.13}] $tiehigh
+rect psc [expr {$tiex - 0.08}] [expr {$tielow + 0.1}] [expr {$tiex + 0.08}] [expr {$tiehigh - 0.1}]
+set sorted [lsort -real [lmap tab $tabs {lindex $tab 1}]]
+set yv [expr {([lindex $sorted 0] + [lindex $sorted 1]) / 2.0}]
+stack 1 3 $tiex $yv
+via 3 $riser(vss) $yv
+connect vss $tiex $yv
+set riserspan(vss) [list [lindex $riserspan(ca) 0] [lindex $riserspan(ca) 1]]
+
+foreach net {ca vss cb} {
+    lassign $riserspan($net) low high
+    rect metal4 [expr {$riser($net) - 0.1}] [expr {$low - 0.145}] [expr {$riser($net) + 0.1}] [expr {$high + 0.145}]
+}
+set currentrow ""
 
 # SINGLE CAPACITORS
 # Bottom plate by a Metal5 tab on the right, top plate by a TopMetal1 tab above it and TopVia1 down.
@@ -405,7 +750,6 @@ set x [expr {$x0 + 1.0}]
 set x [mim ci1 $x $bandy 54.1 vgm_p vctrl]
 set x [mim ci2 $x [expr {$bandy + 3.0}] 54.1 vgm_n mo_p]
 set x [mim cdm $x [expr {$bandy + 6.0}] 40 dump_m vss]
-set x [mim cp1 $x [expr {$bandy + 9.0}] 8 slow vss]
 set bandy [expr {$bandy + 63.0}]
 set x [expr {$x0 + 1.0}]
 set x [mim xa_ccp $x $bandy 31 xa_zp mo_p 35]
@@ -418,9 +762,9 @@ set rightmost $x
 # One vertical Metal4 spine a net, right of every row and block; tracks and connectors end on it with Via3.
 set ports {phi phib run trim0 trim1 trim2 trim3 vcm ibias vctrl vdd vss}
 set spineorder {
-    vss vdd lev_hi lev_lo ca cb ta0 ta1 ta2 ta3 tb0 tb1 tb2 tb3 trim0 trim1 trim2 trim3 trimb0 trimb1 trimb2 trimb3
-    vgm_p vgm_n dump_m mo_p vctrl vcm ibias run runb phi phib p1 p2 slow phid nd nd1 a1 q1 q1m q2 q2m q1b q2b
-    u1_x u2_x xa_tail xa_o1p xa_o1n xa_nbias xa_cmfb xa_cmr xa_cms xa_etail xa_zp xa_zn
+    vss vdd lev_hi lev_lo trim0 trim1 vgm_p trim2 trim3 trimb0 trimb1 vgm_n trimb2 trimb3
+    mo_p vcm vctrl ibias dump_m run runb phi phib p1 p2
+    u1_x u2_x xa_o1p xa_tail xa_o1n xa_nbias xa_cmfb xa_cmr xa_cms xa_etail xa_zp xa_zn
 }
 array set channelcount {}
 foreach key [array names span] {
@@ -433,7 +777,7 @@ foreach net [array names channelcount] { if {$channelcount($net) > 1} { lappend 
 foreach connection $connectors { lappend needed [lindex $connection 0] }
 set needed [lsort -unique $needed]
 
-set rightedge $rightmost
+set rightedge [expr {max($rightmost, $columnright, $groupright)}]
 foreach key [array names span] { set rightedge [expr {max($rightedge, [lindex $span($key) 1])}] }
 set spinex [expr {$rightedge + 4.0}]
 array set spine {}

@@ -88,14 +88,14 @@ C {sg13g2_pr/cap_cmim.sym} 300 400 0 0 {name=CDM w=40u l=40u model=cap_cmim spic
 C {lab_pin.sym} 300 370 0 0 {name=l51 lab=dump_m}
 C {lab_pin.sym} 300 430 0 0 {name=l52 lab=vss}
 T {2.4 pF holds the dump node near VG while phi is high, when it has no DC path} 340 340 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 600 400 0 0 {name=CA[91:0] w=2.235u l=2.235u model=cap_cmim spiceprefix=X m=1}
-C {lab_pin.sym} 600 370 0 0 {name=l53 lab=vss}
-C {lab_pin.sym} 600 430 0 0 {name=l54 lab=ca}
-T {fixed half of Cref: 92 trim units in parallel, 0.722 pF, with code 8 the half is 0.785 pF. One unit geometry for every ratioed cap, because the 40 aF/um edge term does not track the area term over corners} 640 300 0 0 0.15 0.15 {}
-T {top plate on vss: it becomes one TopMetal1 sheet over the array, and the bottom plates carry ca, cb and the trim nodes in Metal5} 640 320 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 900 400 0 0 {name=CB[91:0] w=2.235u l=2.235u model=cap_cmim spiceprefix=X m=1}
-C {lab_pin.sym} 900 370 0 0 {name=l55 lab=vss}
-C {lab_pin.sym} 900 430 0 0 {name=l56 lab=cb}
+C {sg13g2_pr/cap_cmim.sym} 600 400 0 0 {name=CA[86:0] w=2.235u l=2.235u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 600 370 0 0 {name=l53 lab=ca}
+C {lab_pin.sym} 600 430 0 0 {name=l54 lab=vss}
+T {fixed half of Cref: 87 trim units in parallel, 0.683 pF drawn. The sheet's edges and wiring add about 40 fF a half in extraction, so the drawn half is 0.722 pF, and with code 8 0.785 pF. One unit geometry for every ratioed cap, because the 40 aF/um edge term does not track the area term over corners} 640 300 0 0 0.15 0.15 {}
+T {top plate on ca: each block of one net is a single TopMetal1 sheet over a vss Metal5 bottom plate, which shields it from the substrate and keeps the edges of the sheet the only wiring capacitance} 640 320 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 900 400 0 0 {name=CB[86:0] w=2.235u l=2.235u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 900 370 0 0 {name=l55 lab=cb}
+C {lab_pin.sym} 900 430 0 0 {name=l56 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=MA1 w=1u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 1220 370 0 0 {name=l57 lab=lev_hi}
 C {lab_pin.sym} 1180 400 0 0 {name=l58 lab=p1}
@@ -130,9 +130,9 @@ C {lab_pin.sym} 920 630 0 0 {name=l79 lab=vss}
 C {lab_pin.sym} 920 600 0 0 {name=l80 lab=vss}
 T {an unused unit is grounded, never left floating} 940 540 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 600 0 0 {name=CTA0_0 w=2.235u l=2.235u model=cap_cmim spiceprefix=X m=1}
-C {lab_pin.sym} 1200 570 0 0 {name=l81 lab=vss}
-C {lab_pin.sym} 1200 630 0 0 {name=l82 lab=ta0}
-T {trim unit: 7.85 fF, half of 1% of Cref, top plate on vss like the Cref units} 1240 540 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1200 570 0 0 {name=l81 lab=ta0}
+C {lab_pin.sym} 1200 630 0 0 {name=l82 lab=vss}
+T {trim unit: 7.85 fF, half of 1% of Cref, top plate on the trim node like the Cref units} 1240 540 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 600 0 0 {name=MTA1 w=1u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 1520 570 0 0 {name=l83 lab=ca}
 C {lab_pin.sym} 1480 600 0 0 {name=l84 lab=trim1}
@@ -144,11 +144,11 @@ C {lab_pin.sym} -20 800 0 0 {name=l88 lab=trimb1}
 C {lab_pin.sym} 20 830 0 0 {name=l89 lab=vss}
 C {lab_pin.sym} 20 800 0 0 {name=l90 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 300 800 0 0 {name=CTA1_0 w=2.235u l=2.235u model=cap_cmim spiceprefix=X m=1}
-C {lab_pin.sym} 300 770 0 0 {name=l91 lab=vss}
-C {lab_pin.sym} 300 830 0 0 {name=l92 lab=ta1}
+C {lab_pin.sym} 300 770 0 0 {name=l91 lab=ta1}
+C {lab_pin.sym} 300 830 0 0 {name=l92 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 600 800 0 0 {name=CTA1_1 w=2.235u l=2.235u model=cap_cmim spiceprefix=X m=1}
-C {lab_pin.sym} 600 770 0 0 {name=l93 lab=vss}
-C {lab_pin.sym} 600 830 0 0 {name=l94 lab=ta1}
+C {lab_pin.sym} 600 770 0 0 {name=l93 lab=ta1}
+C {lab_pin.sym} 600 830 0 0 {name=l94 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 800 0 0 {name=MTA2 w=1u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 920 770 0 0 {name=l95 lab=ca}
 C {lab_pin.sym} 880 800 0 0 {name=l96 lab=trim2}
@@ -160,17 +160,17 @@ C {lab_pin.sym} 1180 800 0 0 {name=l100 lab=trimb2}
 C {lab_pin.sym} 1220 830 0 0 {name=l101 lab=vss}
 C {lab_pin.sym} 1220 800 0 0 {name=l102 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1500 800 0 0 {name=CTA2_0 w=2.235u l=2.235u model=cap_cmim spiceprefix=X m=1}
-C {lab_pin.sym} 1500 770 0 0 {name=l103 lab=vss}
-C {lab_pin.sym} 1500 830 0 0 {name=l104 lab=ta2}
+C {lab_pin.sym} 1500 770 0 0 {name=l103 lab=ta2}
+C {lab_pin.sym} 1500 830 0 0 {name=l104 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 0 1000 0 0 {name=CTA2_1 w=2.235u l=2.235u model=cap_cmim spiceprefix=X m=1}
-C {lab_pin.sym} 0 970 0 0 {name=l105 lab=vss}
-C {lab_pin.sym} 0 1030 0 0 {name=l106 lab=ta2}
+C {lab_pin.sym} 0 970 0 0 {name=l105 lab=ta2}
+C {lab_pin.sym} 0 1030 0 0 {name=l106 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 300 1000 0 0 {name=CTA2_2 w=2.235u l=2.235u model=cap_cmim spiceprefix=X m=1}
-C {lab_pin.sym} 300 970 0 0 {name=l107 lab=vss}
-C {lab_pin.sym} 300 1030 0 0 {name=l108 lab=ta2}
+C {lab_pin.sym} 300 970 0 0 {name=l107 lab=ta2}
+C {lab_pin.sym} 300 1030 0 0 {name=l108 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 600 1000 0 0 {name=CTA2_3 w=2.235u l=2.235u model=cap_cmim spiceprefix=X m=1}
-C {lab_pin.sym} 600 970 0 0 {name=l109 lab=vss}
-C {lab_pin.sym} 600 1030 0 0 {name=l110 lab=ta2}
+C {lab_pin.sym} 600 970 0 0 {name=l109 lab=ta2}
+C {lab_pin.sym} 600 1030 0 0 {name=l110 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1000 0 0 {name=MTA3 w=1u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 920 970 0 0 {name=l111 lab=ca}
 C {lab_pin.sym} 880 1000 0 0 {name=l112 lab=trim3}
@@ -182,29 +182,29 @@ C {lab_pin.sym} 1180 1000 0 0 {name=l116 lab=trimb3}
 C {lab_pin.sym} 1220 1030 0 0 {name=l117 lab=vss}
 C {lab_pin.sym} 1220 1000 0 0 {name=l118 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1500 1000 0 0 {name=CTA3_0 w=2.235u l=2.235u model=cap_cmim spiceprefix=X m=1}
-C {lab_pin.sym} 1500 970 0 0 {name=l119 lab=vss}
-C {lab_pin.sym} 1500 1030 0 0 {name=l120 lab=ta3}
+C {lab_pin.sym} 1500 970 0 0 {name=l119 lab=ta3}
+C {lab_pin.sym} 1500 1030 0 0 {name=l120 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=CTA3_1 w=2.235u l=2.235u model=cap_cmim spiceprefix=X m=1}
-C {lab_pin.sym} 0 1170 0 0 {name=l121 lab=vss}
-C {lab_pin.sym} 0 1230 0 0 {name=l122 lab=ta3}
+C {lab_pin.sym} 0 1170 0 0 {name=l121 lab=ta3}
+C {lab_pin.sym} 0 1230 0 0 {name=l122 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 300 1200 0 0 {name=CTA3_2 w=2.235u l=2.235u model=cap_cmim spiceprefix=X m=1}
-C {lab_pin.sym} 300 1170 0 0 {name=l123 lab=vss}
-C {lab_pin.sym} 300 1230 0 0 {name=l124 lab=ta3}
+C {lab_pin.sym} 300 1170 0 0 {name=l123 lab=ta3}
+C {lab_pin.sym} 300 1230 0 0 {name=l124 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 600 1200 0 0 {name=CTA3_3 w=2.235u l=2.235u model=cap_cmim spiceprefix=X m=1}
-C {lab_pin.sym} 600 1170 0 0 {name=l125 lab=vss}
-C {lab_pin.sym} 600 1230 0 0 {name=l126 lab=ta3}
+C {lab_pin.sym} 600 1170 0 0 {name=l125 lab=ta3}
+C {lab_pin.sym} 600 1230 0 0 {name=l126 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 900 1200 0 0 {name=CTA3_4 w=2.235u l=2.235u model=cap_cmim spiceprefix=X m=1}
-C {lab_pin.sym} 900 1170 0 0 {name=l127 lab=vss}
-C {lab_pin.sym} 900 1230 0 0 {name=l128 lab=ta3}
+C {lab_pin.sym} 900 1170 0 0 {name=l127 lab=ta3}
+C {lab_pin.sym} 900 1230 0 0 {name=l128 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1200 1200 0 0 {name=CTA3_5 w=2.235u l=2.235u model=cap_cmim spiceprefix=X m=1}
-C {lab_pin.sym} 1200 1170 0 0 {name=l129 lab=vss}
-C {lab_pin.sym} 1200 1230 0 0 {name=l130 lab=ta3}
+C {lab_pin.sym} 1200 1170 0 0 {name=l129 lab=ta3}
+C {lab_pin.sym} 1200 1230 0 0 {name=l130 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1500 1200 0 0 {name=CTA3_6 w=2.235u l=2.235u model=cap_cmim spiceprefix=X m=1}
-C {lab_pin.sym} 1500 1170 0 0 {name=l131 lab=vss}
-C {lab_pin.sym} 1500 1230 0 0 {name=l132 lab=ta3}
+C {lab_pin.sym} 1500 1170 0 0 {name=l131 lab=ta3}
+C {lab_pin.sym} 1500 1230 0 0 {name=l132 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 0 1400 0 0 {name=CTA3_7 w=2.235u l=2.235u model=cap_cmim spiceprefix=X m=1}
-C {lab_pin.sym} 0 1370 0 0 {name=l133 lab=vss}
-C {lab_pin.sym} 0 1430 0 0 {name=l134 lab=ta3}
+C {lab_pin.sym} 0 1370 0 0 {name=l133 lab=ta3}
+C {lab_pin.sym} 0 1430 0 0 {name=l134 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 1400 0 0 {name=MTB0 w=1u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 320 1370 0 0 {name=l135 lab=cb}
 C {lab_pin.sym} 280 1400 0 0 {name=l136 lab=trim0}
@@ -216,8 +216,8 @@ C {lab_pin.sym} 580 1400 0 0 {name=l140 lab=trimb0}
 C {lab_pin.sym} 620 1430 0 0 {name=l141 lab=vss}
 C {lab_pin.sym} 620 1400 0 0 {name=l142 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 900 1400 0 0 {name=CTB0_0 w=2.235u l=2.235u model=cap_cmim spiceprefix=X m=1}
-C {lab_pin.sym} 900 1370 0 0 {name=l143 lab=vss}
-C {lab_pin.sym} 900 1430 0 0 {name=l144 lab=tb0}
+C {lab_pin.sym} 900 1370 0 0 {name=l143 lab=tb0}
+C {lab_pin.sym} 900 1430 0 0 {name=l144 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1400 0 0 {name=MTB1 w=1u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 1220 1370 0 0 {name=l145 lab=cb}
 C {lab_pin.sym} 1180 1400 0 0 {name=l146 lab=trim1}
@@ -229,11 +229,11 @@ C {lab_pin.sym} 1480 1400 0 0 {name=l150 lab=trimb1}
 C {lab_pin.sym} 1520 1430 0 0 {name=l151 lab=vss}
 C {lab_pin.sym} 1520 1400 0 0 {name=l152 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 0 1600 0 0 {name=CTB1_0 w=2.235u l=2.235u model=cap_cmim spiceprefix=X m=1}
-C {lab_pin.sym} 0 1570 0 0 {name=l153 lab=vss}
-C {lab_pin.sym} 0 1630 0 0 {name=l154 lab=tb1}
+C {lab_pin.sym} 0 1570 0 0 {name=l153 lab=tb1}
+C {lab_pin.sym} 0 1630 0 0 {name=l154 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 300 1600 0 0 {name=CTB1_1 w=2.235u l=2.235u model=cap_cmim spiceprefix=X m=1}
-C {lab_pin.sym} 300 1570 0 0 {name=l155 lab=vss}
-C {lab_pin.sym} 300 1630 0 0 {name=l156 lab=tb1}
+C {lab_pin.sym} 300 1570 0 0 {name=l155 lab=tb1}
+C {lab_pin.sym} 300 1630 0 0 {name=l156 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1600 0 0 {name=MTB2 w=1u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 620 1570 0 0 {name=l157 lab=cb}
 C {lab_pin.sym} 580 1600 0 0 {name=l158 lab=trim2}
@@ -245,17 +245,17 @@ C {lab_pin.sym} 880 1600 0 0 {name=l162 lab=trimb2}
 C {lab_pin.sym} 920 1630 0 0 {name=l163 lab=vss}
 C {lab_pin.sym} 920 1600 0 0 {name=l164 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1200 1600 0 0 {name=CTB2_0 w=2.235u l=2.235u model=cap_cmim spiceprefix=X m=1}
-C {lab_pin.sym} 1200 1570 0 0 {name=l165 lab=vss}
-C {lab_pin.sym} 1200 1630 0 0 {name=l166 lab=tb2}
+C {lab_pin.sym} 1200 1570 0 0 {name=l165 lab=tb2}
+C {lab_pin.sym} 1200 1630 0 0 {name=l166 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1500 1600 0 0 {name=CTB2_1 w=2.235u l=2.235u model=cap_cmim spiceprefix=X m=1}
-C {lab_pin.sym} 1500 1570 0 0 {name=l167 lab=vss}
-C {lab_pin.sym} 1500 1630 0 0 {name=l168 lab=tb2}
+C {lab_pin.sym} 1500 1570 0 0 {name=l167 lab=tb2}
+C {lab_pin.sym} 1500 1630 0 0 {name=l168 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 0 1800 0 0 {name=CTB2_2 w=2.235u l=2.235u model=cap_cmim spiceprefix=X m=1}
-C {lab_pin.sym} 0 1770 0 0 {name=l169 lab=vss}
-C {lab_pin.sym} 0 1830 0 0 {name=l170 lab=tb2}
+C {lab_pin.sym} 0 1770 0 0 {name=l169 lab=tb2}
+C {lab_pin.sym} 0 1830 0 0 {name=l170 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 300 1800 0 0 {name=CTB2_3 w=2.235u l=2.235u model=cap_cmim spiceprefix=X m=1}
-C {lab_pin.sym} 300 1770 0 0 {name=l171 lab=vss}
-C {lab_pin.sym} 300 1830 0 0 {name=l172 lab=tb2}
+C {lab_pin.sym} 300 1770 0 0 {name=l171 lab=tb2}
+C {lab_pin.sym} 300 1830 0 0 {name=l172 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1800 0 0 {name=MTB3 w=1u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 620 1770 0 0 {name=l173 lab=cb}
 C {lab_pin.sym} 580 1800 0 0 {name=l174 lab=trim3}
@@ -267,29 +267,29 @@ C {lab_pin.sym} 880 1800 0 0 {name=l178 lab=trimb3}
 C {lab_pin.sym} 920 1830 0 0 {name=l179 lab=vss}
 C {lab_pin.sym} 920 1800 0 0 {name=l180 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1200 1800 0 0 {name=CTB3_0 w=2.235u l=2.235u model=cap_cmim spiceprefix=X m=1}
-C {lab_pin.sym} 1200 1770 0 0 {name=l181 lab=vss}
-C {lab_pin.sym} 1200 1830 0 0 {name=l182 lab=tb3}
+C {lab_pin.sym} 1200 1770 0 0 {name=l181 lab=tb3}
+C {lab_pin.sym} 1200 1830 0 0 {name=l182 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1500 1800 0 0 {name=CTB3_1 w=2.235u l=2.235u model=cap_cmim spiceprefix=X m=1}
-C {lab_pin.sym} 1500 1770 0 0 {name=l183 lab=vss}
-C {lab_pin.sym} 1500 1830 0 0 {name=l184 lab=tb3}
+C {lab_pin.sym} 1500 1770 0 0 {name=l183 lab=tb3}
+C {lab_pin.sym} 1500 1830 0 0 {name=l184 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 0 2000 0 0 {name=CTB3_2 w=2.235u l=2.235u model=cap_cmim spiceprefix=X m=1}
-C {lab_pin.sym} 0 1970 0 0 {name=l185 lab=vss}
-C {lab_pin.sym} 0 2030 0 0 {name=l186 lab=tb3}
+C {lab_pin.sym} 0 1970 0 0 {name=l185 lab=tb3}
+C {lab_pin.sym} 0 2030 0 0 {name=l186 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 300 2000 0 0 {name=CTB3_3 w=2.235u l=2.235u model=cap_cmim spiceprefix=X m=1}
-C {lab_pin.sym} 300 1970 0 0 {name=l187 lab=vss}
-C {lab_pin.sym} 300 2030 0 0 {name=l188 lab=tb3}
+C {lab_pin.sym} 300 1970 0 0 {name=l187 lab=tb3}
+C {lab_pin.sym} 300 2030 0 0 {name=l188 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 600 2000 0 0 {name=CTB3_4 w=2.235u l=2.235u model=cap_cmim spiceprefix=X m=1}
-C {lab_pin.sym} 600 1970 0 0 {name=l189 lab=vss}
-C {lab_pin.sym} 600 2030 0 0 {name=l190 lab=tb3}
+C {lab_pin.sym} 600 1970 0 0 {name=l189 lab=tb3}
+C {lab_pin.sym} 600 2030 0 0 {name=l190 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 900 2000 0 0 {name=CTB3_5 w=2.235u l=2.235u model=cap_cmim spiceprefix=X m=1}
-C {lab_pin.sym} 900 1970 0 0 {name=l191 lab=vss}
-C {lab_pin.sym} 900 2030 0 0 {name=l192 lab=tb3}
+C {lab_pin.sym} 900 1970 0 0 {name=l191 lab=tb3}
+C {lab_pin.sym} 900 2030 0 0 {name=l192 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1200 2000 0 0 {name=CTB3_6 w=2.235u l=2.235u model=cap_cmim spiceprefix=X m=1}
-C {lab_pin.sym} 1200 1970 0 0 {name=l193 lab=vss}
-C {lab_pin.sym} 1200 2030 0 0 {name=l194 lab=tb3}
+C {lab_pin.sym} 1200 1970 0 0 {name=l193 lab=tb3}
+C {lab_pin.sym} 1200 2030 0 0 {name=l194 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1500 2000 0 0 {name=CTB3_7 w=2.235u l=2.235u model=cap_cmim spiceprefix=X m=1}
-C {lab_pin.sym} 1500 1970 0 0 {name=l195 lab=vss}
-C {lab_pin.sym} 1500 2030 0 0 {name=l196 lab=tb3}
+C {lab_pin.sym} 1500 1970 0 0 {name=l195 lab=tb3}
+C {lab_pin.sym} 1500 2030 0 0 {name=l196 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2200 0 0 {name=MI0 w=0.5u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 20 2170 0 0 {name=l197 lab=trimb0}
 C {lab_pin.sym} -20 2200 0 0 {name=l198 lab=trim0}
@@ -411,14 +411,15 @@ C {lab_pin.sym} 1220 2830 0 0 {name=l283 lab=nd}
 C {lab_pin.sym} 1180 2800 0 0 {name=l284 lab=phid}
 C {lab_pin.sym} 1220 2770 0 0 {name=l285 lab=vdd}
 C {lab_pin.sym} 1220 2800 0 0 {name=l286 lab=vdd}
+T {phid, the later input, at nd: with phi there, phid's fall left nd1 up to 0.2 V below vss for most of each period} 1540 2740 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2800 0 0 {name=MP7 w=1u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 1520 2770 0 0 {name=l287 lab=nd}
-C {lab_pin.sym} 1480 2800 0 0 {name=l288 lab=phi}
+C {lab_pin.sym} 1480 2800 0 0 {name=l288 lab=phid}
 C {lab_pin.sym} 1520 2830 0 0 {name=l289 lab=nd1}
 C {lab_pin.sym} 1520 2800 0 0 {name=l290 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 3000 0 0 {name=MP8 w=1u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 20 2970 0 0 {name=l291 lab=nd1}
-C {lab_pin.sym} -20 3000 0 0 {name=l292 lab=phid}
+C {lab_pin.sym} -20 3000 0 0 {name=l292 lab=phi}
 C {lab_pin.sym} 20 3030 0 0 {name=l293 lab=vss}
 C {lab_pin.sym} 20 3000 0 0 {name=l294 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 3000 0 0 {name=MP9 w=0.5u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X m=1}

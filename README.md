@@ -102,6 +102,42 @@ start-up benches run with a held maximum step, because the kit's PSP has no volt
 comparator trip without a breakpoint stopped some runs with "timestep too small". That lowers the
 odds of a stop and does not remove them; `doc/failures.rst` has the cause and the evidence.
 
+## Block parameters
+
+Four short benches give the parameters that the real-number model will take, each at its corner and
+mismatch sample: `opamp` (.op, .ac and a .dc sweep inside the DC servo loop), `comp` (3 us of ramp
+and comparator), `track` (operating points and a 1 kHz .ac) and `cref` (a 1 MHz .ac at every trim
+code). `track` holds phi high and sets the master's levels where they sit at lock, with current
+sources that make up the load of the Cref halves and of D. The figures below are from `signoff sim`
+on the schematics, one bench at each corner, with 10 mismatch samples at tt.
+
+| figure | tt | slow | fast | limit |
+|---|---|---|---|---|
+| op-amp DC gain (dB) | 66.4 | 72.1 | 60.7 | 60 |
+| op-amp GBW in the integrator loop (MHz) | 26.7 | 31.5 | 23.8 | 20 |
+| op-amp offset, 3 sigma over 10 samples (mV) | 3.24 | | | 5 at tt |
+| op-amp gain at +-0.25 V output against zero output (dB) | +0.05 | +0.19 | -0.07 | no row |
+| comparator delay, worst over vctrl 0.10 to 0.35 V (ns) | 4.44 | 4.90 | 4.09 | 5 |
+| ramp slope (mV/ns) | 3.44 | 3.12 | 3.82 | no row |
+| master pair over one filter unit | 2.0183 | 2.0194 | 2.0298 | 1.995 to 2.005 |
+| unit ratio, sigma/mean over 10 samples (%) | 0.98 | | | 0.5 at tt |
+| switch share of the unit, incremental (%) | 17.7 | 12.2 | 29.3 | 15 to 20 at tt |
+| virtual grounds A / B / master (V) | 0.246 / 0.257 / 0.252 | 0.225 / 0.231 / 0.214 | 0.265 / 0.282 / 0.292 | |
+| virtual-ground spread (mV) | 11.3 | 16.5 | 26.2 | 5 |
+| D at code 8 from the charge balance | 0.496 | 0.741 | 0.324 | no row |
+| Cref at mid code over C | 0.15967 | 0.15942 | 0.15998 | no row |
+| Cref/C, sigma/mean over 10 samples (%) | 0.028 | | | 0.5 at tt |
+| trim step, smallest / largest (% of mid-code Cref) | 0.41 / 1.27 | 0.48 / 1.23 | 0.34 / 1.31 | 0.8 to 1.2 |
+| trim range below / above mid code (%) | 8.15 / 7.74 | 8.10 / 7.62 | 8.21 / 7.87 | at least 7 / 6 |
+
+The unit ratio, the virtual-ground spread, the unit ratio's spread and the trim steps are not met
+and stand in `signoff/pending`. The trim steps are monotonic at every corner. The master pair
+conducts more than twice a filter unit because its units carry 0.2 V each way from their virtual
+ground, while the filter's unit is taken at its operating point, and Ron is not linear over that
+step. At fast the comparator output no longer falls between ramps with vctrl at 0.02 V
+(`low_level_trips` is 0), so its input range does not reach 0 V there. No lock point needs that
+level, since codes 3 to 13 lock between about 0.1 and 0.35 V at every corner.
+
 ## Use
 
     make sim     # the whole circuit at typical: 20 us with a 100 kHz tone, prints its figures
@@ -137,6 +173,10 @@ table above, on 8 cores with up to six runs at once.
 | stability | 3 | 0.1 |
 | branch | 3 | under 0.1 |
 | planted fault (latch at three corners) | 3 | 53 s in all |
+
+The block-parameter benches are not in that sign-off run yet. Under `signoff sim` a run took about
+1 s for `opamp`, 7 s for `comp`, 6 to 8 s for `track` and 3 s for `cref`, and the 10 mismatch
+samples at tt add 30 runs of `opamp`, `track` and `cref`, about 2 core-minutes in all.
 
 That run took 16.7 minutes on 8 cores, 110 core-minutes in all with the build and the tests.
 The whole-circuit run is over the 10 minutes on one core that the plan gives it at the slow
