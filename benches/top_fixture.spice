@@ -5,6 +5,7 @@
 .param code=8
 .param amplitude=0.125
 .param fin=100k
+.param en_fall=1 en_rise=2
 
 xdut inp inn outp outn clk ibias en trim0 trim1 trim2 trim3 ready vdd vss sandbar_biquad
 
@@ -15,9 +16,10 @@ vbias_supply bias_supply 0 {vdd}
 .include benches/bias_source.spice
 
 * CLOCK AND ENABLE: 1 ns edges through the pad's source impedance
+* en stays high unless a bench sets en_fall and en_rise within its run.
 vclk clk_src 0 pulse(0 {vdd} 10n 1n 1n 61.5n 125n)
 rclk clk_src clk 100
-ven en_src 0 {vdd}
+ven en_src 0 pwl(0 {vdd} {en_fall} {vdd} {en_fall+1n} 0 {en_rise} 0 {en_rise+1n} {vdd})
 ren en_src en 1k
 
 * TRIM CODE

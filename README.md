@@ -138,6 +138,29 @@ step. At fast the comparator output no longer falls between ramps with vctrl at 
 (`low_level_trips` is 0), so its input range does not reach 0 V there. No lock point needs that
 level, since codes 3 to 13 lock between about 0.1 and 0.35 V at every corner.
 
+## Drawn master
+
+`sb_master` is drawn by `layout/sb_master.tcl`, a Magic script that places the kit's device
+generators and wires them by hand. The build writes the GDS (`make all`), adds the EXTBlock and nSD
+layers that Magic leaves off the resistors (`layout/resistor_layers.py`), and plots it
+(`doc/plots/sb_master_layout.png`, from `layout/plot_layout.py`).
+
+- Reference and trim array: units of 2.235 um square with their top plates on the reference nets,
+  one TopMetal1 sheet a block over a vss Metal5 bottom plate. The A and B blocks are mirrored about
+  the trim band at the centre, the trim rows alternate the two halves bit by bit, and dummies on vss
+  line three sides. Each half is 87 units, because the sheets' edges and wiring add about 40 fF a
+  half in extraction.
+- The reference and trim switches sit in a column at the array's tabs, and the phase generator is
+  one compact group, so that no reference or timing node runs on a long spine.
+- The two switched units lie side by side in the same orientation, and the op-amp's input pair and
+  loads are interdigitated.
+
+The master has its own configuration of kind analog, `signoff/sandbar_master.toml`, with DRC, LVS
+against the schematic without its wire loads (`build/netlist/sb_master_lvs.spice`), the `balance`
+bench at codes 3, 8 and 13 and a planted layout fault (a trim row drawn one unit short, which LVS
+catches). The project's configuration names the same layout for `sb_master`, so every bench that
+includes the master simulates its extracted netlist (capacitance only).
+
 ## Use
 
     make sim     # the whole circuit at typical: 20 us with a 100 kHz tone, prints its figures
@@ -146,12 +169,15 @@ level, since codes 3 to 13 lock between about 0.1 and 0.35 V at every corner.
 `make bench BENCH=master CORNER=slow` runs one bench at one corner through `signoff sim`, and
 `make f0` prints the centre frequency, Q and gain of the biquad fitted to the whole-circuit run at
 tt. `make record-dead-por` repeats the start-up bench on a copy whose logic has no power-on reset
-and writes `doc/records/startup_dead_por.txt`; that run must fail, and it does.
+and writes `doc/records/startup_dead_por.txt`; that run must fail, and it does. `make crossings` runs each
+block's shortest bench at four crossing corners (ss at 105 C and 1.08 V, ff at 105 C and 1.08 V, ss
+against fast passives, ff against slow passives) and writes `doc/records/crossings.txt`.
 
 ## Sign-off
 
 The project needs `signoff`, the team's sign-off tool. `make test` runs `signoff run` on
-`signoff/sandbar.toml`, which includes the specification's locked limits. Only a last line of
+`signoff/sandbar.toml` and `signoff/sandbar_master.toml`, which include the specification's locked
+limits. Only a last line of
 `SIGNOFF PASS` is signed off. The design is open: every row that is not met yet, and every part,
 cell and planted fault that is not built yet, stands in `signoff/pending` with its reason.
 
