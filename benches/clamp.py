@@ -17,10 +17,6 @@ STOP = 12e-6
 CLOCK = 125e-9
 SETTLED = 0.5e-6  # s, before en rises, over which the disabled circuit must be still
 HELD = 1e-9  # s, a pair voltage must last this long to count in the held margin
-# The kit's PSP has no voltage limiting, and a comparator trip has no breakpoint. With a 2 ns step
-# Newton iterates at a trip drove the latch's nodes to kilovolts and the run stopped, so the step is
-# held to 0.5 ns here.
-MAXSTEP = 0.5e-9
 SHOWN = 5
 
 
@@ -64,7 +60,7 @@ try:
     nodes = sorted({getattr(part, terminal) for part in parts for terminal in terminals.TERMINALS} - set(terminals.GROUND))
     saves = "\n".join("save " + " ".join(nodes[k:k + 40]) for k in range(0, len(nodes), 40))
     command.ngspice(corner.folder, "clamp", circuit(corner, f"""{saves}
-tran 1n {STOP} 0 {MAXSTEP}
+tran 1n {STOP} 0 {command.TRIP_MAXSTEP}
 set filetype=binary
 write clamp.raw"""))
     time, waves = terminals.read_raw(corner.folder / "clamp.raw")

@@ -58,7 +58,8 @@ rt3 t3 trim3 1k
 * xa_tail is the op-amp's tail in the flat extracted master; the schematic names it xa.tail, so a
 * schematic copy that ran in the extracted master's place stops the run here.
 save v(phi) v(vctrl) v(xloop.xmaster.lev_hi) v(xloop.xmaster.lev_lo) v(xloop.xmaster.vgm_p) v(xloop.xmaster.vgm_n) v(xloop.xmaster.xa_tail)
-tran 1n 10u 0 0.25n
+* The run stops at 8 us: the latest settling over the corners and codes was 4.3 us, and the final duty takes the last 2 us.
+tran 1n 8u 0 0.25n
 wrdata master.dat v(phi) v(vctrl) v(xloop.xmaster.lev_hi) v(xloop.xmaster.lev_lo) v(xloop.xmaster.vgm_p) v(xloop.xmaster.vgm_n)
 wrdata tail.dat v(xloop.xmaster.xa_tail)
 .endc

@@ -31,7 +31,8 @@ def units_for_noise(netlist, duty_cycle):
 
 # DUTY CYCLE FROM A SHORT LOCKED RUN
 # The tuning loop starts near lock from preset states, as in the whole-circuit run.
-# The fixture sets vdd for plain runs, so the corner's header comes after it.
+# The fixture sets vdd for plain runs, so the corner's header comes after it. At a 2 ns step the
+# extracted master's run at fast stopped at a comparator trip, so it takes the transients' held step.
 ngspice("duty", f"""* duty cycle for the noise estimate
 .include {NETLIST}
 .include {ROOT}/benches/top_fixture.spice
@@ -40,7 +41,7 @@ ngspice("duty", f"""* duty cycle for the noise estimate
 .include {HEADER}
 .control
 save v(xdut.phi)
-tran 1n 4u 0 2n
+tran 1n 4u 0 {command.TRIP_MAXSTEP}
 wrdata duty.dat v(xdut.phi)
 .endc
 .end

@@ -9,10 +9,6 @@ from sandbar.waveform import MeasureError, read  # noqa: E402
 RAMP = 2e-6
 EN_AT = 2.5e-6
 STOP = 12e-6
-# The kit's PSP has no voltage limiting, and a comparator trip has no breakpoint. With a 2 ns step
-# Newton iterates at a trip drove the latch's nodes to kilovolts and the run stopped, so the step is
-# held to 0.5 ns here.
-MAXSTEP = 0.5e-9
 SIGNALS = {
     "out_p": "v(outp)", "out_n": "v(outn)",
     "lp_p": "v(xdut.xfilter.lp_p)", "lp_n": "v(xdut.xfilter.lp_n)",
@@ -37,7 +33,7 @@ def run(corner, name, en_tied):
 .include {corner.header}
 .control
 save {vectors}
-tran 1n {STOP} 0 {MAXSTEP}
+tran 1n {STOP} 0 {command.TRIP_MAXSTEP}
 wrdata {name}.dat {vectors}
 .endc
 .end

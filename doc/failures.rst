@@ -165,9 +165,12 @@ cost for the tuning loop. This lowers the odds of a stop and does not remove its
 in the model's missing limiting and in the retry, not in a node of the design. The tuning loop at
 0.5 ns shows it: the run at slow on code 3, which had passed at 2 ns, stopped at 2.51 us. In a
 reduced deck at fast, iterates above 100 V still occurred at eight time points in 10 us at 0.5 ns,
-and at 0.25 ns one trip still went above 1 kV. The noise and supply benches keep the 2 ns step,
-under which their short locked runs went through at every corner. The case stays in
-``signoff/pending`` as ``comparator_trip_stops``.
+and at 0.25 ns one trip still went above 1 kV. The supply bench keeps the 2 ns step,
+under which its short locked run went through at every corner. The noise bench kept it too until
+its short locked run at fast on the extracted master stopped at 0.56 us, and it now takes 0.5 ns.
+In the same sign-off run the start-up run at fast, en low, stopped at 11.8 us at 0.5 ns; with the
+decoupling redrawn (above) it ran through. The case stays in ``signoff/pending`` as
+``comparator_trip_stops``.
 
 Virtual-ground common-mode spikes
 ---------------------------------
@@ -217,6 +220,38 @@ phi is high for about 41 ns, p1 never came, and ``balance`` found no sign change
 Fix: the phase generator is one compact group with local wiring, slow carries 12 fF and every
 other inner net 30 fF at most. ``balance`` on the extracted master then gave 0.329, 0.346 and 0.369
 at fast at codes 3, 8 and 13.
+
+Extracted master doubled the run time
+-------------------------------------
+
+With the drawn master in every bench, a tuning-loop run took about twice as long as with the
+schematic master. The extracted master held 290 MOS, and 160 of them were the level decoupling
+fingers: four NMOS on lev_hi and four PMOS on lev_lo of 200u x 10u each, drawn as 20 fingers of
+10u x 10u, which the extraction lists one by one.
+
+Fix: each decoupling device is now five fingers of 10u x 40u, the same 2000 um2 of gate in the same
+row. The master holds 170 MOS. We ran the tuning-loop deck at tt, code 8, with both extracted
+masters side by side on the same loaded machine: the redrawn one took 358 s of CPU against 502 s,
+and the duty cycles differ by 0.00005 (0.51462 against 0.51467). By our estimate the 40 um channel
+sets each finger's own RC to about 10 ns for the NMOS and 20 ns for the PMOS, well inside the 125
+ns clock period. The 276 MIM units of the master cost nothing measurable: the same run with each
+unit as a plain capacitor took the same time.
+
+Biquad fit on the wrong ridge
+-----------------------------
+
+In the sign-off run with the extracted master, the whole-circuit fit at tt and at fast failed with
+"the fit lands on the edge of its search" (f0 101.5 kHz, Q 20). The phase of the forced response at
+100 kHz pins f0 to about 0.1% for a given Q, and along that ridge a natural term of high Q nearly
+tuned to the tone absorbs the phase error. On the tt run the residual was 0.033 mV at f0 102.24 kHz
+and Q 3.93, 1.6 mV at 101.9 kHz and 1.3 mV at 101.4 kHz with Q 20. The coarse grid stepped f0 by
+2%, so it saw the ridge and not the minimum.
+
+Fix: the coarse grid steps f0 by 0.1%. On the same three runs every window then fitted, from the
+lock or from 2 or 6 us (tt 102.24 kHz, Q 3.92; fast 103.53 kHz, Q 3.98; slow 101.00 kHz, Q 3.98),
+in under a second each. Synthetic biquads with f0 between the old grid points, with a settling
+drift of f0 or with a delay, fitted with either grid, so no synthetic case of ours shows the
+failure.
 
 Bench failures
 --------------

@@ -116,6 +116,48 @@ proc depth {spec} {
     return [expr {$l + 0.74}]
 }
 
+# TRACKS AND STUBS
+proc trackat {table bases pitch channel net} {
+    upvar #0 $table tracklist $bases basey
+    set k [lsearch -exact $tracklist($channel) $net]
+    if {$k < 0} { error "net $net has no track in channel $channel" }
+    return [expr {$basey($channel) + ($k + 0.5) * $pitch}]
+}
+
+# A span is the low and high end of what a track or riser reaches.
+proc widen {spans key value} {
+    upvar #0 $spans span
+    if {[info exists span($key)]} {
+        lassign $span($key) low high
+        set span($key) [list [expr {min($low, $value)}] [expr {max($high, $value)}]]
+    } else {
+        set span($key) [list $value $value]
+    }
+}
+
+# Each pin drops a Metal2 stub to its track, and each track's span grows to take it in.
+proc stubs {pinlist trackproc spans} {
+    foreach pin $pinlist {
+        lassign $pin net x y direction channel
+        set tagged $net/$direction
+        set yt [$trackproc $channel $tagged]
+        rect metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $yt
+        via 2 $x $yt
+        widen $spans "$channel $tagged" $x
+    }
+}
+
+# every track in a table must carry a pin
+proc checktracks {table spans} {
+    upvar #0 $table tracklist $spans span
+    foreach channel [array names tracklist] {
+        foreach tagged $tracklist($channel) {
+            set key "$channel $tagged"
+            if {![info exists span($key)]} { error "track $tagged in channel $channel has no pin" }
+        }
+    }
+}
+
 # ROWS
 # A row is {well tap devices}; devices sit side by side from x0, tops aligned.
 set x0 0.0
@@ -181,10 +223,10 @@ proc pair {pattern first second} {
 # {well tap devices}, bottom row first; each device is {kind name w l nf drain gate source} or {kind name w l upper lower}.
 set rows {}
 foreach name {md1 md2 md3 md4} {
-    lappend rows [list "" vss [list [list n $name 10 10 20 vss lev_hi vss]]]
+    lappend rows [list "" vss [list [list n $name 10 40 5 vss lev_hi vss]]]
 }
 foreach name {md5 md6 md7 md8} {
-    lappend rows [list vdd vdd [list [list p $name 10 10 20 vdd lev_lo vdd]]]
+    lappend rows [list vdd vdd [list [list p $name 10 40 5 vdd lev_lo vdd]]]
 }
 
 # op-amp NMOS: loads and second stage interleaved in pairs
@@ -337,35 +379,9 @@ set x0 $savedx0
 set pinsink pins
 set currentrow ""
 
-proc gtracky {channel net} {
-    global gtracks gbase gpitch
-    set k [lsearch -exact $gtracks($channel) $net]
-    if {$k < 0} { error "net $net has no track in group channel $channel" }
-    return [expr {$gbase($channel) + ($k + 0.5) * $gpitch}]
-}
-
-# group stubs
-array set gspan {}
-foreach pin $gpins {
-    lassign $pin net x y direction channel
-    set tagged $net/$direction
-    set yt [gtracky $channel $tagged]
-    rect metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $yt
-    via 2 $x $yt
-    set key "$channel $tagged"
-    if {[info exists gspan($key)]} {
-        lassign $gspan($key) low high
-        set gspan($key) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
-    } else {
-        set gspan($key) [list $x $x]
-    }
-}
-foreach channel [array names gtracks] {
-    foreach tagged $gtracks($channel) {
-        set key "$channel $tagged"
-        if {![info exists gspan($key)]} { error "group track $tagged in channel $channel has no pin" }
-    }
-}
+proc gtracky {channel net} { global gpitch; return [trackat gtracks gbase $gpitch $channel $net] }
+stubs $gpins gtracky gspan
+checktracks gtracks gspan
 
 # CP1 left of the group: bottom plate to vss at x = edge + 0.5, top plate to slow at x = edge + 2.1
 set cpcell [kitcell cap_cmim w 8 l 8 wmax 60 lmax 60]
@@ -443,41 +459,9 @@ foreach net $outside {
     connect $net $xs $best
 }
 
-# every track in the table must carry a pin, and every pin must have its track
-array set used {}
-foreach pin $pins {
-    lassign $pin net x y direction channel
-    set used($channel,$net/$direction) 1
-}
-foreach channel [array names tracks] {
-    foreach net $tracks($channel) {
-        if {![info exists used($channel,$net)]} { error "track $net in channel $channel has no pin" }
-    }
-}
-
-proc tracky {channel net} {
-    global tracks base pitch
-    set k [lsearch -exact $tracks($channel) $net]
-    if {$k < 0} { error "net $net has no track in channel $channel" }
-    return [expr {$base($channel) + ($k + 0.5) * $pitch}]
-}
-
-# stubs and their vias
-array set span {}
-foreach pin $pins {
-    lassign $pin net x y direction channel
-    set net $net/$direction
-    set yt [tracky $channel $net]
-    rect metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $yt
-    via 2 $x $yt
-    set key "$channel $net"
-    if {[info exists span($key)]} {
-        lassign $span($key) low high
-        set span($key) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
-    } else {
-        set span($key) [list $x $x]
-    }
-}
+proc tracky {channel net} { global pitch; return [trackat tracks base $pitch $channel $net] }
+stubs $pins tracky span
+checktracks tracks span
 
 # REFERENCE AND TRIM ARRAY
 # Unit 2.235 um MIMs with their top plates on ca, cb and the trim nodes and their bottom plates on vss.
@@ -636,15 +620,7 @@ proc toriser {net x y} {
 
 set currentrow local
 array set riserspan {}
-proc reach_riser {net y} {
-    global riserspan
-    if {[info exists riserspan($net)]} {
-        lassign $riserspan($net) low high
-        set riserspan($net) [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
-    } else {
-        set riserspan($net) [list $y $y]
-    }
-}
+proc reach_riser {net y} { widen riserspan $net $y }
 
 set placed {}
 foreach tab $tabs {
@@ -790,15 +766,7 @@ foreach net $spineorder {
 foreach net $needed { if {![info exists spine($net)]} { error "net $net needs a spine and has none" } }
 
 array set reach {}
-proc extend {net y} {
-    global reach
-    if {[info exists reach($net)]} {
-        lassign $reach($net) low high
-        set reach($net) [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
-    } else {
-        set reach($net) [list $y $y]
-    }
-}
+proc extend {net y} { widen reach $net $y }
 
 foreach key [array names span] {
     lassign $key channel tagged

@@ -7,6 +7,7 @@ from sandbar.waveform import MeasureError, period_means
 
 CENTRE = (70e3, 130e3)  # Hz, search range of f0
 QUALITY = (1.0, 20.0)  # search range of Q
+F0_STEP = 1e-3  # step of the coarse grid in log f0
 SMALLEST_SOURCE = 1e-6  # V, a source with less than this at the tone has no tone
 
 
@@ -95,8 +96,10 @@ def biquad(time, source, output, frequency, period, start, stop=None, centre=CEN
         return np.any(np.abs(point - lower) < 1e-6) or np.any(np.abs(point - upper) < 1e-6)
 
     # COARSE GRID
+    # The phase at the tone pins f0 to about 0.1% for a given Q, and along that ridge a coarser grid in f0
+    # found its least error at the edge of Q on a whole-circuit run, so f0 steps by 0.1%.
     lower, upper = np.log([centre[0], quality[0]]), np.log([centre[1], quality[1]])
-    f0_grid = np.linspace(lower[0], upper[0], 31)
+    f0_grid = np.arange(lower[0], upper[0] + F0_STEP / 2, F0_STEP)
     q_grid = np.linspace(lower[1], upper[1], 16)
     errors = np.array([[np.sum(fit((f0, q))[0] ** 2) for q in q_grid] for f0 in f0_grid])
     row, column = np.unravel_index(np.argmin(errors), errors.shape)

@@ -28,44 +28,44 @@ C {sg13g2_pr/rhigh.sym} 600 0 0 0 {name=R3 w=1u l=2.58u model=rhigh body=vss spi
 C {lab_pin.sym} 600 -30 0 0 {name=l5 lab=lev_lo}
 C {lab_pin.sym} 600 30 0 0 {name=l6 lab=vss}
 T {lev_lo at 0.05 V, so the mean of the levels is the filter's VG} 640 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MD1 w=200u l=10u ng=20 model=sg13_lv_nmos spiceprefix=X m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MD1 w=50u l=40u ng=5 model=sg13_lv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 920 -30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 880 0 0 0 {name=l8 lab=lev_hi}
 C {lab_pin.sym} 920 30 0 0 {name=l9 lab=vss}
 C {lab_pin.sym} 920 0 0 0 {name=l10 lab=vss}
-T {4 x 2000 um2 in 10 um fingers: about 100 pF holds lev_hi against the reference kick} 940 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MD2 w=200u l=10u ng=20 model=sg13_lv_nmos spiceprefix=X m=1}
+T {4 x 2000 um2 in 40 um long fingers, five a device so that the extracted netlist stays small: about 100 pF holds lev_hi against the reference kick} 940 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MD2 w=50u l=40u ng=5 model=sg13_lv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 1220 -30 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 1180 0 0 0 {name=l12 lab=lev_hi}
 C {lab_pin.sym} 1220 30 0 0 {name=l13 lab=vss}
 C {lab_pin.sym} 1220 0 0 0 {name=l14 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=MD3 w=200u l=10u ng=20 model=sg13_lv_nmos spiceprefix=X m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=MD3 w=50u l=40u ng=5 model=sg13_lv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 1520 -30 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 1480 0 0 0 {name=l16 lab=lev_hi}
 C {lab_pin.sym} 1520 30 0 0 {name=l17 lab=vss}
 C {lab_pin.sym} 1520 0 0 0 {name=l18 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MD4 w=200u l=10u ng=20 model=sg13_lv_nmos spiceprefix=X m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MD4 w=50u l=40u ng=5 model=sg13_lv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 20 170 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} -20 200 0 0 {name=l20 lab=lev_hi}
 C {lab_pin.sym} 20 230 0 0 {name=l21 lab=vss}
 C {lab_pin.sym} 20 200 0 0 {name=l22 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 200 0 0 {name=MD5 w=200u l=10u ng=20 model=sg13_lv_pmos spiceprefix=X m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 200 0 0 {name=MD5 w=50u l=40u ng=5 model=sg13_lv_pmos spiceprefix=X m=1}
 C {lab_pin.sym} 320 230 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 280 200 0 0 {name=l24 lab=lev_lo}
 C {lab_pin.sym} 320 170 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} 320 200 0 0 {name=l26 lab=vdd}
 T {PMOS to vdd, since lev_lo is too low to invert an NMOS} 340 140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 200 0 0 {name=MD6 w=200u l=10u ng=20 model=sg13_lv_pmos spiceprefix=X m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 200 0 0 {name=MD6 w=50u l=40u ng=5 model=sg13_lv_pmos spiceprefix=X m=1}
 C {lab_pin.sym} 620 230 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 580 200 0 0 {name=l28 lab=lev_lo}
 C {lab_pin.sym} 620 170 0 0 {name=l29 lab=vdd}
 C {lab_pin.sym} 620 200 0 0 {name=l30 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 200 0 0 {name=MD7 w=200u l=10u ng=20 model=sg13_lv_pmos spiceprefix=X m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 200 0 0 {name=MD7 w=50u l=40u ng=5 model=sg13_lv_pmos spiceprefix=X m=1}
 C {lab_pin.sym} 920 230 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 880 200 0 0 {name=l32 lab=lev_lo}
 C {lab_pin.sym} 920 170 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} 920 200 0 0 {name=l34 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 200 0 0 {name=MD8 w=200u l=10u ng=20 model=sg13_lv_pmos spiceprefix=X m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 200 0 0 {name=MD8 w=50u l=40u ng=5 model=sg13_lv_pmos spiceprefix=X m=1}
 C {lab_pin.sym} 1220 230 0 0 {name=l35 lab=vdd}
 C {lab_pin.sym} 1180 200 0 0 {name=l36 lab=lev_lo}
 C {lab_pin.sym} 1220 170 0 0 {name=l37 lab=vdd}
