@@ -253,6 +253,38 @@ in under a second each. Synthetic biquads with f0 between the old grid points, w
 drift of f0 or with a delay, fitted with either grid, so no synthetic case of ours shows the
 failure.
 
+Terminal pairs above the supply at fast
+---------------------------------------
+
+The disable bench (``clamp``) at fast gives -161 mV: a pair of MOS terminals sees up to 1.481 V
+against the 1.32 V supply. Every pair above 1.40 V lies in the master's phase generator, at an edge.
+When q1 rises, the inverter that makes q1b overshoots vdd by 85 mV through its own gate-drain
+capacitance and 8.4 fF of wiring between q1 and q1b. p1, held low, is pulled to -93 mV by p2's fall
+through 14.7 fF of wiring between the two phases, which run side by side out of the group. The pair
+q1b to p1 of the last inverter then sees 1.48 V for a fraction of a nanosecond.
+
+Such overshoot comes with every CMOS gate whose input edge is faster than its output can hold, so
+we first ran a chain of five of the kit's own ``sg13g2_inv_1`` at the fast corner (ff, 105 C,
+1.32 V) from a 200 ps input edge: the input-output pairs of the chain reach 1.320, 1.333, 1.352
+and 1.387 V, and the chain's nodes swing from -53 mV to 1.390 V. A margin of zero at every
+instant is therefore out of reach for any logic of kit-style gates at this corner. We kept the
+limit and made three attempts, each a clamp run at fast on a copy of the sign-off netlist:
+
+=================================================================  ==========  =========
+attempt                                                            margin      held 1 ns
+=================================================================  ==========  =========
+netlist of the sign-off run                                        -161.0 mV   -97.1 mV
+latch NAND stacks reordered, so no inner node is left floating     -161.0 mV   -58.3 mV
+as above, and the ten couplings among q1, q1b, q2, q2b, p1, p2     -105.7 mV   -57.5 mV
+as above, and every coupling among the phase generator's nets       -70.9 mV   -58.0 mV
+=================================================================  ==========  =========
+
+The reordered latch only moves the held figure, and it is now in the design. With every coupling of
+the phase generator taken to vss, which no layout reaches, the worst pairs move to the master's run
+inverter as en falls (1.391 V) and to the kit buffer that drives run out of the logic (1.378 V), a
+kit cell we do not redesign. The couplings were moved in a copy of the extracted netlist only, and
+the drawn master is unchanged. ``disable_clamp`` stays in ``signoff/pending`` with its figure.
+
 Bench failures
 --------------
 

@@ -171,10 +171,10 @@ C {lab_pin.sym} 620 1040 0 0 {name=l104 lab=vdd}
 T {latch, drives three gates} 640 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1040 0 0 {name=MNQa l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 1010 0 0 {name=l105 lab=q}
-C {lab_pin.sym} 880 1040 0 0 {name=l106 lab=setn}
+C {lab_pin.sym} 880 1040 0 0 {name=l106 lab=qb}
 C {lab_pin.sym} 920 1070 0 0 {name=l107 lab=q_s1}
 C {lab_pin.sym} 920 1040 0 0 {name=l108 lab=vss}
-T {latch, drives three gates} 940 1080 0 0 0.2 0.2 {}
+T {qb nearest q: the inner node never floats as qb falls} 940 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1040 0 0 {name=MPQb l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1010 0 0 {name=l109 lab=vdd}
 C {lab_pin.sym} 1180 1040 0 0 {name=l110 lab=qb}
@@ -183,7 +183,7 @@ C {lab_pin.sym} 1220 1040 0 0 {name=l112 lab=vdd}
 T {latch, drives three gates} 1240 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1040 0 0 {name=MNQb l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 1010 0 0 {name=l113 lab=q_s1}
-C {lab_pin.sym} 1480 1040 0 0 {name=l114 lab=qb}
+C {lab_pin.sym} 1480 1040 0 0 {name=l114 lab=setn}
 C {lab_pin.sym} 1520 1070 0 0 {name=l115 lab=vss}
 C {lab_pin.sym} 1520 1040 0 0 {name=l116 lab=vss}
 T {latch, drives three gates} 1540 1080 0 0 0.2 0.2 {}
@@ -195,10 +195,10 @@ C {lab_pin.sym} 20 1300 0 0 {name=l120 lab=vdd}
 T {latch, run low holds reset} 40 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 1300 0 0 {name=MNQBa l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 1270 0 0 {name=l121 lab=qb}
-C {lab_pin.sym} 280 1300 0 0 {name=l122 lab=rn}
+C {lab_pin.sym} 280 1300 0 0 {name=l122 lab=q}
 C {lab_pin.sym} 320 1330 0 0 {name=l123 lab=qb_s1}
 C {lab_pin.sym} 320 1300 0 0 {name=l124 lab=vss}
-T {latch, run low holds reset} 340 1340 0 0 0.2 0.2 {}
+T {q nearest qb: the inner nodes never float as q falls} 340 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 1300 0 0 {name=MPQBb l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 1270 0 0 {name=l125 lab=vdd}
 C {lab_pin.sym} 580 1300 0 0 {name=l126 lab=run}
@@ -219,7 +219,7 @@ C {lab_pin.sym} 1220 1300 0 0 {name=l136 lab=vdd}
 T {latch, run low holds reset} 1240 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1300 0 0 {name=MNQBc l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 1270 0 0 {name=l137 lab=qb_s2}
-C {lab_pin.sym} 1480 1300 0 0 {name=l138 lab=q}
+C {lab_pin.sym} 1480 1300 0 0 {name=l138 lab=rn}
 C {lab_pin.sym} 1520 1330 0 0 {name=l139 lab=vss}
 C {lab_pin.sym} 1520 1300 0 0 {name=l140 lab=vss}
 T {latch, run low holds reset} 1540 1340 0 0 0.2 0.2 {}
