@@ -151,7 +151,8 @@ finding below was checked before the design took its fix.
      - false pass or fail
      - The whole bench fits the biquad itself (f0, Q and peak gain, with the initial state
        linear) from lock to the end of the run, on means over whole clock periods, and prints the
-       Q of a window ending 4 us earlier beside it.
+       Q of a window ending 4 us earlier beside it. Its coarse grid steps f0 by 0.1%, since a 2%
+       grid found a false minimum at the edge of Q on the extracted master's runs.
      - ``whole``; ``tests/test_tone.py`` on synthetic biquad responses at 98 and 102 kHz with
        8 MHz ripple
    * - R3
@@ -188,7 +189,9 @@ finding below was checked before the design took its fix.
        breaks both netlists the same way, by net name: the integrator's outputs ``mo_p`` and
        ``vctrl``, its inner nets ``xa_*``, its sense net ``xa_cms`` and its inputs ``vgm_p`` and
        ``vgm_n``. On the first drawn master at tt it gave 62.8 and 63.0 deg (differential and common
-       mode) before the layout key landed; the schematic gives 72.7 and 79.0 deg.
+       mode) before the layout key landed; the schematic gives 72.7 and 79.0 deg. In the sign-off
+       run of commit a493fa4 the extracted master gave 65.6 and 61.1 deg at tt and 56.5 and 51.9
+       deg at fast.
      - ``stability`` on the extracted master; ``tests/test_netlist.py``
    * - R8
      - A wrapper that turns an unknown input into 0 reads a tied-high en as 0 while the supply
@@ -209,7 +212,9 @@ finding below was checked before the design took its fix.
    * - R10
      - The CI sum of the first plan was well over 180 core-minutes.
      - blocks landing
-     - The plan's CI table; tolerances only in the deck that needs them.
+     - The plan's CI table; tolerances only in the deck that needs them. The sign-off run of
+       commit a493fa4 took 204 core-minutes, about 230 in all, mostly the extracted master's
+       benches at about twice the plan's minutes a run; listed as ``ci_budget``.
      - the README's CI table
    * - R11
      - A planted model fault in the drawn master moves no model figure, because its extracted
@@ -235,8 +240,8 @@ finding below was checked before the design took its fix.
      - The named node is only the first node of the matrix. The kit's PSP has no voltage limiting,
        and a comparator trip has no breakpoint, so with a 2 ns step the first Newton iterates
        threw the latch's logic nodes to kilovolts, where NMOS gate current turned the solution to
-       NaN. The whole-circuit and start-up benches hold the maximum step to 0.5 ns and the
-       tuning-loop bench to 0.25 ns, under which every run that had stopped ran through. That
+       NaN. The whole-circuit, start-up, disable and noise benches hold the maximum step to 0.5 ns
+       and the tuning-loop bench to 0.25 ns, under which every run that had stopped ran through. That
        lowers the odds of a stop and does not remove them (a tuning-loop run that passed at 2 ns
        stopped at 0.5 ns), so the case stays listed (``comparator_trip_stops``).
      - ``whole`` and ``startup`` at every corner

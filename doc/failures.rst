@@ -169,8 +169,10 @@ and at 0.25 ns one trip still went above 1 kV. The supply bench keeps the 2 ns s
 under which its short locked run went through at every corner. The noise bench kept it too until
 its short locked run at fast on the extracted master stopped at 0.56 us, and it now takes 0.5 ns.
 In the same sign-off run the start-up run at fast, en low, stopped at 11.8 us at 0.5 ns; with the
-decoupling redrawn (above) it ran through. The case stays in ``signoff/pending`` as
-``comparator_trip_stops``.
+decoupling redrawn (above) it ran through. With the latch's stacks then reordered, the
+whole-circuit run at slow stopped at 1.26 us at 0.5 ns, 0.4 ns after a clock edge as phi rises, so
+the stops do not keep to comparator trips either. The case stays in ``signoff/pending`` as
+``comparator_trip_stops``, and the rows of that run as ``tone`` and ``quality``.
 
 Virtual-ground common-mode spikes
 ---------------------------------

@@ -50,32 +50,45 @@ and the four-unit bleeders use it.
 
 ## Results
 
-The figures below come from the schematics (xschem netlists, junction areas from the kit's model,
-estimated wire loads), simulated in ngspice with `method=gear reltol=1e-4 rshunt=1e12 xtrtol=7`,
-with the control logic event-driven in Icarus. They are from the sign-off run of `.ci/run` on a
-clean clone of commit 6c60342. Nothing is drawn yet, so no figure comes from an extracted layout,
-and the model is not built yet. The noise figure is a `.noise` estimate with each switched unit
+The figures below come from the sign-off run of `.ci/run` on a clean clone of commit a493fa4. The
+master is its extracted layout (capacitance only) and every other block its xschem netlist, in
+ngspice with `method=gear reltol=1e-4 rshunt=1e12 xtrtol=7` and the control logic event-driven in
+Icarus. The model is not built yet. The noise figure is a `.noise` estimate with each switched unit
 taken as R_u/D behind a closed switch, because ngspice has no periodic noise analysis.
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
-| tone gain at 100 kHz (dB) | -0.30 | -0.34 | -0.07 | -1.5 to 1.5 at tt, -3 to 3 at every corner |
-| f0 from the same fit (kHz) | 101.42 | 101.16 | 101.28 | no row |
-| Q from the same fit | 3.93 | 3.98 | 4.18 | 3.8 to 4.2 (project row) |
-| locked duty cycle, code 3 / 8 / 13 | 0.487 / 0.510 / 0.538 | 0.722 / 0.757 / 0.797 | 0.324 / 0.339 / 0.358 | 0.30 to 0.85 |
+| tone gain at 100 kHz (dB) | -0.376 | stopped | -0.357 | -1.5 to 1.5 at tt, -3 to 3 at every corner |
+| f0 from the same fit (kHz) | 102.23 | stopped | 103.52 | no row |
+| Q from the same fit | 3.92 | stopped | 3.98 | 3.8 to 4.2 (project row) |
+| locked duty cycle, code 3 / 8 / 13 | 0.490 / 0.515 / 0.548 | 0.719 / 0.755 / 0.802 | 0.331 / 0.347 / 0.369 | 0.30 to 0.85 |
+| duty cycle where the master balances, code 3 / 8 / 13 | 0.490 / 0.515 / 0.548 | 0.719 / 0.756 / 0.804 | 0.329 / 0.346 / 0.369 | 0.30 to 0.85 (master's configuration) |
 | loop settling from en to within 1% (us) | 4.06 | 3.56 | 3.94 | 20 |
-| output noise, 10 kHz to 1 MHz (uV rms) | 140.2 | 118.6 | 167.8 | 200 |
-| supply current (mA) | 0.880 | | | 1.1 at tt |
+| output noise, 10 kHz to 1 MHz (uV rms) | 140.2 | 118.6 | 167.9 | 200 |
+| supply current (mA) | 0.886 | | | 1.1 at tt |
 | filter op-amp phase margin, differential / common mode (deg) | 66.7 / 80.2 | 75.9 / 83.8 | 56.8 / 75.1 | 45 |
-| master op-amp phase margin, differential / common mode (deg) | 72.6 / 79.0 | 82.9 / 82.8 | 63.0 / 73.7 | 45 |
+| master op-amp phase margin, differential / common mode (deg) | 65.6 / 61.1 | 75.0 / 67.3 | 56.5 / 51.9 | 45 |
 | start-up settling, en low / en tied high (us) | 4.51 / 5.01 | 6.31 / 6.81 | 4.01 / 4.51 | 20 |
 | four-unit branch, lowest / highest ratio over 0.35 to 0.60 V | 3.9992 / 4.0002 | 3.9986 / 3.9999 | 4.0014 / 4.0027 | 3.92 to 4.08 (project rows) |
-| latch: shortest phi-high from full overdrive (ns) | 13.06 | 18.49 | 11.58 | 8 (project row) |
-| latch: duty cycle at vctrl = 0.02 V | 0.104 | 0.148 | 0.093 | 0.05 (project row) |
+| latch: shortest phi-high from full overdrive (ns) | 13.09 | 18.53 | 11.61 | 8 (project row) |
+| latch: duty cycle at vctrl = 0.02 V | 0.105 | 0.148 | 0.093 | 0.05 (project row) |
+| width of phi at the loaded switches, rise / fall (ns) | 64.67, 0.33 / 0.28 | stopped | 43.59, 0.25 / 0.24 | no row |
+| disable: supply less the largest MOS terminal pair (mV) | | | -161.0 | 0 |
+
+`make test` stopped after the project's configuration in that run, so the balance figures come from
+`signoff run signoff/sandbar_master.toml` on the same commit, which ended in SIGNOFF PASS. At slow,
+code 13, the extracted master balances at 0.804 and the tuning loop locks at 0.802.
+
+The whole-circuit run at slow stopped with "timestep too small" at 1.26 us, at a clock edge as phi
+rises, so the tone and Q rows stand in `signoff/pending` with the tt and fast figures. In the run
+of commit 01ccf40 the same deck at slow, with the earlier latch and master, ran its 20 us and gave
+-0.327 dB, f0 = 101.00 kHz and Q = 3.98. The disable margin is out of reach for gates with fast
+edges at the fast corner, as the failure notes show with three recorded attempts, and stays listed.
 
 The planted fault (the latch's blanking capacitor drawn at 2u x 2u instead of 8u x 8u) was caught
-by the `latch_blanking` row. The start-up bench with the logic's power-on reset held inactive fails as it
-must (`doc/records/startup_dead_por.txt`).
+by the `latch_blanking` row, and the master's planted layout fault (a trim row one unit short) by
+LVS. The start-up bench with the logic's power-on reset held inactive fails as it must
+(`doc/records/startup_dead_por.txt`).
 
 The whole-circuit gain comes from a fit of the band-pass biquad itself (f0, Q and peak gain, with
 the initial state linear) to means over whole clock periods, from the time the duty cycle stays
@@ -84,23 +97,25 @@ moves with the window's start as follows:
 
 | fit from (us) | gain (dB) | f0 (kHz) | Q | residual (mV rms) |
 |---|---|---|---|---|
-| 0.5 | -0.448 | 101.19 | 8.77 | 0.904 |
-| 1.0 | -0.344 | 101.31 | 5.31 | 0.463 |
-| 2.0 | -0.300 | 101.41 | 4.01 | 0.072 |
-| 3.0 | -0.297 | 101.41 | 3.99 | 0.047 |
-| 3.6 (the bench's start, D within 0.2%) | -0.299 | 101.42 | 3.93 | 0.032 |
-| 4.0 | -0.298 | 101.42 | 3.96 | 0.027 |
-| 6.0 | -0.295 | 101.42 | 3.90 | 0.011 |
+| 0.5 | -0.491 | 101.87 | 6.24 | 0.753 |
+| 1.0 | -0.421 | 102.06 | 4.74 | 0.384 |
+| 2.0 | -0.377 | 102.22 | 3.97 | 0.061 |
+| 3.0 | -0.374 | 102.22 | 3.96 | 0.043 |
+| 3.5 (the bench's start, D within 0.2%) | -0.376 | 102.23 | 3.92 | 0.031 |
+| 4.0 | -0.375 | 102.23 | 3.94 | 0.025 |
+| 6.0 | -0.372 | 102.24 | 3.90 | 0.011 |
 
 A window that starts before the loop has settled reads the last of the settling as response,
 which the residual shows. Q is pinned only by the filter's natural response, which decays in about
-15 us, so the bench also prints the Q of a window ending 4 us earlier (`q_early`) as its spread.
+15 us, so the bench also prints the Q of a window ending 4 us earlier (`q_early`, 3.81 at tt) as
+its spread.
 
 Every row of the model, the agreement with the extracted master and the logic stands in
-`signoff/pending`, as do the cells and faults not built yet. The tuning-loop, whole-circuit and
-start-up benches run with a held maximum step, because the kit's PSP has no voltage limiting and a
-comparator trip without a breakpoint stopped some runs with "timestep too small". That lowers the
-odds of a stop and does not remove them; `doc/failures.rst` has the cause and the evidence.
+`signoff/pending`, as do the cells and faults not built yet. The tuning-loop, whole-circuit,
+start-up, disable and noise benches run with a held maximum step, because the kit's PSP has no
+voltage limiting and a comparator trip without a breakpoint stopped some runs with "timestep too
+small". That lowers the odds of a stop and does not remove them, as the slow-corner run above
+shows; `doc/failures.rst` has the cause and the evidence.
 
 ## Block parameters
 
@@ -108,8 +123,9 @@ Four short benches give the parameters that the real-number model will take, eac
 mismatch sample: `opamp` (.op, .ac and a .dc sweep inside the DC servo loop), `comp` (3 us of ramp
 and comparator), `track` (operating points and a 1 kHz .ac) and `cref` (a 1 MHz .ac at every trim
 code). `track` holds phi high and sets the master's levels where they sit at lock, with current
-sources that make up the load of the Cref halves and of D. The figures below are from `signoff sim`
-on the schematics, one bench at each corner, with 10 mismatch samples at tt.
+sources that make up the load of the Cref halves and of D. The figures below are from the same
+sign-off run of commit a493fa4, with 10 mismatch samples at tt. `cref` and `track` include the
+master, so they ran on its extracted layout.
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
@@ -119,19 +135,21 @@ on the schematics, one bench at each corner, with 10 mismatch samples at tt.
 | op-amp gain at +-0.25 V output against zero output (dB) | +0.05 | +0.19 | -0.07 | no row |
 | comparator delay, worst over vctrl 0.10 to 0.35 V (ns) | 4.44 | 4.90 | 4.09 | 5 |
 | ramp slope (mV/ns) | 3.44 | 3.12 | 3.82 | no row |
-| master pair over one filter unit | 2.0183 | 2.0194 | 2.0298 | 1.995 to 2.005 |
-| unit ratio, sigma/mean over 10 samples (%) | 0.98 | | | 0.5 at tt |
+| master pair over one filter unit | 2.0183 | 2.0194 | 2.0299 | 1.995 to 2.005 |
+| unit ratio, sigma/mean over 10 samples (%) | 0.79 | | | 0.5 at tt |
 | switch share of the unit, incremental (%) | 17.7 | 12.2 | 29.3 | 15 to 20 at tt |
-| virtual grounds A / B / master (V) | 0.246 / 0.257 / 0.252 | 0.225 / 0.231 / 0.214 | 0.265 / 0.282 / 0.292 | |
-| virtual-ground spread (mV) | 11.3 | 16.5 | 26.2 | 5 |
-| D at code 8 from the charge balance | 0.496 | 0.741 | 0.324 | no row |
-| Cref at mid code over C | 0.15967 | 0.15942 | 0.15998 | no row |
-| Cref/C, sigma/mean over 10 samples (%) | 0.028 | | | 0.5 at tt |
-| trim step, smallest / largest (% of mid-code Cref) | 0.41 / 1.27 | 0.48 / 1.23 | 0.34 / 1.31 | 0.8 to 1.2 |
-| trim range below / above mid code (%) | 8.15 / 7.74 | 8.10 / 7.62 | 8.21 / 7.87 | at least 7 / 6 |
+| virtual grounds A / B / master (V) | 0.246 / 0.257 / 0.252 | 0.225 / 0.231 / 0.214 | 0.265 / 0.282 / 0.291 | |
+| virtual-ground spread (mV) | 11.3 | 16.5 | 26.1 | 5 |
+| D at code 8 from the charge balance | 0.497 | 0.737 | 0.328 | no row |
+| Cref at mid code over C | 0.16010 | 0.15858 | 0.16197 | no row |
+| Cref/C, sigma/mean over 10 samples (%) | 0.033 | | | 0.5 at tt |
+| trim step, smallest / largest (% of mid-code Cref) | 0.33 / 1.42 | 0.40 / 1.39 | 0.26 / 1.46 | 0.8 to 1.2 |
+| trim range below / above mid code (%) | 8.78 / 8.45 | 8.75 / 8.35 | 8.82 / 8.57 | at least 7 / 6 |
 
 The unit ratio, the virtual-ground spread, the unit ratio's spread and the trim steps are not met
-and stand in `signoff/pending`. The trim steps are monotonic at every corner. The master pair
+and stand in `signoff/pending`. The trim steps are monotonic at every corner. On the extracted
+master each trim bit carries its switch and 2.4 to 7.2 fF of tab wiring beside its binary weight of
+units, which widens the spread of the steps against the schematic (0.41 to 1.27% at tt). The master pair
 conducts more than twice a filter unit because its units carry 0.2 V each way from their virtual
 ground, while the filter's unit is taken at its operating point, and Ron is not linear over that
 step. At fast the comparator output no longer falls between ramps with vctrl at 0.02 V
@@ -154,6 +172,8 @@ layers that Magic leaves off the resistors (`layout/resistor_layers.py`), and pl
   one compact group, so that no reference or timing node runs on a long spine.
 - The two switched units lie side by side in the same orientation, and the op-amp's input pair and
   loads are interdigitated.
+- The level decoupling (about 100 pF on each of lev_hi and lev_lo) is eight devices of five 10u x
+  40u fingers, so the extracted master holds 170 MOS and its benches stay short.
 
 The master has its own configuration of kind analog, `signoff/sandbar_master.toml`, with DRC, LVS
 against the schematic without its wire loads (`build/netlist/sb_master_lvs.spice`), the `balance`
@@ -184,29 +204,32 @@ cell and planted fault that is not built yet, stands in `signoff/pending` with i
 ## CI time
 
 CI must stay within 180 core-minutes with faults and build, so that a 2-core machine finishes
-inside the 120-minute limit. The table gives each bench's run time in the sign-off run of the
-table above, on 8 cores with up to six runs at once.
+inside the 120-minute limit. The table gives each bench's time a run in the sign-off run of commit
+a493fa4, on 8 cores with up to eight runs at once, so each run had about one core.
 
 | bench | runs | minutes a run |
 |---|---|---|
-| build (netlists, Icarus, Yosys) and pytest | 1 | under 1 |
-| whole | 3 | 9.7 at tt, 10.3 at slow, 9.8 at fast |
-| master | 12 (three corners, codes 3, 8 and 13, and code 8 again for settling) | 3.3 to 3.6 |
-| startup (two transients a run) | 3 | 8.5 to 9.1 |
-| noise (short locked run, then .noise) | 3 | 1.7 to 2.0 |
-| supply | 1 | 1.8 |
-| latch | 3 | 0.8 |
-| stability | 3 | 0.1 |
-| branch | 3 | under 0.1 |
-| planted fault (latch at three corners) | 3 | 53 s in all |
+| build (netlists, Icarus, Yosys, the master's GDS) and pytest | 1 | under 1 |
+| whole | 3 | 19.1 at tt, 19.8 at fast (slow stopped at 1.6) |
+| master | 12 (three corners, codes 3, 8 and 13, and code 8 again for settling) | 5.8 to 6.4 |
+| startup (two transients a run) | 3 | 16.8 to 17.8 |
+| noise (short locked run, then .noise) | 3 | 3.9 to 4.0 |
+| clamp (disable and restart, fast only) | 1 | 8.3 |
+| supply | 1 | 3.4 |
+| latch | 3 | 1.1 |
+| stability | 3 | 0.2 |
+| branch, opamp, comp | 3 each | under 0.2 |
+| track and cref, with 10 samples each at tt | 13 each | 0.1 to 1.7 |
+| planted fault (latch at three corners) | 3 | 68 s in all |
+| master's configuration (DRC, LVS, extraction, balance at 9 points, layout fault) | 1 | 2.2 on 8 cores, 10.5 core-minutes |
 
-The block-parameter benches are not in that sign-off run yet. Under `signoff sim` a run took about
-1 s for `opamp`, 7 s for `comp`, 6 to 8 s for `track` and 3 s for `cref`, and the 10 mismatch
-samples at tt add 30 runs of `opamp`, `track` and `cref`, about 2 core-minutes in all.
-
-That run took 16.7 minutes on 8 cores, 110 core-minutes in all with the build and the tests.
-The whole-circuit run is over the 10 minutes on one core that the plan gives it at the slow
-corner, which stands in `signoff/pending` as `ci_budget`.
+`.ci/run` took 31.5 minutes and 204 core-minutes (user and system time of the whole process tree)
+up to the end of the project's configuration. With the master's configuration and a whole-circuit
+run at slow that runs through, CI comes to about 230 core-minutes, over the 180 of the plan, which
+stands in `signoff/pending` as `ci_budget`. Each transistor run took about twice the plan's
+minutes. The drawn master costs most of it: the sign-off run before it was drawn took 110
+core-minutes with fewer benches, and its extracted netlist doubled each tuning-loop run until its
+decoupling was redrawn in fewer fingers (see the failure notes).
 
 ## Packages
 
