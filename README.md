@@ -231,6 +231,12 @@ minutes. The drawn master costs most of it: the sign-off run before it was drawn
 core-minutes with fewer benches, and its extracted netlist doubled each tuning-loop run until its
 decoupling was redrawn in fewer fingers (see the failure notes).
 
+A second run of `.ci/run` on a clean clone of commit 16b1b55, whose circuits and benches are those
+of a493fa4, gave the same worst figures, the same stop at slow, SIGNOFF OPEN for the project and
+SIGNOFF PASS for the master. It took 37.8 minutes and 224 core-minutes in all (both
+configurations), with `make crossings` and `make record-dead-por` running beside it on the same
+machine.
+
 ## Packages
 
 The measurement code uses numpy and pytest from PyPI. The EDA tools (ngspice with d_cosim, xschem,
