@@ -620,14 +620,13 @@ proc toriser {net x y} {
 
 set currentrow local
 array set riserspan {}
-proc reach_riser {net y} { widen riserspan $net $y }
 
 set placed {}
 foreach tab $tabs {
     lassign $tab middle y
     if {$middle in $placed} {
         toriser $middle $tabx $y
-        reach_riser $middle $y
+        widen riserspan $middle $y
         continue
     }
     lappend placed $middle
@@ -646,7 +645,7 @@ foreach tab $tabs {
     via 2 $xm $y
     if {[info exists riser($middle)]} {
         toriser $middle $tabx $y
-        reach_riser $middle $y
+        widen riserspan $middle $y
     } else {
         rect metal3 [expr {$tabx - 0.145}] [expr {$y - 0.1}] [expr {$xm + 0.145}] [expr {$y + 0.1}]
     }
@@ -656,7 +655,7 @@ foreach tab $tabs {
     via 2 $xo [expr {$y - 0.5}]
     if {[info exists riser($rightnet)]} {
         toriser $rightnet $xo [expr {$y - 0.5}]
-        reach_riser $rightnet [expr {$y - 0.5}]
+        widen riserspan $rightnet [expr {$y - 0.5}]
     } else {
         connect $rightnet $xo [expr {$y - 0.5}]
     }
@@ -766,7 +765,6 @@ foreach net $spineorder {
 foreach net $needed { if {![info exists spine($net)]} { error "net $net needs a spine and has none" } }
 
 array set reach {}
-proc extend {net y} { widen reach $net $y }
 
 foreach key [array names span] {
     lassign $key channel tagged
@@ -776,7 +774,7 @@ foreach key [array names span] {
     if {[info exists spine($net)]} {
         set high $spine($net)
         via 3 $high $yt
-        extend $net $yt
+        widen reach $net $yt
     }
     rect metal3 [expr {$low - 0.145}] [expr {$yt - 0.1}] [expr {$high + 0.145}] [expr {$yt + 0.1}]
 }
@@ -784,7 +782,7 @@ foreach connection $connectors {
     lassign $connection net x y
     rect metal3 [expr {$x - 0.145}] [expr {$y - 0.1}] [expr {$spine($net) + 0.145}] [expr {$y + 0.1}]
     via 3 $spine($net) $y
-    extend $net $y
+    widen reach $net $y
 }
 set top 0
 foreach net [array names spine] {
