@@ -9,9 +9,9 @@ XSCHEM := xschem -n -s -q -x --rcfile $(KIT)/libs.tech/xschem/xschemrc --tcl 'se
 XSCHEM_LVS := xschem -n -s -q -x --rcfile $(KIT)/libs.tech/xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory; set lvs_ignore 1'
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists logic sim f0 bench record-dead-por crossings test clean
+.PHONY: all netlists logic model sim f0 bench record-dead-por crossings test clean
 
-all: netlists logic build/netlist/leaves.spice build/netlist/sb_master_lvs.spice build/gds/sb_master.gds
+all: netlists logic model build/netlist/leaves.spice build/netlist/sb_master_lvs.spice build/gds/sb_master.gds
 
 netlists: $(NETLISTS)
 
@@ -64,6 +64,16 @@ build/logic/sb_ctrl.v: rtl/sb_ctrl.sv synth/sb_ctrl.ys
 	@mkdir -p $(@D)
 	ln -sf $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib build/logic/stdcell_typ.lib
 	TMPDIR=/tmp yosys -q -l build/logic/yosys.log -s synth/sb_ctrl.ys
+
+# MODEL
+# The model integrates in one process with blocking real arithmetic, which BLKSEQ flags.
+VERILATOR_FLAGS := --binary -O3 --timing -Wall -Wno-BLKSEQ -Wno-DECLFILENAME -Wno-PINCONNECTEMPTY
+model: build/model/sb_model
+
+build/model/sb_model: model/sb_filter_model.sv model/sb_model_run.sv
+	@mkdir -p $(@D)
+	verilator $(VERILATOR_FLAGS) --top-module sb_model_run -Mdir build/model/obj -o sb_model $^ > build/model/verilator.log 2>&1 || { tail -20 build/model/verilator.log; exit 1; }
+	cp build/model/obj/sb_model $@
 
 # WHOLE CIRCUIT AT TYPICAL
 sim: all

@@ -1,0 +1,179 @@
+import os
+import subprocess
+from pathlib import Path
+
+from sandbar import command, model, spectrum
+from sandbar.waveform import MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+
+MODEL = ROOT / "build/model/sb_model"
+TONE = 100e3
+MID_CODE = 8
+SETTLE = 100e-6     # eight envelope time constants of the Q = 4 band-pass
+WINDOW = 50e-6      # five tone periods
+THD_SETTLE = 150e-6
+THD_WINDOW = 100e-6
+OUTPUT_SWING = 0.25  # 0.5 Vppd at the output
+
+# BENCH CONDITIONS
+# The source and common modes of the whole-circuit bench. The master's common-mode reference, the
+# reference transfer's time constant and the latch's blanking place vctrl, the kick and the
+# shortest phi, never the locked duty cycle, so they are the design's values.
+SOURCE_OHM = 5e3
+INPUT_CM = 0.45
+FAR_LEVEL = 0.45
+MASTER_CM = 0.22
+REFERENCE_TAU = 9e-9
+BLANKING = 10e-9
+FCLK = 8e6
+
+# The trim is measured at 27 C and 1.2 V with the corner's process and the sample's mismatch.
+# At ss, 27 C and 1.2 V every operating point of the track bench failed and fell back to a
+# transient op that left the levels 0.18 V low, so these decks shunt each node with 1 GOhm in
+# place of 1 TOhm. That draws under 0.5 nA a node against branch currents of microamps.
+TRIM_SETTINGS = [".temp 27", ".param vdd=1.2", ".option rshunt=1e9"]
+
+
+def fail(message):
+    raise MeasureError(message)
+
+
+CORNER = command.Corner()
+FOLDER, HEADER, NETLIST = CORNER.folder, CORNER.header, CORNER.netlist
+if not MODEL.is_file():
+    fail(f"{MODEL} is not built (make model)")
+CINT_W, CINT_L = model.integrator_geometry(command.netlist_text(NETLIST, ROOT))
+
+
+def at_trim_conditions():
+    """True when the corner itself is the trim's 27 C and 1.2 V."""
+    return abs(CORNER.vdd - 1.2) < 1e-9 and abs(float(os.environ.get("SIGNOFF_TEMP", "nan")) - 27) < 1e-9
+
+
+def run_deck(name, source, settings, overrides=None, append=""):
+    try:
+        text = model.deck(ROOT / source, ROOT, HEADER, NETLIST, settings, overrides, append)
+        output = command.ngspice(FOLDER, name, text)
+    except MeasureError as error:
+        fail(error)
+    # A failed operating point silently becomes a transient op, whose state can be wrong.
+    if "Transient op started" in (FOLDER / f"{name}.log").read_text():
+        fail(f"an operating point failed in {name}; see {FOLDER / name}.log")
+    return output
+
+
+# Each reference code's capacitance, from the loop that the cref bench already runs.
+CREF_CODES = "setplot const\nforeach k " + " ".join(str(k) for k in range(16)) + """
+  let one = cref[$k]
+  echo "model_cref $k $&one"
+end"""
+
+
+def block_parameters(label, settings, comparator=None):
+    """The model's parameters at one set of conditions, from the block benches, and the
+    comparator's figures, which a second set of conditions can take as they are."""
+    try:
+        track = model.figures(run_deck(f"{label}_track", "benches/track.sp", settings),
+                              ["master_us", "level_hi_v", "level_lo_v", "vg_a_v", "vg_b_v", "duty_estimate"])
+        cref_text = run_deck(f"{label}_cref", "benches/cref.sp", settings, append=CREF_CODES)
+        crefs = model.named_values(cref_text, "model_cref")
+        opamp = model.figures(run_deck(f"{label}_opamp", "benches/opamp.sp", settings),
+                              ["opamp_dc_gain_db", "opamp_gbw_mhz", "opamp_offset_mv", "opamp_out_cm_v",
+                               "opamp_error_pos_uv", "opamp_error_neg_uv"])
+        comp_names = ["ramp_slope_mv_ns"] + [f"delay_at_0p{level}_ns" for level in ("10", "15", "20", "30", "35")]
+        comp = comparator or model.figures(run_deck(f"{label}_comp", "benches/comp.sp", settings), comp_names)
+        units_text = run_deck(f"{label}_units", "benches/model/units.sp", settings,
+                              {"vg_a": track["vg_a_v"], "vg_b": track["vg_b_v"], "far": FAR_LEVEL,
+                               "cint_w": CINT_W * 1e-6, "cint_l": CINT_L * 1e-6})
+        units = model.named_values(units_text, "model_param")
+        branches = model.branch_conductances(units_text, FAR_LEVEL, track["vg_a_v"], track["vg_b_v"])
+    except MeasureError as error:
+        fail(f"{label}: {error}")
+
+    period = 1 / FCLK
+    slope = comp["ramp_slope_mv_ns"] * 1e6
+    delays = [(float(level) / 100, comp[f"delay_at_0p{level}_ns"] * 1e-9) for level in ("10", "15", "20", "30", "35")]
+    lock_level = slope * (track["duty_estimate"] * period - 4.5e-9)
+    square, cube = model.transfer_curve(opamp["opamp_error_pos_uv"], opamp["opamp_error_neg_uv"])
+    values = {
+        "fclk": FCLK,
+        **{name: value for name, value in branches.items() if name.startswith("g_")},
+        "t_edge": branches["edge_share"] * period,
+        "lin_unit": units["lin_unit"],
+        "lin_four": units["lin_four"],
+        "far_level": FAR_LEVEL,
+        "c_a_p": units["c_a_p"],
+        "c_a_n": units["c_a_n"],
+        "c_b_p": units["c_b_p"],
+        "c_b_n": units["c_b_n"],
+        "r_lead": units["r_lead"],
+        "r_source": SOURCE_OHM,
+        "in_cm": INPUT_CM,
+        "a0": 10 ** (opamp["opamp_dc_gain_db"] / 20),
+        "gbw": opamp["opamp_gbw_mhz"] * 1e6,
+        "curve2": square,
+        "curve3": cube,
+        "offset": opamp["opamp_offset_mv"] * 1e-3,
+        "out_cm": opamp["opamp_out_cm_v"],
+        "g_master": track["master_us"] * 1e-6,
+        "level_hi": track["level_hi_v"],
+        "level_lo": track["level_lo_v"],
+        "c_int": units["c_int"],
+        "t_ref": REFERENCE_TAU,
+        "master_cm": MASTER_CM,
+        "ramp_slope": slope,
+        "comp_delay": model.interpolate(delays, lock_level),
+        "blanking": BLANKING,
+    }
+    for k in range(16):
+        if str(k) not in crefs:
+            fail(f"{label}: no reference capacitance at code {k}")
+        values[f"cref_{k}"] = crefs[str(k)]
+    path = FOLDER / f"{label}_model.params"
+    try:
+        model.write_parameters(path, values)
+    except MeasureError as error:
+        fail(f"{label}: {error}")
+    return path, comp
+
+
+def run_model(label, parameters, code, frequency, amplitude, settle=SETTLE, window=WINDOW):
+    samples = FOLDER / f"{label}.dat"
+    done = subprocess.run(
+        [str(MODEL), f"+params={parameters}", f"+code={code}", f"+frequency={frequency:.9g}",
+         f"+amplitude={amplitude:.9g}", f"+settle={settle:.9g}", f"+window={window:.9g}", f"+samples={samples}"],
+        cwd=FOLDER, capture_output=True, text=True)
+    (FOLDER / f"{label}.log").write_text(done.stdout + done.stderr)
+    if done.returncode:
+        fail(f"the model stopped in {label}; see {FOLDER / label}.log")
+    try:
+        duty = model.number(model.tagged(done.stdout, "model_duty", 1)[-1][0], "duty")
+        return spectrum.read_samples(samples), duty
+    except MeasureError as error:
+        fail(f"{label}: {error}")
+
+
+def response(label, parameters, code, frequency, amplitude=0.05):
+    (time, vin, vout), duty = run_model(label, parameters, code, frequency, amplitude)
+    try:
+        gain_db, phase = spectrum.response(time, vin, vout, frequency)
+    except MeasureError as error:
+        fail(f"{label}: {error}")
+    return gain_db, phase, duty
+
+
+def centre(label, parameters, code, start):
+    count = [0]
+
+    def phase_at(frequency):
+        count[0] += 1
+        return response(f"{label}_{count[0]}", parameters, code, frequency)[1]
+
+    try:
+        f0 = model.centre_frequency(phase_at, start)
+        return f0, model.quality(phase_at, f0)
+    except MeasureError as error:
+        fail(f"{label}: {error}")
+
+
