@@ -9,7 +9,7 @@ XSCHEM := xschem -n -s -q -x --rcfile $(KIT)/libs.tech/xschem/xschemrc --tcl 'se
 XSCHEM_LVS := xschem -n -s -q -x --rcfile $(KIT)/libs.tech/xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory; set lvs_ignore 1'
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists logic sim f0 bench record-dead-por crossings test clean
+.PHONY: all netlists logic flow sim f0 bench record-dead-por crossings test clean
 
 all: netlists logic build/netlist/leaves.spice build/netlist/sb_master_lvs.spice build/gds/sb_master.gds
 
@@ -64,6 +64,11 @@ build/logic/sb_ctrl.v: rtl/sb_ctrl.sv synth/sb_ctrl.ys
 	@mkdir -p $(@D)
 	ln -sf $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib build/logic/stdcell_typ.lib
 	TMPDIR=/tmp yosys -q -l build/logic/yosys.log -s synth/sb_ctrl.ys
+
+# ROUTED LOGIC
+# sb_ctrl through the kit's OpenROAD flow and timed at slow and fast, outside sign-off. The run is kept in build/flow.
+flow:
+	$(PYTHON) benches/flow.py
 
 # WHOLE CIRCUIT AT TYPICAL
 sim: all

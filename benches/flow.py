@@ -1,0 +1,69 @@
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from sandbar import flow  # noqa: E402
+from sandbar.waveform import MeasureError  # noqa: E402
+
+FLOW_HOME = Path("/opt/orfs/flow")
+CONFIG = ROOT / "flow/sb_ctrl/config.mk"
+TIMING = ROOT / "flow/sb_ctrl/corner_timing.tcl"
+STAGE = "ihp-sg13g2/sb_ctrl/base"
+CORNERS = ("slow", "fast")
+
+
+def fail(message):
+    sys.exit(f"flow: {message}")
+
+
+def run(command, log, env):
+    """Run one tool with its output in log; a non-zero status fails."""
+    with open(log, "w") as out:
+        done = subprocess.run(command, stdout=out, stderr=subprocess.STDOUT, env=env)
+    if done.returncode:
+        raise MeasureError(f"{Path(command[0]).name} stopped with status {done.returncode}; see {log}")
+
+
+def read(path):
+    if not path.is_file():
+        raise MeasureError(f"the flow wrote no {path}")
+    return path.read_text()
+
+
+try:
+    if not (FLOW_HOME / "Makefile").is_file():
+        raise MeasureError(f"no OpenROAD flow in {FLOW_HOME}")
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/flow")
+    work = folder / "orfs"
+    shutil.rmtree(work, ignore_errors=True)
+    work.mkdir(parents=True)
+
+    # A calling make's flags would reach the flow's own make, so they are dropped.
+    env = {name: value for name, value in os.environ.items() if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    make = ["make", "-C", str(FLOW_HOME), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}", "NUM_CORES=1"]
+
+    # SYNTHESIS TO ROUTED LAYOUT
+    run(make + ["finish"], folder / "flow.log", env)
+    run(make + ["vars"], folder / "vars.log", env)
+    violations = flow.route_violations(read(work / "logs" / STAGE / "5_2_route.json"))
+
+    # TIMING AT EACH CORNER
+    reports = {}
+    for corner in CORNERS:
+        report = folder / f"timing_{corner}.rpt"
+        corner_env = dict(env, FLOW_HOME=str(FLOW_HOME), TIMING_VARS=str(work / "objects" / STAGE / "vars.tcl"),
+                          TIMING_CORNER=corner, TIMING_REPORT=str(report))
+        run(["openroad", "-exit", "-no_init", "-no_splash", "-threads", "1", str(TIMING)],
+            folder / f"timing_{corner}.log", corner_env)
+        reports[corner] = read(report)
+    setup, hold = flow.worst_slacks(reports)
+except (MeasureError, OSError) as error:
+    fail(error)
+
+print(f"route_violations = {violations}")
+print(f"setup_slack_ns = {setup:.4f}")
+print(f"hold_slack_ns = {hold:.4f}")

@@ -192,6 +192,9 @@ tt. `make record-dead-por` repeats the start-up bench on a copy whose logic has 
 and writes `doc/records/startup_dead_por.txt`; that run must fail, and it does. `make crossings` runs each
 block's shortest bench at four crossing corners (ss at 105 C and 1.08 V, ff at 105 C and 1.08 V, ss
 against fast passives, ff against slow passives) and writes `doc/records/crossings.txt`.
+`make flow` takes sb_ctrl through the kit's OpenROAD flow to a routed layout in `build/flow`
+and prints its routing violations and its worst setup and hold slack over the slow and fast
+corners, each timed alone with a 5% derate. The sign-off bench `flow` runs the same script.
 
 ## Sign-off
 
