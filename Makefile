@@ -9,7 +9,7 @@ XSCHEM := xschem -n -s -q -x --rcfile $(KIT)/libs.tech/xschem/xschemrc --tcl 'se
 XSCHEM_LVS := xschem -n -s -q -x --rcfile $(KIT)/libs.tech/xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory; set lvs_ignore 1'
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists logic model sim f0 bench record-dead-por crossings test clean
+.PHONY: all netlists logic model flow sim f0 bench record-dead-por crossings test clean
 
 all: netlists logic model build/netlist/leaves.spice build/netlist/sb_master_lvs.spice build/gds/sb_master.gds
 
@@ -74,6 +74,11 @@ build/model/sb_model: model/sb_filter_model.sv model/sb_model_run.sv
 	@mkdir -p $(@D)
 	verilator $(VERILATOR_FLAGS) --top-module sb_model_run -Mdir build/model/obj -o sb_model $^ > build/model/verilator.log 2>&1 || { tail -20 build/model/verilator.log; exit 1; }
 	cp build/model/obj/sb_model $@
+
+# ROUTED LOGIC
+# sb_ctrl through the kit's OpenROAD flow and timed at slow and fast, outside sign-off. The run is kept in build/flow.
+flow:
+	$(PYTHON) benches/flow.py
 
 # WHOLE CIRCUIT AT TYPICAL
 sim: all
