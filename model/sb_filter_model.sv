@@ -39,16 +39,18 @@ module sb_filter_model #(
   endfunction
 
   task automatic read_parameters();
-    string path, name;
+    string path, name, line;
     real number;
     int fd, count;
     if (!$value$plusargs("params=%s", path)) $fatal(1, "no +params= file");
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "cannot open %s", path);
-    while (!$feof(fd)) begin
-      count = $fscanf(fd, "%s %f\n", name, number);
-      if (count == 2) values[name] = number;
-      else if (count != -1 && count != 0) $fatal(1, "%s: a line is not a name and a number", path);
+    while ($fgets(line, fd) > 0) begin
+      if (line.len() < 2 || line[0] == "#") continue;
+      count = $sscanf(line, "%s %f", name, number);
+      if (count != 2) $fatal(1, "%s: '%s' is not a name and a number", path, line);
+      if (values.exists(name)) $fatal(1, "%s: %s is given twice", path, name);
+      values[name] = number;
     end
     $fclose(fd);
     foreach (values[key]) begin
