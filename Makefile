@@ -9,7 +9,7 @@ XSCHEM := xschem -n -s -q -x --rcfile $(KIT)/libs.tech/xschem/xschemrc --tcl 'se
 XSCHEM_LVS := xschem -n -s -q -x --rcfile $(KIT)/libs.tech/xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory; set lvs_ignore 1'
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists logic model model-params flow sim f0 f0-tt bench record-dead-por crossings test clean
+.PHONY: all netlists logic model model-params model-records flow sim f0 f0-tt bench record-dead-por crossings test clean
 
 all: netlists logic model build/netlist/leaves.spice build/netlist/sb_master_lvs.spice build/gds/sb_master.gds
 
@@ -113,6 +113,13 @@ f0-tt: all
 	  echo "  sb_master layout: $$(sha256sum build/gds/sb_master.gds | cut -c1-16) build/gds/sb_master.gds"; \
 	  echo; signoff sim signoff/sandbar.toml whole --corner tt --out build/f0_tt 2>&1 | grep -v '^signoff '; } > doc/records/f0_tt.txt || true
 	cat doc/records/f0_tt.txt
+
+# Sweeps too long for CI, on the model at each corner with the model bench's parameters.
+model-records: all
+	rm -rf build/records && mkdir -p build/records doc/records doc/plots
+	for corner in tt slow fast; do \
+	  signoff sim signoff/sandbar.toml model --corner $$corner --samples 0 --out build/records/model_$$corner > build/records/model_$$corner.log 2>&1 || exit 1; done
+	$(PYTHON) benches/model_records.py build/records doc/records doc/plots "on $$(date -u +%F) at commit $$(git rev-parse --short HEAD)"
 
 # Start-up at tt on a copy whose logic has no power-on reset; the bench must fail there.
 record-dead-por: all

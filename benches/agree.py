@@ -6,9 +6,6 @@ sys.path.insert(0, str(ROOT))
 from sandbar import model  # noqa: E402
 from sandbar.waveform import MeasureError  # noqa: E402
 
-LOCK_SETTLE = 15e-6  # three times the loop's settling from its preset
-LOCK_WINDOW = 5e-6
-
 try:
     from sandbar import modelrun as run  # noqa: E402
 
@@ -17,7 +14,7 @@ try:
 
     # MODEL'S OWN LOOP
     parameters, _ = run.block_parameters("corner", [])
-    _, duty = run.run_model("lock", parameters, run.MID_CODE, run.TONE, 0.0, LOCK_SETTLE, LOCK_WINDOW)
+    _, duty = run.run_model("lock", parameters, run.MID_CODE, run.TONE, 0.0, run.LOCK_SETTLE, run.LOCK_WINDOW)
 except MeasureError as error:
     sys.exit(f"agree: {error}")
 

@@ -15,6 +15,9 @@ WINDOW = 50e-6      # five tone periods
 THD_SETTLE = 150e-6
 THD_WINDOW = 100e-6
 OUTPUT_SWING = 0.25  # 0.5 Vppd at the output
+LOCK_SETTLE = 15e-6  # three times the loop's settling from its preset
+LOCK_WINDOW = 5e-6
+BALANCE = {}  # the model's own lock and the extracted master's balance, by label
 
 # BENCH CONDITIONS
 # The source and common modes of the whole-circuit bench. The master's common-mode reference, the
@@ -70,9 +73,13 @@ CREF_CODES = "setplot const\nforeach k " + " ".join(str(k) for k in range(16)) +
 end"""
 
 
-def block_parameters(label, settings, comparator=None):
+def block_parameters(label, settings, comparator=None, drawn_master=False):
     """The model's parameters at one set of conditions, from the block benches, and the
-    comparator's figures, which a second set of conditions can take as they are."""
+    comparator's figures, which a second set of conditions can take as they are.
+
+    With drawn_master, the master's branch conductance is scaled so that the model's loop locks
+    where the extracted master balances at mid code: the track bench takes that conductance from
+    schematic copies of the unit, which carry none of the drawn master's parasitics."""
     try:
         track = model.figures(run_deck(f"{label}_track", "benches/track.sp", settings),
                               ["master_us", "level_hi_v", "level_lo_v", "vg_a_v", "vg_b_v", "duty_estimate"])
@@ -135,6 +142,16 @@ def block_parameters(label, settings, comparator=None):
         model.write_parameters(path, values)
     except MeasureError as error:
         fail(f"{label}: {error}")
+    if drawn_master:
+        _, estimate = run_model(f"{label}_lock", path, MID_CODE, TONE, 0.0, LOCK_SETTLE, LOCK_WINDOW)
+        text = run_deck(f"{label}_balance", "benches/model/balance.sp", settings, {"code": MID_CODE, "estimate": estimate})
+        try:
+            balance = model.number(model.tagged(text, "model_balance", 1)[-1][0], "balance")
+            values["g_master"] *= estimate / balance
+            model.write_parameters(path, values)
+        except MeasureError as error:
+            fail(f"{label}: {error}")
+        BALANCE[label] = (estimate, balance)
     return path, comp
 
 
