@@ -9,7 +9,7 @@ XSCHEM := xschem -n -s -q -x --rcfile $(KIT)/libs.tech/xschem/xschemrc --tcl 'se
 XSCHEM_LVS := xschem -n -s -q -x --rcfile $(KIT)/libs.tech/xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory; set lvs_ignore 1'
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists logic model model-params flow sim f0 bench record-dead-por crossings test clean
+.PHONY: all netlists logic logic-bench model model-params flow sim f0 bench record-dead-por crossings test clean
 
 all: netlists logic model build/netlist/leaves.spice build/netlist/sb_master_lvs.spice build/gds/sb_master.gds
 
@@ -58,6 +58,10 @@ CELL_VERILOG := $(KIT)/libs.ref/sg13g2_stdcell/verilog
 build/logic/sb_ctrl_cosim.vvp: benches/logic/sb_ctrl_cosim.sv rtl/sb_ctrl.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -gno-specify -o $@ -s sb_ctrl_cosim $^ $(CELL_VERILOG)/sg13g2_udp.v $(CELL_VERILOG)/sg13g2_stdcell.v
+
+# sb_ctrl with the kit's clock gate around the model in Verilator, outside sign-off. The run is kept in build/logic_bench.
+logic-bench:
+	$(PYTHON) benches/logic.py
 
 # Yosys scripts do not expand $$PDK_ROOT, so the Liberty is linked under build/logic.
 build/logic/sb_ctrl.v: rtl/sb_ctrl.sv synth/sb_ctrl.ys

@@ -195,6 +195,11 @@ against fast passives, ff against slow passives) and writes `doc/records/crossin
 `make flow` takes sb_ctrl through the kit's OpenROAD flow to a routed layout in `build/flow`
 and prints its routing violations and its worst setup and hold slack over the slow and fast
 corners, each timed alone with a 5% derate. The sign-off bench `flow` runs the same script.
+`make logic-bench` runs sb_ctrl, with the kit's clock gate cell, around the real-number model in
+Verilator on the typical parameters and prints the number of failed checks. It checks the
+synchroniser, run 8 and ready 150 periods after bias_on, the clear by en and by a power-on reset
+pulse in the middle of a count, the restart from zero, phi held low while run is low, and the loop's
+lock within 1% by 20 us after en. The sign-off bench `logic` runs the same script.
 
 ## Sign-off
 
