@@ -321,3 +321,32 @@ Bench failures
   gain 0.2 dB low for a 1 to 12 us window on a synthetic run. The fit now works on means over whole
   clock periods, which remove the ripple and its harmonics exactly.
 
+
+Model blind to a slip in the filter's unit
+------------------------------------------
+
+The first model took the master's branch conductance from the track bench, which measures it on
+schematic copies of the unit beside the drawn master. With the planted fault (the filter unit's phi
+switch at half its length) those copies moved with the filter's units, the model's master locked
+7% lower and its f0 at mid code moved from 100.49 to 101.11 kHz, while on transistors the extracted
+master keeps its own switches and f0 rises by about 9%. The same copies miss the drawn master's
+parasitics: the model's own loop locks 1.7% below the extracted master's balance at tt.
+
+Fix: the model bench runs the extracted master's balance at mid code at each of its conditions,
+from two fixed-duty transients either side of the model's own lock, and scales the master's branch
+conductance so that the model locks there. With the fault in, f0 at mid code now reads 111.02 kHz
+at tt and the `f0_before_trim` row catches it. The unscaled model is what `agree` compares with the
+extracted master, and its error stays listed.
+
+Track bench at the trim conditions
+----------------------------------
+
+The trim is measured on the model at 27 C and 1.2 V with the corner's process. At ss, 27 C and
+1.2 V every operating point of the track bench failed (gmin and source stepping), and each fell back
+to a transient op that left the upper drive level at 0.28 V in place of about 0.43 V. The model
+then trimmed a slow part two codes the wrong way, and its f0 after trim read 102.1 kHz.
+
+Fix: the model bench's decks at the trim conditions shunt each node with 1 GOhm in place of the
+sign-off benches' 1 TOhm, which lets the operating point converge (upper level 0.432 V). That draws
+under 0.5 nA a node against branch currents of microamps. Every model deck now fails when ngspice
+falls back to a transient op, so a wrong state can no longer reach the model.

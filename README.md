@@ -119,7 +119,7 @@ shows; `doc/failures.rst` has the cause and the evidence.
 
 ## Block parameters
 
-Four short benches give the parameters that the real-number model will take, each at its corner and
+Four short benches give parameters that the real-number model takes, each at its corner and
 mismatch sample: `opamp` (.op, .ac and a .dc sweep inside the DC servo loop), `comp` (3 us of ramp
 and comparator), `track` (operating points and a 1 kHz .ac) and `cref` (a 1 MHz .ac at every trim
 code). `track` holds phi high and sets the master's levels where they sit at lock, with current
@@ -155,6 +155,51 @@ ground, while the filter's unit is taken at its operating point, and Ron is not 
 step. At fast the comparator output no longer falls between ramps with vctrl at 0.02 V
 (`low_level_trips` is 0), so its input range does not reach 0 V there. No lock point needs that
 level, since codes 3 to 13 lock between about 0.1 and 0.35 V at every corner.
+
+## Model
+
+`model/sb_filter_model.sv` is a real-number SystemVerilog model of the filter and its tuning loop,
+built by Verilator (`make model`) and run from `model/sb_model_run.sv` at 250 steps a clock period.
+Each integrator side has its capacitor's voltage as a state, and each op-amp its output difference,
+which follows the input difference at its loop crossing and holds, at DC, the input that its
+transfer curve (gain, square and cube terms) needs. Every branch conducts its own measured
+on-conductance while phi conducts, less the time its edges take, with a linear dependence on its
+far end. The input legs see the 5 kOhm source in both phases. The master is the same integrator
+without lead resistors, with its two units against the two reference halves, the ramp, the
+comparator's delay and the latch's blanking, so that phi ends where the ramp crosses vctrl.
+
+The `model` bench builds the model's parameters at its corner and mismatch sample from the block
+decks, run through the corner's header and netlist: `track`, `cref` (every code), `opamp`, `comp`,
+two fixed-duty transients of every filter branch with its capacitors and lead resistor
+(`benches/model/units.sp`), and the extracted master's balance at mid code from two fixed-duty
+transients beside the model's own lock (`benches/model/balance.sp`). The master's branch
+conductance is then scaled so that the model locks where the extracted master balances. The same
+parameters are made again at 27 C and 1.2 V with the corner's process and the sample's mismatch
+(the comparator's figures are kept from the corner). The model gives the tester's phase at 100 kHz
+and mid code there, the delivered procedure (`sandbar/trim.py`) turns it into a code, and the
+model at the corner gives f0 at mid code and with that code (phase zero, by the secant method),
+the gain at 100 kHz and the THD at 0.5 Vppd out.
+
+The trim procedure takes tan(phase) = Q (f0/f - f/f0) with the Q of the whole-circuit run on
+transistors at tt, 3.924, and the design's 1.0% of mid-code Cref a code. `agree` runs the model's own
+loop, unscaled, against the extracted master's balance at mid code.
+
+The model against the transistors at tt, mid code, no mismatch:
+
+| figure | model (`make model-records`) | transistors (`make f0-tt`) |
+|---|---|---|
+| f0 (kHz) | 102.24 | 102.23 |
+| Q | 3.961 | 3.924 |
+| gain at 100 kHz (dB) | -0.509 | -0.376 |
+
+The model's f0 follows the extracted master by construction of the scaling, so the table shows how
+well the filter side agrees. `doc/records/model_response.txt`, `model_code.txt` and `model_thd.txt`
+hold the model's frequency response at each corner, f0 and D at all 16 codes, and THD against the
+output swing. The model's own loop, unscaled, locks 1.73% (tt), 1.55% (slow) and 2.44% (fast) below
+the extracted master, so the `duty_agreement` row stands in `signoff/pending`: the model takes the
+op-amp bench's 26.7 MHz loop crossing for the master's integrator, which crosses at 19.1 MHz on the
+drawn master (`stability`), and the track bench's schematic copies of the unit for the master's
+branch.
 
 ## Drawn master
 
