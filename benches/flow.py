@@ -1,12 +1,11 @@
 import os
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from sandbar import flow  # noqa: E402
+from sandbar import command, flow  # noqa: E402
 from sandbar.waveform import MeasureError  # noqa: E402
 
 FLOW_HOME = Path("/opt/orfs/flow")
@@ -18,14 +17,6 @@ CORNERS = ("slow", "fast")
 
 def fail(message):
     sys.exit(f"flow: {message}")
-
-
-def run(command, log, env):
-    """Run one tool with its output in log; a non-zero status fails."""
-    with open(log, "w") as out:
-        done = subprocess.run(command, stdout=out, stderr=subprocess.STDOUT, env=env)
-    if done.returncode:
-        raise MeasureError(f"{Path(command[0]).name} stopped with status {done.returncode}; see {log}")
 
 
 def read(path):
@@ -47,8 +38,8 @@ try:
     make = ["make", "-C", str(FLOW_HOME), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}", "NUM_CORES=1"]
 
     # SYNTHESIS TO ROUTED LAYOUT
-    run(make + ["finish"], folder / "flow.log", env)
-    run(make + ["vars"], folder / "vars.log", env)
+    command.run_logged(make + ["finish"], folder / "flow.log", env=env)
+    command.run_logged(make + ["vars"], folder / "vars.log", env=env)
     violations = flow.route_violations(read(work / "logs" / STAGE / "5_2_route.json"))
 
     # TIMING AT EACH CORNER
@@ -57,8 +48,8 @@ try:
         report = folder / f"timing_{corner}.rpt"
         corner_env = dict(env, FLOW_HOME=str(FLOW_HOME), TIMING_VARS=str(work / "objects" / STAGE / "vars.tcl"),
                           TIMING_CORNER=corner, TIMING_REPORT=str(report))
-        run(["openroad", "-exit", "-no_init", "-no_splash", "-threads", "1", str(TIMING)],
-            folder / f"timing_{corner}.log", corner_env)
+        command.run_logged(["openroad", "-exit", "-no_init", "-no_splash", "-threads", "1", str(TIMING)],
+            folder / f"timing_{corner}.log", env=corner_env)
         reports[corner] = read(report)
     setup, hold = flow.worst_slacks(reports)
 except (MeasureError, OSError) as error:

@@ -1,12 +1,11 @@
 import os
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from sandbar import logic  # noqa: E402
+from sandbar import command, logic  # noqa: E402
 from sandbar.waveform import MeasureError  # noqa: E402
 
 CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog")
@@ -30,15 +29,6 @@ def fail(message):
     sys.exit(f"logic: {message}")
 
 
-def run(command, log, cwd):
-    """Run one program with its output in log; a non-zero status fails."""
-    with open(log, "w") as out:
-        done = subprocess.run(command, stdout=out, stderr=subprocess.STDOUT, cwd=cwd)
-    if done.returncode:
-        raise MeasureError(f"{Path(command[0]).name} stopped with status {done.returncode}; see {log}")
-    return Path(log).read_text()
-
-
 try:
     if not shutil.which("verilator"):
         raise MeasureError("verilator is not installed")
@@ -51,11 +41,11 @@ try:
     folder.mkdir(parents=True, exist_ok=True)
 
     # BUILD
-    run(["verilator", *FLAGS, "--top-module", BENCH, "-Mdir", str(objects), "-o", BENCH, *map(str, SOURCES)],
+    command.run_logged(["verilator", *FLAGS, "--top-module", BENCH, "-Mdir", str(objects), "-o", BENCH, *map(str, SOURCES)],
         folder / "build.log", ROOT)
 
     # RUN
-    text = run([str(objects / BENCH), f"+params={PARAMETERS}"], folder / "run.log", folder)
+    text = command.run_logged([str(objects / BENCH), f"+params={PARAMETERS}"], folder / "run.log", folder)
     summary = logic.model_bench_summary(text)
 except (MeasureError, OSError) as error:
     fail(error)

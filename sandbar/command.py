@@ -37,6 +37,15 @@ def ngspice(folder, name, text):
     return done.stdout
 
 
+def run_logged(command, log, cwd=None, env=None):
+    """Run one program with its output in log and return that output; a non-zero status fails."""
+    with open(log, "w") as out:
+        done = subprocess.run(command, stdout=out, stderr=subprocess.STDOUT, cwd=cwd, env=env)
+    if done.returncode:
+        raise MeasureError(f"{Path(command[0]).name} stopped with status {done.returncode}; see {log}")
+    return Path(log).read_text()
+
+
 def logical_lines(text):
     lines = []
     for line in text.splitlines():

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sandbar.waveform import MeasureError
+from sandbar.waveform import MeasureError, read_rows
 
 STEP_SPREAD = 1e-3  # largest spread of the sampling step, relative to its mean
 NO_TONE = 1e-12  # an amplitude below this fraction of the largest sample is no tone
@@ -16,32 +16,10 @@ def wrapped(phase_deg):
 
 def read_samples(path):
     """Time, input and output of a sampled run, three columns a line."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such sample file")
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: cannot read the samples ({error})") from None
-
-    rows = []
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        if not words or words[0].startswith("#"):
-            continue
-        if len(words) != 3:
-            raise MeasureError(f"{path}:{number}: {len(words)} columns, expected time, vin and vout")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not a number in '{line.strip()}'") from None
-        if not all(map(math.isfinite, values)):
-            raise MeasureError(f"{path}:{number}: a value is not finite")
-        rows.append(values)
+    rows = read_rows(path, 3, "sample")
     if len(rows) < 3:
         raise MeasureError(f"{path}: fewer than three samples")
-
-    time, vin, vout = np.array(rows).T
+    time, vin, vout = rows.T
     try:
         sampling_step(time)
     except MeasureError as error:

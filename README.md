@@ -292,6 +292,10 @@ machine.
 
 ## Packages
 
-The measurement code uses numpy and pytest from PyPI. The EDA tools (ngspice with d_cosim, xschem,
-Yosys with read_slang, Icarus Verilog) come with the machine; `.ci/run` installs Debian's packages
-of any that is missing.
+The measurement code and the trim procedure use numpy and pytest from PyPI; the procedure needs
+nothing from scipy. The plots of the model records and the datasheet use matplotlib, which only
+`make model-records` and `make trim-plot` import, outside CI. The EDA tools (ngspice with d_cosim,
+xschem, Yosys with read_slang, Icarus Verilog, Verilator 5, OpenROAD with the kit's stock flow in
+`/opt/orfs/flow`) come with the machine; `.ci/run` installs Debian's packages of any that is
+missing and stops if OpenROAD or the flow is not there. The logic's bench needs a Verilator recent
+enough to take the kit's sequential UDP (5.046 here).
