@@ -44,6 +44,10 @@ rtie_b xfilter.dump_b dump_tie 1g
 + v(xfilter.xa.o1p)=0.35 v(xfilter.xa.o1n)=0.35 v(xfilter.xa.tail)=0.75 v(xfilter.xa.cmfb)=0.4
 + v(xfilter.xb.o1p)=0.35 v(xfilter.xb.o1n)=0.35 v(xfilter.xb.tail)=0.75 v(xfilter.xb.cmfb)=0.4
 + v(xmaster.lev_hi)=0.45 v(xmaster.lev_lo)=0.05 v(xmaster.vgm_p)=0.25 v(xmaster.vgm_n)=0.25
+* With the ties, two of ten mismatch samples at tt and every run at ss, 27 C and 1.2 V still fell
+* back to a transient op with lev_hi near 0.25 V, so each node is shunted with 1 GOhm in place of
+* 1 TOhm. That draws under 0.5 nA a node against branch currents of microamps.
+.option rshunt=1e9
 
 * LOCK LOAD ON THE LEVELS
 * With phi held high the master's two units draw their full current from the levels. At lock they

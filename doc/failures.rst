@@ -346,7 +346,12 @@ The trim is measured on the model at 27 C and 1.2 V with the corner's process. A
 to a transient op that left the upper drive level at 0.28 V in place of about 0.43 V. The model
 then trimmed a slow part two codes the wrong way, and its f0 after trim read 102.1 kHz.
 
-Fix: the model bench's decks at the trim conditions shunt each node with 1 GOhm in place of the
-sign-off benches' 1 TOhm, which lets the operating point converge (upper level 0.432 V). That draws
-under 0.5 nA a node against branch currents of microamps. Every model deck now fails when ngspice
-falls back to a transient op, so a wrong state can no longer reach the model.
+The same fallback hit two of the ten mismatch samples of the sign-off track bench at tt, with no
+error: sample 2 read the upper level at 0.246 V and a unit ratio of 2.0175, where a converged
+operating point gives 0.451 V and 1.9688.
+
+Fix: the track bench and every deck of the model bench shunt each node with 1 GOhm in place of the
+sign-off benches' 1 TOhm, which lets the operating point converge (upper level 0.432 V at ss, 27 C
+and 1.2 V). That draws under 0.5 nA a node against branch currents of microamps. Every model deck
+now fails when ngspice falls back to a transient op, so a wrong state can no longer reach the
+model.

@@ -31,11 +31,14 @@ REFERENCE_TAU = 9e-9
 BLANKING = 10e-9
 FCLK = 8e6
 
+# At ss, 27 C and 1.2 V, and in two mismatch samples at tt, every operating point of the track
+# bench failed and fell back to a transient op that left the upper level near 0.25 V, so these
+# decks shunt each node with 1 GOhm in place of 1 TOhm. That draws under 0.5 nA a node against
+# branch currents of microamps.
+CORNER_SETTINGS = [".option rshunt=1e9"]
+
 # The trim is measured at 27 C and 1.2 V with the corner's process and the sample's mismatch.
-# At ss, 27 C and 1.2 V every operating point of the track bench failed and fell back to a
-# transient op that left the levels 0.18 V low, so these decks shunt each node with 1 GOhm in
-# place of 1 TOhm. That draws under 0.5 nA a node against branch currents of microamps.
-TRIM_SETTINGS = [".temp 27", ".param vdd=1.2", ".option rshunt=1e9"]
+TRIM_SETTINGS = [".temp 27", ".param vdd=1.2", *CORNER_SETTINGS]
 
 
 def fail(message):
