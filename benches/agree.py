@@ -10,10 +10,10 @@ try:
     from sandbar import modelrun as run  # noqa: E402
 
     # EXTRACTED MASTER ON TRANSISTORS
-    balance = model.figures(run.run_deck("balance", "benches/balance.sp", run.CORNER_SETTINGS, {"code": run.MID_CODE}), ["duty"])
+    balance = model.figures(run.run_deck("balance", "benches/balance.sp", [], {"code": run.MID_CODE}), ["duty"])
 
     # MODEL'S OWN LOOP
-    parameters, _ = run.block_parameters("corner", run.CORNER_SETTINGS)
+    parameters, _ = run.block_parameters("corner", [])
     _, duty = run.run_model("lock", parameters, run.MID_CODE, run.TONE, 0.0, run.LOCK_SETTLE, run.LOCK_WINDOW)
 except MeasureError as error:
     sys.exit(f"agree: {error}")

@@ -13,7 +13,7 @@ try:
     # PARAMETERS AT THE CORNER AND AT THE TRIM CONDITIONS
     # The comparator's delay and ramp place vctrl, not the locked duty cycle, so the trim
     # conditions take them from the corner.
-    corner_parameters, comparator = run.block_parameters("corner", run.CORNER_SETTINGS, drawn_master=True)
+    corner_parameters, comparator = run.block_parameters("corner", [], drawn_master=True)
     if run.at_trim_conditions():
         trim_parameters = corner_parameters
     else:

@@ -350,8 +350,11 @@ The same fallback hit two of the ten mismatch samples of the sign-off track benc
 error: sample 2 read the upper level at 0.246 V and a unit ratio of 2.0175, where a converged
 operating point gives 0.451 V and 1.9688.
 
-Fix: the track bench and every deck of the model bench shunt each node with 1 GOhm in place of the
-sign-off benches' 1 TOhm, which lets the operating point converge (upper level 0.432 V at ss, 27 C
-and 1.2 V). That draws under 0.5 nA a node against branch currents of microamps. Every model deck
-now fails when ngspice falls back to a transient op, so a wrong state can no longer reach the
-model.
+Fix: the track bench shunts each node with 1 GOhm in place of the sign-off benches' 1 TOhm, which
+lets the operating point converge (upper level 0.432 V at ss, 27 C and 1.2 V). That draws under
+0.5 nA a node against branch currents of microamps. The transient decks keep 1 TOhm, because the
+same shunts moved the extracted master's balance by 0.1%. Every model deck now fails when ngspice
+falls back to a transient op inside its control block, so a wrong state can no longer reach the
+model. In the sign-off run of e2b379f the tool still noted a transient fallback in the track bench
+at tt, nominal, in one pass of its level loop. Its figures equal those of the same deck in the agree
+bench, whose passes all converged (unit ratio 2.01796, upper level 0.4509 V).

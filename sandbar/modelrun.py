@@ -31,14 +31,8 @@ REFERENCE_TAU = 9e-9
 BLANKING = 10e-9
 FCLK = 8e6
 
-# At ss, 27 C and 1.2 V, and in two mismatch samples at tt, every operating point of the track
-# bench failed and fell back to a transient op that left the upper level near 0.25 V, so these
-# decks shunt each node with 1 GOhm in place of 1 TOhm. That draws under 0.5 nA a node against
-# branch currents of microamps.
-CORNER_SETTINGS = [".option rshunt=1e9"]
-
 # The trim is measured at 27 C and 1.2 V with the corner's process and the sample's mismatch.
-TRIM_SETTINGS = [".temp 27", ".param vdd=1.2", *CORNER_SETTINGS]
+TRIM_SETTINGS = [".temp 27", ".param vdd=1.2"]
 
 
 def fail(message):
@@ -63,8 +57,10 @@ def run_deck(name, source, settings, overrides=None, append=""):
         output = command.ngspice(FOLDER, name, text)
     except MeasureError as error:
         fail(error)
-    # A failed operating point silently becomes a transient op, whose state can be wrong.
-    if "Transient op started" in (FOLDER / f"{name}.log").read_text():
+    # A failed operating point silently becomes a transient op, whose state can be wrong. Batch
+    # ngspice runs one more operating point once the control block has ended, which no figure uses.
+    log = (FOLDER / f"{name}.log").read_text().split("Note: Simulation executed from .control section")[0]
+    if "Transient op started" in log:
         fail(f"an operating point failed in {name}; see {FOLDER / name}.log")
     return output
 

@@ -1,0 +1,227 @@
+sandbar-biquad datasheet
+========================
+
+sandbar-biquad is a 100 kHz band-pass filter macro with a Q of 4 for the IF of a narrowband sub-GHz
+receiver, in IHP SG13G2 on 1.2 V sg13_lv devices. It is a fully differential Brackett-Sedra biquad
+in switched-R-MOSFET-C form: every resistor is an rhigh resistor in series with an NMOS switch at an
+op-amp virtual ground, and one switch duty cycle D scales every conductance to D/R. A master loop
+sets D so that a switched-R branch draws the same charge per clock period as a switched cap_cmim
+reference, so the centre frequency follows the 8 MHz clock and a capacitor ratio. A 4-bit binary
+trim in the reference is set once at test from one phase measurement at 27 C and 1.2 V.
+
+Ports
+-----
+
+=============  =========  ===================================================================
+port           direction  description
+=============  =========  ===================================================================
+vdd, vss       supply     1.08 to 1.32 V
+inp, inn       in         differential input from a 10 kOhm source, common mode 0.35 to 0.60 V
+outp, outn     out        differential output, common mode 0.45 V, 2 pF on each
+clk            in         8 MHz, vss to vdd, 1 ns edges
+ibias          in         10 uA into the pin
+en             in         high runs the filter; low holds every block off and in reset
+trim[3:0]      in         static binary trim code; code 8 is mid code
+ready          out        high 150 clock periods after the synchronised en
+=============  =========  ===================================================================
+
+Operating conditions
+--------------------
+
+===================  ==========================================================
+condition            range
+===================  ==========================================================
+supply               1.08 to 1.32 V
+temperature          -40 to 105 C
+clock                8 MHz
+trim measurement     phase of the output at 100 kHz, mid code, 27 C and 1.2 V
+start-up             en low while vdd rises; ready 150 clock periods after en
+===================  ==========================================================
+
+Normal operation
+----------------
+
+With en high, the logic turns the bias on at once, releases the loop after 8 clock periods and
+raises ready at 150. The loop settles within about 4 us of en at every corner. At test, the phase
+of the output against the input at 100 kHz is measured at mid code, 27 C and 1.2 V, and the
+delivered procedure (``python3 -m sandbar.trim FILE``) returns the code. The procedure takes
+tan(phase) = Q (f0/f - f/f0) with Q = 3.924, the Q measured on transistors, and 1.0% of mid-code
+Cref a code.
+
+Results
+-------
+
+Unless a row names another run, every figure below comes from the sign-off run of ``.ci/run`` on
+a clean clone of commit e2b379f. The source column says what was simulated: the real-number model,
+the xschem netlists on transistors with the master as its extracted layout (capacitance only), or
+the logic. Model rows over mismatch take 10 fixed-seed samples at each corner; a range gives the
+least and greatest of them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - fast
+     - limit
+     - source
+   * - f0 at mid code, before trim (kHz)
+     - 100.99 to 103.32
+     - 99.79 to 102.11
+     - 102.29 to 104.71
+     - 93 to 107
+     - model, 10 samples a corner
+   * - f0 after trim (kHz)
+     - 99.72 to 100.99
+     - 99.78 to 101.09
+     - 99.38 to 100.61
+     - 98 to 102
+     - model, 10 samples a corner
+   * - f0 after trim within 1% (stretch)
+     - met
+     - missed at sample 1, 101.09
+     - met
+     - 99 to 101
+     - model, 10 samples a corner
+   * - gain at 100 kHz after trim (dB)
+     - -0.43 to -0.30
+     - -0.43 to -0.32
+     - -0.36 to -0.24
+     - -1.5 to 1.5
+     - model, 10 samples a corner
+   * - THD at 0.5 Vppd out, 100 kHz (dB)
+     - -120.3 to -107.8
+     - -119.5 to -108.5
+     - -116.4 to -98.3
+     - -55 (stretch -70)
+     - model, 10 samples a corner
+   * - trim code chosen
+     - 5 to 7
+     - 6 to 8
+     - 4 to 6
+     - 0 to 15
+     - model and trim procedure
+   * - model's lock against the master's balance (%)
+     - 1.76
+     - 1.55
+     - 2.44
+     - 1
+     - model and extracted
+   * - gain of a 100 kHz tone, whole circuit (dB)
+     - -0.376
+     - stopped
+     - -0.357
+     - -1.5 to 1.5
+     - transistors
+   * - f0 and Q of the same fit
+     - 102.23 kHz, 3.924
+     - stopped
+     - 103.52 kHz, 3.975
+     - Q 3.8 to 4.2
+     - transistors
+   * - locked D, codes 3 to 13
+     - 0.490 to 0.548
+     - 0.719 to 0.802
+     - 0.331 to 0.369
+     - 0.30 to 0.85
+     - transistors
+   * - loop settling from en (us)
+     - 4.06
+     - 3.56
+     - 3.94
+     - 20
+     - transistors
+   * - output noise, 10 kHz to 1 MHz (uV rms)
+     - 140.2
+     - 118.6
+     - 167.9
+     - 200
+     - transistors, .noise
+   * - supply current (mA)
+     - 0.886
+     - 
+     - 
+     - 1.1
+     - transistors
+   * - start-up, worst of en low and en tied high (us)
+     - 5.01
+     - 6.81
+     - 4.51
+     - 20
+     - transistors
+   * - worst op-amp phase margin (deg)
+     - 61.1
+     - 67.3
+     - 51.9
+     - 45
+     - transistors
+   * - disable: supply less largest MOS pair (mV)
+     - 
+     - 
+     - -161.0
+     - 0
+     - transistors
+   * - logic bench failures
+     - 0
+     - 
+     - 
+     - 0
+     - logic, Verilator
+   * - unknown outputs after reset
+     - 0
+     - 
+     - 
+     - 0
+     - logic, Icarus
+   * - routed flow: violations, setup / hold slack (ns)
+     - 0, 123.6 / 0.127
+     - 
+     - 
+     - 0, 0 / 0
+     - logic, OpenROAD
+
+The lock against the master's balance was run again with ``signoff sim`` at the last commit, whose
+model decks keep the sign-off benches' 1 TOhm shunts in their transients; the sign-off run of
+e2b379f gave 1.41% at slow and 2.35% at fast with 1 GOhm. Whole-circuit figures on transistors
+are those of one 20 us run at mid code with a 100 kHz tone, fitted to the biquad. Noise is a
+``.noise`` estimate with each switched unit as R_u/D behind a closed switch, because ngspice has no
+periodic noise analysis.
+
+Unmet rows
+----------
+
+These rows are not met and stand in the project's pending list with their best figures:
+
+- The model's own loop locks 1.55 to 2.44% below the extracted master's balance, against 1%. Its
+  master integrator takes the op-amp bench's loop crossing (26.7 MHz at tt), while the drawn
+  master's loop crosses at 19.1 MHz. The model bench scales the master's branch to the measured
+  balance, so the model's f0 follows the drawn master.
+- The whole-circuit run at slow stops with "timestep too small" at 1.26 us, so tone and Q at slow
+  are not measured.
+- Block parameters: the master pair over one filter unit (2.018 to 2.030 against 2 +-0.25%), the
+  virtual-ground spread (11.2 to 26.3 mV against 5 mV), the unit ratio's spread (1.10% against
+  0.5%) and the trim steps (0.26 to 1.46% against 0.8 to 1.2%).
+- The disable overstress margin at fast (-161 mV against 0).
+
+Plots
+-----
+
+.. figure:: plots/model_response.png
+
+   Frequency response of the model at mid code at the three corners, no mismatch
+   (``make model-records``, doc/records/model_response.txt).
+
+.. figure:: plots/model_duty_code.png
+
+   Locked duty cycle of the model against the trim code at slow and fast
+   (``make model-records``, doc/records/model_code.txt). The shaded band is 0.3 to 0.85.
+
+.. figure:: plots/model_f0_trim.png
+
+   f0 of the model over its mismatch samples at mid code and after trim, from the sign-off run of
+   e2b379f (``make trim-plot``). The shaded band is the 2% of the after-trim row.
+
+.. figure:: plots/sb_master_layout.png
+
+   The drawn tuning master (``layout/sb_master.tcl``).

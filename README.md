@@ -50,14 +50,20 @@ and the four-unit bleeders use it.
 
 ## Results
 
-The figures below come from the sign-off run of `.ci/run` on a clean clone of commit a493fa4. The
+The figures below come from the sign-off run of `.ci/run` on a clean clone of commit e2b379f. The
 master is its extracted layout (capacitance only) and every other block its xschem netlist, in
 ngspice with `method=gear reltol=1e-4 rshunt=1e12 xtrtol=7` and the control logic event-driven in
-Icarus. The model is not built yet. The noise figure is a `.noise` estimate with each switched unit
-taken as R_u/D behind a closed switch, because ngspice has no periodic noise analysis.
+Icarus. Model rows take 10 fixed-seed mismatch samples at each corner and give their least and
+greatest. The noise figure is a `.noise` estimate with each switched unit taken as R_u/D behind a
+closed switch, because ngspice has no periodic noise analysis.
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
+| f0 at mid code before trim, model (kHz) | 100.99 to 103.32 | 99.79 to 102.11 | 102.29 to 104.71 | 93 to 107 |
+| f0 after trim, model (kHz) | 99.72 to 100.99 | 99.78 to 101.09 | 99.38 to 100.61 | 98 to 102 (stretch 99 to 101) |
+| gain at 100 kHz after trim, model (dB) | -0.43 to -0.30 | -0.43 to -0.32 | -0.36 to -0.24 | -1.5 to 1.5 |
+| THD at 0.5 Vppd out, model (dB) | -120.3 to -107.8 | -119.5 to -108.5 | -116.4 to -98.3 | -55 (stretch -70) |
+| model's own lock below the master's balance (%) | 1.76 | 1.55 | 2.44 | 1 |
 | tone gain at 100 kHz (dB) | -0.376 | stopped | -0.357 | -1.5 to 1.5 at tt, -3 to 3 at every corner |
 | f0 from the same fit (kHz) | 102.23 | stopped | 103.52 | no row |
 | Q from the same fit | 3.92 | stopped | 3.98 | 3.8 to 4.2 (project row) |
@@ -75,9 +81,9 @@ taken as R_u/D behind a closed switch, because ngspice has no periodic noise ana
 | width of phi at the loaded switches, rise / fall (ns) | 64.67, 0.33 / 0.28 | stopped | 43.59, 0.25 / 0.24 | no row |
 | disable: supply less the largest MOS terminal pair (mV) | | | -161.0 | 0 |
 
-`make test` stopped after the project's configuration in that run, so the balance figures come from
-`signoff run signoff/sandbar_master.toml` on the same commit, which ended in SIGNOFF PASS. At slow,
-code 13, the extracted master balances at 0.804 and the tuning loop locks at 0.802.
+The same run ended in SIGNOFF OPEN for the project and SIGNOFF PASS for the master's configuration,
+which gave the balance figures. At slow, code 13, the extracted master balances at 0.804 and the
+tuning loop locks at 0.802.
 
 The whole-circuit run at slow stopped with "timestep too small" at 1.26 us, at a clock edge as phi
 rises, so the tone and Q rows stand in `signoff/pending` with the tt and fast figures. In the run
@@ -85,9 +91,11 @@ of commit 01ccf40 the same deck at slow, with the earlier latch and master, ran 
 -0.327 dB, f0 = 101.00 kHz and Q = 3.98. The disable margin is out of reach for gates with fast
 edges at the fast corner, as the failure notes show with three recorded attempts, and stays listed.
 
-The planted fault (the latch's blanking capacitor drawn at 2u x 2u instead of 8u x 8u) was caught
-by the `latch_blanking` row, and the master's planted layout fault (a trim row one unit short) by
-LVS. The start-up bench with the logic's power-on reset held inactive fails as it must
+The four planted faults were caught in that run: the latch's blanking capacitor drawn at 2u x 2u
+instead of 8u x 8u by the `latch_blanking` row, the filter unit's phi switch drawn at half its length
+by `f0_before_trim` (the model reads up to 111 kHz at mid code, because the drawn master keeps its
+own switches), the synchroniser cleared by the power-on reset alone by the reset test (4 unknown
+outputs), and the master's trim row one unit short by LVS. The start-up bench with the logic's power-on reset held inactive fails as it must
 (`doc/records/startup_dead_por.txt`).
 
 The whole-circuit gain comes from a fit of the band-pass biquad itself (f0, Q and peak gain, with
@@ -110,12 +118,17 @@ which the residual shows. Q is pinned only by the filter's natural response, whi
 15 us, so the bench also prints the Q of a window ending 4 us earlier (`q_early`, 3.81 at tt) as
 its spread.
 
-Every row of the model, the agreement with the extracted master and the logic stands in
-`signoff/pending`, as do the cells and faults not built yet. The tuning-loop, whole-circuit,
-start-up, disable and noise benches run with a held maximum step, because the kit's PSP has no
-voltage limiting and a comparator trip without a breakpoint stopped some runs with "timestep too
-small". That lowers the odds of a stop and does not remove them, as the slow-corner run above
-shows; `doc/failures.rst` has the cause and the evidence.
+Every model row is met at every corner, and so are the logic's rows (0 failures in the Verilator
+bench, 0 unknown outputs in the reset test, a routed flow with no violation and 123.6 ns of setup
+and 0.127 ns of hold slack). The agreement of the model's own loop with the extracted master is
+not met and stands in `signoff/pending` with the stretch row of f0 after trim, which slow sample 1
+misses at 101.09 kHz. The agreement figures are from `signoff sim` at the last commit, whose model
+decks keep 1 TOhm shunts in their transients; the sign-off run of e2b379f gave 1.41% at slow and
+2.35% at fast with the 1 GOhm of the track bench in every model deck. The tuning-loop,
+whole-circuit, start-up, disable and noise benches run with a held maximum step, because the kit's
+PSP has no voltage limiting and a comparator trip without a breakpoint stopped some runs with
+"timestep too small". That lowers the odds of a stop and does not remove them, as the slow-corner
+run above shows; `doc/failures.rst` has the cause and the evidence.
 
 ## Block parameters
 
@@ -124,7 +137,7 @@ mismatch sample: `opamp` (.op, .ac and a .dc sweep inside the DC servo loop), `c
 and comparator), `track` (operating points and a 1 kHz .ac) and `cref` (a 1 MHz .ac at every trim
 code). `track` holds phi high and sets the master's levels where they sit at lock, with current
 sources that make up the load of the Cref halves and of D. The figures below are from the same
-sign-off run of commit a493fa4, with 10 mismatch samples at tt. `cref` and `track` include the
+sign-off run of commit e2b379f, with 10 mismatch samples at tt. `cref` and `track` include the
 master, so they ran on its extracted layout.
 
 | figure | tt | slow | fast | limit |
@@ -135,11 +148,11 @@ master, so they ran on its extracted layout.
 | op-amp gain at +-0.25 V output against zero output (dB) | +0.05 | +0.19 | -0.07 | no row |
 | comparator delay, worst over vctrl 0.10 to 0.35 V (ns) | 4.44 | 4.90 | 4.09 | 5 |
 | ramp slope (mV/ns) | 3.44 | 3.12 | 3.82 | no row |
-| master pair over one filter unit | 2.0183 | 2.0194 | 2.0299 | 1.995 to 2.005 |
-| unit ratio, sigma/mean over 10 samples (%) | 0.79 | | | 0.5 at tt |
-| switch share of the unit, incremental (%) | 17.7 | 12.2 | 29.3 | 15 to 20 at tt |
-| virtual grounds A / B / master (V) | 0.246 / 0.257 / 0.252 | 0.225 / 0.231 / 0.214 | 0.265 / 0.282 / 0.291 | |
-| virtual-ground spread (mV) | 11.3 | 16.5 | 26.1 | 5 |
+| master pair over one filter unit | 2.0180 | 2.0189 | 2.0296 | 1.995 to 2.005 |
+| unit ratio, sigma/mean over 10 samples (%) | 1.10 | | | 0.5 at tt |
+| switch share of the unit, incremental (%) | 17.6 | 12.1 | 29.3 | 15 to 20 at tt |
+| virtual grounds A / B / master (V) | 0.245 / 0.256 / 0.251 | 0.223 / 0.229 / 0.213 | 0.265 / 0.281 / 0.291 | |
+| virtual-ground spread (mV) | 11.2 | 15.9 | 26.3 | 5 |
 | D at code 8 from the charge balance | 0.497 | 0.737 | 0.328 | no row |
 | Cref at mid code over C | 0.16010 | 0.15858 | 0.16197 | no row |
 | Cref/C, sigma/mean over 10 samples (%) | 0.033 | | | 0.5 at tt |
@@ -237,6 +250,11 @@ tt. `make record-dead-por` repeats the start-up bench on a copy whose logic has 
 and writes `doc/records/startup_dead_por.txt`; that run must fail, and it does. `make crossings` runs each
 block's shortest bench at four crossing corners (ss at 105 C and 1.08 V, ff at 105 C and 1.08 V, ss
 against fast passives, ff against slow passives) and writes `doc/records/crossings.txt`.
+`make model` builds the real-number model, `make model-params` writes `model/typical.params` from
+the model bench at tt for the logic's bench, `make model-records` writes the model's sweeps to
+`doc/records/model_*.txt` with their plots, `make f0-tt` records the centre frequency on
+transistors at tt (`doc/records/f0_tt.txt`), and `make trim-plot` draws f0 over the mismatch
+samples from a sign-off run's values table.
 `make flow` takes sb_ctrl through the kit's OpenROAD flow to a routed layout in `build/flow`
 and prints its routing violations and its worst setup and hold slack over the slow and fast
 corners, each timed alone with a 5% derate. The sign-off bench `flow` runs the same script.
@@ -257,38 +275,34 @@ cell and planted fault that is not built yet, stands in `signoff/pending` with i
 ## CI time
 
 CI must stay within 180 core-minutes with faults and build, so that a 2-core machine finishes
-inside the 120-minute limit. The table gives each bench's time a run in the sign-off run of commit
-a493fa4, on 8 cores with up to eight runs at once, so each run had about one core.
+inside the 120-minute limit. The sign-off run of commit e2b379f took 75.6 minutes on 8 cores and
+343 core-minutes (user and system time of the whole process tree, `/usr/bin/time -v`), both
+configurations with their faults, so `ci_budget` stands in `signoff/pending`. The table gives each
+bench's runs; the minutes of the transistor benches are those of the sign-off run of a493fa4,
+whose circuits and benches are the same, and the minutes of the new benches are the span of each
+run's folder in the run of e2b379f, with up to eight runs at once.
 
 | bench | runs | minutes a run |
 |---|---|---|
-| build (netlists, Icarus, Yosys, the master's GDS) and pytest | 1 | under 1 |
+| build (netlists, Icarus, Yosys, Verilator, the master's GDS) and pytest | 1 | under 2 |
 | whole | 3 | 19.1 at tt, 19.8 at fast (slow stopped at 1.6) |
 | master | 12 (three corners, codes 3, 8 and 13, and code 8 again for settling) | 5.8 to 6.4 |
 | startup (two transients a run) | 3 | 16.8 to 17.8 |
 | noise (short locked run, then .noise) | 3 | 3.9 to 4.0 |
 | clamp (disable and restart, fast only) | 1 | 8.3 |
 | supply | 1 | 3.4 |
-| latch | 3 | 1.1 |
-| stability | 3 | 0.2 |
-| branch, opamp, comp | 3 each | under 0.2 |
-| track and cref, with 10 samples each at tt | 13 each | 0.1 to 1.7 |
-| planted fault (latch at three corners) | 3 | 68 s in all |
-| master's configuration (DRC, LVS, extraction, balance at 9 points, layout fault) | 1 | 2.2 on 8 cores, 10.5 core-minutes |
+| latch, stability, branch, opamp, comp, track and cref | 3 to 13 each | 0.1 to 1.7 |
+| model (10 samples at each corner) | 30 | 1.2 to 3.2, 66 in all |
+| agree | 3 | 1.8 to 2.0 |
+| logic, logic_reset, flow | 1 each | 0.2, under 0.1, 1.1 |
+| planted faults: model (30 samples), latch (3 corners), logic | 34 | 71 for the model fault in all |
+| master's configuration (DRC, LVS, extraction, balance at 9 points, layout fault) | 1 | about 2 on 8 cores |
 
-`.ci/run` took 31.5 minutes and 204 core-minutes (user and system time of the whole process tree)
-up to the end of the project's configuration. With the master's configuration and a whole-circuit
-run at slow that runs through, CI comes to about 230 core-minutes, over the 180 of the plan, which
-stands in `signoff/pending` as `ci_budget`. Each transistor run took about twice the plan's
-minutes. The drawn master costs most of it: the sign-off run before it was drawn took 110
-core-minutes with fewer benches, and its extracted netlist doubled each tuning-loop run until its
-decoupling was redrawn in fewer fingers (see the failure notes).
-
-A second run of `.ci/run` on a clean clone of commit 16b1b55, whose circuits and benches are those
-of a493fa4, gave the same worst figures, the same stop at slow, SIGNOFF OPEN for the project and
-SIGNOFF PASS for the master. It took 37.8 minutes and 224 core-minutes in all (both
-configurations), with `make crossings` and `make record-dead-por` running beside it on the same
-machine.
+The model bench costs about 1.2 minutes a sample at tt and 2 to 3 at slow and fast, against the
+plan's half minute: each sample runs the block decks twice (at the corner and at the trim
+conditions), and the extracted master's balance at each, which takes about 27 s a run. Its planted
+fault repeats all 30 samples. The transistor benches of the extracted master take about twice the
+plan's minutes, as before.
 
 ## Packages
 
