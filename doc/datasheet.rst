@@ -107,61 +107,61 @@ least and greatest of them.
      - 1.55
      - 2.44
      - 1
-     - model and extracted
+     - model against the extracted master, signoff sim at the last commit
    * - gain of a 100 kHz tone, whole circuit (dB)
      - -0.376
      - stopped
      - -0.357
      - -1.5 to 1.5
-     - transistors
+     - schematic with the extracted master
    * - f0 and Q of the same fit
      - 102.23 kHz, 3.924
      - stopped
      - 103.52 kHz, 3.975
      - Q 3.8 to 4.2
-     - transistors
+     - schematic with the extracted master
    * - locked D, codes 3 to 13
      - 0.490 to 0.548
      - 0.719 to 0.802
      - 0.331 to 0.369
      - 0.30 to 0.85
-     - transistors
+     - schematic with the extracted master
    * - loop settling from en (us)
      - 4.06
      - 3.56
      - 3.94
      - 20
-     - transistors
+     - schematic with the extracted master
    * - output noise, 10 kHz to 1 MHz (uV rms)
      - 140.2
      - 118.6
      - 167.9
      - 200
-     - transistors, .noise
+     - schematic with the extracted master, .noise
    * - supply current (mA)
      - 0.886
      - 
      - 
      - 1.1
-     - transistors
+     - schematic with the extracted master
    * - start-up, worst of en low and en tied high (us)
      - 5.01
      - 6.81
      - 4.51
      - 20
-     - transistors
+     - schematic with the extracted master
    * - worst op-amp phase margin (deg)
      - 61.1
      - 67.3
      - 51.9
      - 45
-     - transistors
+     - schematic with the extracted master
    * - disable: supply less largest MOS pair (mV)
      - 
      - 
      - -161.0
      - 0
-     - transistors
+     - schematic with the extracted master
    * - logic bench failures
      - 0
      - 
