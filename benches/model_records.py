@@ -1,4 +1,3 @@
-import subprocess
 import sys
 from pathlib import Path
 
@@ -17,21 +16,11 @@ WINDOW = 50e-6
 
 
 def run(folder, parameters, code, frequency, amplitude, settle=SETTLE, window=WINDOW):
-    samples = folder / "sweep.dat"
-    done = subprocess.run(
-        [str(MODEL), f"+params={parameters}", f"+code={code}", f"+frequency={frequency:.9g}",
-         f"+amplitude={amplitude:.9g}", f"+settle={settle:.9g}", f"+window={window:.9g}", f"+samples={samples}"],
-        capture_output=True, text=True)
-    if done.returncode:
-        raise MeasureError(f"the model stopped: {done.stdout[-400:]}{done.stderr[-400:]}")
-    duty = model.number(model.tagged(done.stdout, "model_duty", 1)[-1][0], "duty")
-    return spectrum.read_samples(samples), duty
+    return model.run_model(MODEL, folder, "sweep", parameters, code, frequency, amplitude, settle, window)
 
 
 def response(folder, parameters, code, frequency, amplitude=0.05):
-    (time, vin, vout), duty = run(folder, parameters, code, frequency, amplitude)
-    gain_db, phase = spectrum.response(time, vin, vout, frequency)
-    return gain_db, phase, duty
+    return model.tone_response(MODEL, folder, "sweep", parameters, code, frequency, amplitude, SETTLE, WINDOW)
 
 
 # SWEEPS

@@ -73,10 +73,10 @@ module sb_filter_model #(
   endfunction
 
   // STATES
-  // Each integrating capacitor holds v_C = v(z) - v(vg), with z between it and its lead resistor.
+  // Each integrating capacitor holds v_C = v(z) - v(vg), with z between it and its series resistor.
   real cap_a_p, cap_a_n, cap_b_p, cap_b_n;
   real out_a, out_b;        // op-amp output differences
-  real cap_m_p, cap_m_n;    // master integrator, no lead resistor
+  real cap_m_p, cap_m_n;    // master integrator, no series resistor
   real out_m;               // mo_p - vctrl
   real reference_charge;    // charge of the last reference transfer still to land
   real ground_a_p, ground_a_n;  // last virtual grounds of integrator A, the input legs' dump level
@@ -187,7 +187,7 @@ module sb_filter_model #(
 
     // INTEGRATOR A
     // vga_p takes the input, the crossed damping branch and the crossed low-pass feedback, and its
-    // capacitor returns to outn through the lead resistor.
+    // capacitor returns to outn through its series resistor.
     sum_g = gin_p + gq_n + g2_n + gba_p + 1.0 / rz;
     sum_i = gin_p * in_p + gq_n * outn + g2_n * lp_n + (outn - cap_a_p) / rz;
     vga_p = sum_i / sum_g;

@@ -1,7 +1,9 @@
 import math
 import re
+import subprocess
 from pathlib import Path
 
+from sandbar import spectrum
 from sandbar.waveform import MeasureError
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
@@ -184,6 +186,30 @@ def write_parameters(path, values):
         if not isinstance(value, (int, float)) or not math.isfinite(value):
             raise MeasureError(f"model parameter {name} is {value!r}")
     Path(path).write_text("".join(f"{name} {value:.12e}\n" for name, value in values.items()))
+
+
+# RUNNING THE MODEL
+def run_model(binary, folder, label, parameters, code, frequency, amplitude, settle, window):
+    """One run of the built model in folder: its samples (time, vin, vout) once a clock period
+    after settle, and the duty cycle of its last period. Its output goes to label.log."""
+    folder = Path(folder)
+    samples = folder / f"{label}.dat"
+    done = subprocess.run(
+        [str(binary), f"+params={Path(parameters).resolve()}", f"+code={code}", f"+frequency={frequency:.9g}",
+         f"+amplitude={amplitude:.9g}", f"+settle={settle:.9g}", f"+window={window:.9g}", f"+samples={samples}"],
+        cwd=folder, capture_output=True, text=True)
+    (folder / f"{label}.log").write_text(done.stdout + done.stderr)
+    if done.returncode:
+        raise MeasureError(f"the model stopped in {label}; see {folder / label}.log")
+    duty = number(tagged(done.stdout, "model_duty", 1)[-1][0], "duty")
+    return spectrum.read_samples(samples), duty
+
+
+def tone_response(binary, folder, label, parameters, code, frequency, amplitude, settle, window):
+    """Gain and phase of the model's output against its input at frequency, and its duty cycle."""
+    (time, vin, vout), duty = run_model(binary, folder, label, parameters, code, frequency, amplitude, settle, window)
+    gain_db, phase = spectrum.response(time, vin, vout, frequency)
+    return gain_db, phase, duty
 
 
 # CENTRE FREQUENCY AND Q

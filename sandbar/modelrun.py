@@ -1,8 +1,7 @@
 import os
-import subprocess
 from pathlib import Path
 
-from sandbar import command, model, spectrum
+from sandbar import command, model
 from sandbar.waveform import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -30,6 +29,7 @@ MASTER_CM = 0.22
 REFERENCE_TAU = 9e-9
 BLANKING = 10e-9
 FCLK = 8e6
+COMP_LEVELS = ("10", "15", "20", "30", "35")  # vctrl levels of the comp bench's delays, in cV
 
 # The trim is measured at 27 C and 1.2 V with the corner's process and the sample's mismatch.
 TRIM_SETTINGS = [".temp 27", ".param vdd=1.2"]
@@ -87,7 +87,7 @@ def block_parameters(label, settings, comparator=None, drawn_master=False):
         opamp = model.figures(run_deck(f"{label}_opamp", "benches/opamp.sp", settings),
                               ["opamp_dc_gain_db", "opamp_gbw_mhz", "opamp_offset_mv", "opamp_out_cm_v",
                                "opamp_error_pos_uv", "opamp_error_neg_uv"])
-        comp_names = ["ramp_slope_mv_ns"] + [f"delay_at_0p{level}_ns" for level in ("10", "15", "20", "30", "35")]
+        comp_names = ["ramp_slope_mv_ns"] + [f"delay_at_0p{level}_ns" for level in COMP_LEVELS]
         comp = comparator or model.figures(run_deck(f"{label}_comp", "benches/comp.sp", settings), comp_names)
         units_text = run_deck(f"{label}_units", "benches/model/units.sp", settings,
                               {"vg_a": track["vg_a_v"], "vg_b": track["vg_b_v"], "far": FAR_LEVEL,
@@ -99,7 +99,8 @@ def block_parameters(label, settings, comparator=None, drawn_master=False):
 
     period = 1 / FCLK
     slope = comp["ramp_slope_mv_ns"] * 1e6
-    delays = [(float(level) / 100, comp[f"delay_at_0p{level}_ns"] * 1e-9) for level in ("10", "15", "20", "30", "35")]
+    delays = [(float(level) / 100, comp[f"delay_at_0p{level}_ns"] * 1e-9) for level in COMP_LEVELS]
+    # vctrl at lock, where the delay is read: the ramp runs for D T less about the delay itself
     lock_level = slope * (track["duty_estimate"] * period - 4.5e-9)
     square, cube = model.transfer_curve(opamp["opamp_error_pos_uv"], opamp["opamp_error_neg_uv"])
     values = {
@@ -155,28 +156,17 @@ def block_parameters(label, settings, comparator=None, drawn_master=False):
 
 
 def run_model(label, parameters, code, frequency, amplitude, settle=SETTLE, window=WINDOW):
-    samples = FOLDER / f"{label}.dat"
-    done = subprocess.run(
-        [str(MODEL), f"+params={parameters}", f"+code={code}", f"+frequency={frequency:.9g}",
-         f"+amplitude={amplitude:.9g}", f"+settle={settle:.9g}", f"+window={window:.9g}", f"+samples={samples}"],
-        cwd=FOLDER, capture_output=True, text=True)
-    (FOLDER / f"{label}.log").write_text(done.stdout + done.stderr)
-    if done.returncode:
-        fail(f"the model stopped in {label}; see {FOLDER / label}.log")
     try:
-        duty = model.number(model.tagged(done.stdout, "model_duty", 1)[-1][0], "duty")
-        return spectrum.read_samples(samples), duty
+        return model.run_model(MODEL, FOLDER, label, parameters, code, frequency, amplitude, settle, window)
     except MeasureError as error:
         fail(f"{label}: {error}")
 
 
 def response(label, parameters, code, frequency, amplitude=0.05):
-    (time, vin, vout), duty = run_model(label, parameters, code, frequency, amplitude)
     try:
-        gain_db, phase = spectrum.response(time, vin, vout, frequency)
+        return model.tone_response(MODEL, FOLDER, label, parameters, code, frequency, amplitude, SETTLE, WINDOW)
     except MeasureError as error:
         fail(f"{label}: {error}")
-    return gain_db, phase, duty
 
 
 def centre(label, parameters, code, start):

@@ -1,4 +1,4 @@
-* sandbar-biquad filter branches at a fixed duty cycle, its capacitors and lead resistors, for the model
+* sandbar-biquad filter branches at a fixed duty cycle, its capacitors and series resistors, for the model
 .param vdd=1.2
 .param duty=0.5
 .param vg_a=0.25
@@ -63,7 +63,7 @@ vg_lin_4 g_lin_4 0 {vg_a}
 xlin_4 sweep g_lin_4 dump_a high low 0 sb_sru4
 
 * CAPACITORS AND LEAD RESISTORS
-* The filter's four integrating capacitors and its lead resistor, as drawn in sb_filter, and one
+* The filter's four integrating capacitors and its series resistor, as drawn in sb_filter, and one
 * of the master's integrating capacitors at the size its netlist gives.
 vca_p ca_p 0 dc 0 ac 1
 xca_p ca_p 0 cap_cmim w=81.6u l=81.6u m=1

@@ -24,7 +24,7 @@ capacitor array in the reference is the production trim. No gate voltage is tune
 | level | source | contents |
 |---|---|---|
 | `sandbar_biquad` | `spice/sandbar_biquad.spice` | top: bias, logic, loop, filter |
-| `sb_filter` | `spice/sb_filter.spice` | two integrators with lead resistors, their branches and bleeders |
+| `sb_filter` | `spice/sb_filter.spice` | two integrators with series resistors, their branches and bleeders |
 | `sb_loop` | `spice/sb_loop.spice` | master, ramp, comparator, latch |
 | `sb_ctrl` | `spice/sb_ctrl.spice` | the logic in the analog benches: kit cells at its ports, bridges, d_cosim |
 | leaves | `xschem/*.sch` | `sb_opamp`, `sb_sru`, `sb_sru4`, `sb_master`, `sb_ramp`, `sb_comp`, `sb_dclatch`, `sb_bias` |
@@ -178,12 +178,12 @@ which follows the input difference at its loop crossing and holds, at DC, the in
 transfer curve (gain, square and cube terms) needs. Every branch conducts its own measured
 on-conductance while phi conducts, less the time its edges take, with a linear dependence on its
 far end. The input legs see the 5 kOhm source in both phases. The master is the same integrator
-without lead resistors, with its two units against the two reference halves, the ramp, the
+without series resistors, with its two units against the two reference halves, the ramp, the
 comparator's delay and the latch's blanking, so that phi ends where the ramp crosses vctrl.
 
 The `model` bench builds the model's parameters at its corner and mismatch sample from the block
 decks, run through the corner's header and netlist: `track`, `cref` (every code), `opamp`, `comp`,
-two fixed-duty transients of every filter branch with its capacitors and lead resistor
+two fixed-duty transients of every filter branch with its capacitors and series resistor
 (`benches/model/units.sp`), and the extracted master's balance at mid code from two fixed-duty
 transients beside the model's own lock (`benches/model/balance.sp`). The master's branch
 conductance is then scaled so that the model locks where the extracted master balances. The same
@@ -199,7 +199,7 @@ loop, unscaled, against the extracted master's balance at mid code.
 
 The model against the transistors at tt, mid code, no mismatch:
 
-| figure | model (`make model-records`) | transistors (`make f0-tt`) |
+| figure | model (`make model-records` at a9baa74) | transistors (`make f0-tt` at 975a179) |
 |---|---|---|
 | f0 (kHz) | 102.24 | 102.23 |
 | Q | 3.961 | 3.924 |
