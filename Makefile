@@ -3,7 +3,7 @@ export PDK_ROOT
 export PDK := ihp-sg13g2
 KIT := $(PDK_ROOT)/ihp-sg13g2
 PYTHON ?= python3
-LEAVES := sb_opamp sb_sru sb_sru4 sb_master sb_ramp sb_comp sb_dclatch sb_bias
+LEAVES := sb_opamp sb_sru sb_sru4 sb_hold sb_master sb_ramp sb_comp sb_dclatch sb_bias
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile $(KIT)/libs.tech/xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 XSCHEM_LVS := xschem -n -s -q -x --rcfile $(KIT)/libs.tech/xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory; set lvs_ignore 1'

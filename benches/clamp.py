@@ -36,6 +36,7 @@ def circuit(corner, control):
 .model sb_ctrl_logic d_cosim simulation="ivlng" delay=100p sim_args=["{ROOT}/build/logic/sb_ctrl_cosim.vvp" "+running"]
 .param en_fall={EN_FALL} en_rise={EN_RISE}
 .include {corner.header}
+.options klu
 .control
 {control}
 .endc
@@ -60,7 +61,7 @@ try:
     nodes = sorted({getattr(part, terminal) for part in parts for terminal in terminals.TERMINALS} - set(terminals.GROUND))
     saves = "\n".join("save " + " ".join(nodes[k:k + 40]) for k in range(0, len(nodes), 40))
     command.ngspice(corner.folder, "clamp", circuit(corner, f"""{saves}
-tran 1n {STOP} 0 {command.TRIP_MAXSTEP}
+tran 1n {STOP}
 set filetype=binary
 write clamp.raw"""))
     time, waves = terminals.read_raw(corner.folder / "clamp.raw")

@@ -7,9 +7,14 @@
 .param period=250n high=200n
 
 * SUPPLY AND BIAS
+* The ramp and the comparator take their currents from sb_bias, as in the loop.
 vdd vdd 0 {vdd}
-ibr ibr 0 10u
-ibc ibc 0 10u
+vbias_supply bias_supply 0 {vdd}
+.include benches/bias_source.spice
+xbias ibias vdd por ib_fa ib_fb ib_m ibc ibr vcm_f vcm_m vdd 0 sb_bias
+rl_a ib_fa vdd 10k
+rl_b ib_fb vdd 10k
+rl_m ib_m vdd 10k
 
 * PHASE AND CONTROL
 * phi stays high well past every crossing, so the ramp runs on as it would if reset came late.

@@ -51,15 +51,15 @@ rt1 t1 trim1 1k
 rt2 t2 trim2 1k
 rt3 t3 trim3 1k
 
+.options klu
+
 .control
-* The kit's PSP has no voltage limiting, and a comparator trip has no breakpoint, so the step is
-* held to 0.25 ns. At 2 ns the run at fast, code 13, stopped at a trip, and at 0.5 ns the run at
-* slow, code 3.
 * xa_tail is the op-amp's tail in the flat extracted master; the schematic names it xa.tail, so a
 * schematic copy that ran in the extracted master's place stops the run here.
 save v(phi) v(vctrl) v(xloop.xmaster.lev_hi) v(xloop.xmaster.lev_lo) v(xloop.xmaster.vgm_p) v(xloop.xmaster.vgm_n) v(xloop.xmaster.xa_tail)
-* The run stops at 8 us: the latest settling over the corners and codes was 4.3 us, and the final duty takes the last 2 us.
-tran 1n 8u 0 0.25n
+* The run stops at 7 us: the latest settling over the corners and codes was 4.3 us from en at
+* 0.2 us, and the final duty takes the last 2 us.
+tran 1n 7u
 wrdata master.dat v(phi) v(vctrl) v(xloop.xmaster.lev_hi) v(xloop.xmaster.lev_lo) v(xloop.xmaster.vgm_p) v(xloop.xmaster.vgm_n)
 wrdata tail.dat v(xloop.xmaster.xa_tail)
 .endc

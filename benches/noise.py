@@ -5,8 +5,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from sandbar import command, duty, units  # noqa: E402
-from sandbar.waveform import MeasureError, read  # noqa: E402
+from sandbar import command, model, units  # noqa: E402
+from sandbar.waveform import MeasureError  # noqa: E402
 
 try:
     CORNER = command.Corner()
@@ -29,27 +29,11 @@ def units_for_noise(netlist, duty_cycle):
         sys.exit(f"noise: {error}")
 
 
-# DUTY CYCLE FROM A SHORT LOCKED RUN
-# The tuning loop starts near lock from preset states, as in the whole-circuit run.
-# The fixture sets vdd for plain runs, so the corner's header comes after it. At a 2 ns step the
-# extracted master's run at fast stopped at a comparator trip, so it takes the transients' held step.
-ngspice("duty", f"""* duty cycle for the noise estimate
-.include {NETLIST}
-.include {ROOT}/benches/top_fixture.spice
-.model sb_ctrl_logic d_cosim simulation="ivlng" delay=100p sim_args=["{ROOT}/build/logic/sb_ctrl_cosim.vvp" "+running"]
-.param amplitude=0
-.include {HEADER}
-.control
-save v(xdut.phi)
-tran 1n 4u 0 {command.TRIP_MAXSTEP}
-wrdata duty.dat v(xdut.phi)
-.endc
-.end
-""")
+# DUTY CYCLE WHERE THE MASTER BALANCES
+# The loop locks where the extracted master balances, so its balance deck at mid code gives D.
 try:
-    time, waves = read(FOLDER / "duty.dat", ["phi"])
-    _, duties = duty.periods(time, waves["phi"], VDD)
-    duty_cycle = duty.final_duty(duties)
+    balance = model.run_deck(FOLDER, "balance", ROOT / "benches/balance.sp", ROOT, HEADER, NETLIST)
+    duty_cycle = model.figures(balance, ["duty"])["duty"]
 except MeasureError as error:
     sys.exit(f"noise: {error}")
 
@@ -61,7 +45,7 @@ text = ngspice("noise", f"""* output noise, each switched unit as R_u/D behind a
 .include {NETLIST}
 .include {ROOT}/spice/sb_filter.spice
 xbias ibias vdd por ib_fa ib_fb ib_m ib_comp ib_ramp vcm_f vcm_m vdd vss sb_bias
-xfilter inp inn outp outn vdd vss vcm_f ib_fa ib_fb vdd vss sb_filter
+xfilter inp inn outp outn vdd vss vdd vcm_f ib_fa ib_fb vdd vss sb_filter
 vdd vdd 0 {{vdd}}
 vss vss 0 0
 vbias_supply bias_supply 0 {{vdd}}

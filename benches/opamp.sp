@@ -5,23 +5,32 @@ sb_opamp open-loop gain, loop margins and supply current
 .lib cornerCAP.lib cap_typ
 .param vdd=1.2
 .options method=gear reltol=1e-4 rshunt=1e12
-.include build/netlist/sb_opamp.spice
+.include build/netlist/leaves.spice
 
 * SUPPLIES AND REFERENCES
 Vdd1 vdd1 0 {vdd}
 Vdd2 vdd2 0 {vdd}
-Vvg vg 0 0.25
-Vcmref cmref 0 0.45
-Ib1 ibias1 0 10u
-Ib2 ibias2 0 10u
+* The filter's virtual ground is a bleeder ratio of the outputs' common mode, so it scales with vdd.
+Vvg vg 0 {vdd*0.25/1.2}
+
+* BIAS
+* Both op-amps take their bias currents and common-mode reference from sb_bias, as in the filter.
+* The bias block has its own supply, so the supply current stays the op-amp's.
+Vdd3 vdd3 0 {vdd}
+Vbias_supply bias_supply 0 {vdd}
+.include benches/bias_source.spice
+Xbias ibias vdd3 por ibias1 ibias2 ib_m ib_comp ib_ramp vcm_f vcm_m vdd3 0 sb_bias
+Rm_m ib_m vdd3 10k
+Rm_c ib_comp vdd3 10k
+Rm_r ib_ramp vdd3 10k
 
 * DIFFERENTIAL LOOP, BROKEN AT THE INPUT GATES
-* Each input is fed AC through 1 F and biased through 1 GH from the opposite
-* output shifted down by 0.2 V, so the loop is closed at DC only. vdrive adds
-* a differential step inside that DC loop, so the input difference is vdrive
-* less the output difference, and a DC sweep of it walks the output swing.
-X1 inp1 inn1 outp1 outn1 vcm1 ibias1 vdd1 0 sb_opamp
-Rvcm1 cmref vcm1 100k
+* Each input is fed AC through 1 F and biased through 1 GH at the virtual ground plus half the
+* difference of the outputs, so the loop is closed at DC only and differentially. vdrive adds a
+* differential step inside that DC loop, so the input difference is vdrive less the output
+* difference, and a DC sweep of it walks the output swing. Inputs that followed the outputs' common
+* mode latched with both at the supply at ss, -40 C and 1.08 V.
+X1 inp1 inn1 outp1 outn1 vcm_f ibias1 vdd1 0 sb_opamp
 Cl1p outp1 0 2p
 Cl1n outn1 0 2p
 Ro1p outp1 vg 80k
@@ -30,10 +39,8 @@ XCI1P outp1 fbn1 cap_cmim w=81.6e-6 l=81.6e-6 m=1
 XCI1N outn1 fbp1 cap_cmim w=81.6e-6 l=81.6e-6 m=1
 Ri1p fbp1 vg 60k
 Ri1n fbn1 vg 60k
-Vshp dcp1 drp1 -0.2
-Vshn dcn1 drn1 -0.2
-Edrp drp1 outn1 drive 0 0.5
-Edrn drn1 outp1 drive 0 -0.5
+Bdrp dcp1 0 v = v(vg) + 0.5*(v(outn1) - v(outp1)) + 0.5*v(drive)
+Bdrn dcn1 0 v = v(vg) + 0.5*(v(outp1) - v(outn1)) - 0.5*v(drive)
 Vdrive drive 0 0
 Lbp dcp1 inp1 1G
 Lbn dcn1 inn1 1G
@@ -45,8 +52,7 @@ Cbn injn inn1 1
 * COMMON-MODE LOOP, BROKEN AT THE ERROR AMPLIFIER GATE
 * Same integrator and loads. The sense node keeps a dummy gate in place of ME1,
 * which is biased through 1 GH from the sense node and fed AC through 1 F.
-X2 inp2 inn2 outp2 outn2 vcm2 ibias2 vdd2 0 cms2 cmsg2 sb_opamp_cmcut
-Rvcm2 cmref vcm2 100k
+X2 inp2 inn2 outp2 outn2 vcm_f ibias2 vdd2 0 cms2 cmsg2 sb_opamp_cmcut
 Cl2p outp2 0 2p
 Cl2n outn2 0 2p
 Ro2p outp2 vg 80k
@@ -55,8 +61,8 @@ XCI2P outp2 inn2 cap_cmim w=81.6e-6 l=81.6e-6 m=1
 XCI2N outn2 inp2 cap_cmim w=81.6e-6 l=81.6e-6 m=1
 Ri2p inp2 vg 60k
 Ri2n inn2 vg 60k
-Vsh2p dc2p outn2 -0.2
-Vsh2n dc2n outp2 -0.2
+Bdr2p dc2p 0 v = v(vg) + 0.5*(v(outn2) - v(outp2))
+Bdr2n dc2n 0 v = v(vg) + 0.5*(v(outp2) - v(outn2))
 L2p dc2p inp2 1G
 L2n dc2n inn2 1G
 Lcut cms2 cmsg2 1G

@@ -154,7 +154,7 @@ def probed_master(ports, body):
 
 # DECKS
 def filter_fixture(cell, extra, phi_high):
-    ports = " ".join(["inp inn outp outn phi phib vcm_f ib_fa ib_fb vdd vss", *extra])
+    ports = " ".join(["inp inn outp outn phi phib vdd vcm_f ib_fa ib_fb vdd vss", *extra])
     return f"""xdut {ports} {cell}
 vsp sp 0 0.45
 vsn sn 0 0.45
@@ -296,7 +296,7 @@ master_ports, master_body = subcircuit(circuit, "sb_master")
 levels = {
     "filter": dict(ports=filter_ports, body=filter_body, library=f".include {ROOT}/spice/sb_filter.spice",
                    fixture=filter_fixture, name="sb_filter", instances=["xa", "xb"],
-                   top="inp inn outp outn phi phib vcm_f ib_fa ib_fb vdd vss".split()),
+                   top="inp inn outp outn phi phib vdd vcm_f ib_fa ib_fb vdd vss".split()),
     "master": dict(ports=master_ports, body=master_body, library="", fixture=master_fixture, name="sb_master",
                    instances=[MASTER_OPAMP], top="phi phib vdd vss vss vss vdd vcm_m ib_m vctrl vdd vss".split()),
 }

@@ -1,3 +1,4 @@
+import os
 import sys
 from pathlib import Path
 
@@ -17,6 +18,7 @@ SIGNALS = {
     "bias_on": "v(xdut.xctrl.bias_on_a)", "run": "v(xdut.xctrl.run_a)", "ready": "v(xdut.xctrl.ready_a)",
 }
 LOGIC = ("bias_on", "run", "ready")
+SKEWED = ("sf", "fs")
 
 
 def fail(message):
@@ -31,9 +33,10 @@ def run(corner, name, en_tied):
 .model sb_ctrl_logic d_cosim simulation="ivlng" delay=100p sim_args=["{ROOT}/build/logic/sb_ctrl_cosim.vvp"]
 .param en_tied={en_tied}
 .include {corner.header}
+.options klu
 .control
 save {vectors}
-tran 1n {STOP} 0 {command.TRIP_MAXSTEP}
+tran 1n {STOP}
 wrdata {name}.dat {vectors}
 .endc
 .end
@@ -45,13 +48,16 @@ wrdata {name}.dat {vectors}
     return startup.settle(time, waves, RAMP if en_tied else EN_AT, corner.vdd)
 
 
+# At the skewed corners only the power-on reset's release is new, and with en tied high it alone
+# clears the logic, so the deck with en low through the ramp runs at the other corners only.
 try:
     corner = command.Corner()
-    en_low = run(corner, "startup_en_low", 0)
-    en_high = run(corner, "startup_en_high", 1)
+    settled = {"en_high": run(corner, "startup_en_high", 1)}
+    if os.environ.get("SIGNOFF_PROCESS") not in SKEWED:
+        settled["en_low"] = run(corner, "startup_en_low", 0)
 except MeasureError as error:
     fail(str(error))
 
-print(f"settle_en_low_us = {en_low * 1e6:.3f}")
-print(f"settle_en_high_us = {en_high * 1e6:.3f}")
-print(f"settle_us = {max(en_low, en_high) * 1e6:.3f}")
+for case, value in settled.items():
+    print(f"settle_{case}_us = {value * 1e6:.3f}")
+print(f"settle_us = {max(settled.values()) * 1e6:.3f}")

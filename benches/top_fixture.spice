@@ -6,6 +6,7 @@
 .param amplitude=0.125
 .param fin=100k
 .param en_fall=1 en_rise=2
+.param tone_at=0
 
 xdut inp inn outp outn clk ibias en trim0 trim1 trim2 trim3 ready vdd vss sandbar_biquad
 
@@ -32,18 +33,18 @@ rt1 t1 trim1 1k
 rt2 t2 trim2 1k
 rt3 t3 trim3 1k
 
-* TONE: 10 kOhm differential source, 0.5 Vppd
-vsp sp 0 sin(0.45 {amplitude} {fin})
-vsn sn 0 sin(0.45 {-amplitude} {fin})
+* TONE: 10 kOhm differential source, 0.5 Vppd, from tone_at
+vsp sp 0 sin(0.45 {amplitude} {fin} {tone_at})
+vsn sn 0 sin(0.45 {-amplitude} {fin} {tone_at})
 rsp sp inp 5k
 rsn sn inn 5k
 
 * PRESET STATES
 * The logic starts running (the deck gives its model +running), the loop near lock, and the filter
-* at its steady state for this tone.
+* at rest.
 .ic v(xdut.vctrl)=0.248 v(xdut.xloop.xmaster.mo_p)=0.376
 .ic v(xdut.xloop.xmaster.vgm_p)=0.242 v(xdut.xloop.xmaster.vgm_n)=0.242
-.ic v(outp)=0.45 v(outn)=0.45 v(xdut.xfilter.lp_p)=0.325 v(xdut.xfilter.lp_n)=0.575
+.ic v(outp)=0.45 v(outn)=0.45 v(xdut.xfilter.lp_p)=0.45 v(xdut.xfilter.lp_n)=0.45
 .ic v(xdut.xfilter.vga_p)=0.245 v(xdut.xfilter.vga_n)=0.245 v(xdut.xfilter.dump_a)=0.245
 .ic v(xdut.xfilter.vgb_p)=0.257 v(xdut.xfilter.vgb_n)=0.257 v(xdut.xfilter.dump_b)=0.257
 

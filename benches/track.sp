@@ -27,7 +27,7 @@ vt3 trim3 0 {vdd}
 vin inp_src 0 0.45
 rinp inp_src inp 5k
 rinn inp_src inn 5k
-xfilter inp inn outp outn phi phib vcm_f ib_fa ib_fb vdd 0 sb_filter
+xfilter inp inn outp outn phi phib vdd vcm_f ib_fa ib_fb vdd 0 sb_filter
 xmaster phi phib run trim0 trim1 trim2 trim3 vcm_m ib_master vctrl vdd 0 sb_master
 cload_p outp 0 2p
 cload_n outn 0 2p

@@ -7,11 +7,6 @@ from sandbar.waveform import MeasureError
 
 ERRORS = re.compile(r"(?m)^(Error|.*Timestep too small|.*aborted)")
 
-# The kit's PSP has no voltage limiting, and a comparator trip has no breakpoint. With a 2 ns step
-# Newton iterates at a trip drove the latch's nodes to kilovolts and the run stopped, so the step is
-# held to 0.5 ns in the whole-circuit transients.
-TRIP_MAXSTEP = 0.5e-9
-
 
 class Corner:
     """What the sign-off tool tells a command bench about its run."""

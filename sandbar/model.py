@@ -3,7 +3,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from sandbar import spectrum
+from sandbar import command, spectrum
 from sandbar.waveform import MeasureError
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
@@ -60,6 +60,19 @@ def deck(source, root, header, netlist, settings=(), overrides=None, append=""):
     if not control:
         raise MeasureError(f"{source} has no control block")
     return "\n".join(body) + "\n"
+
+
+def run_deck(folder, name, source, root, header, netlist, settings=(), overrides=None, append=""):
+    """Run a bench deck on the corner's header and netlist in folder, and return its output.
+
+    A failed operating point silently becomes a transient op, whose state can be wrong, so that
+    fails. Batch ngspice runs one more operating point once the control block has ended, which no
+    figure uses."""
+    output = command.ngspice(folder, name, deck(source, root, header, netlist, settings, overrides, append))
+    log = (Path(folder) / f"{name}.log").read_text().split("Note: Simulation executed from .control section")[0]
+    if "Transient op started" in log:
+        raise MeasureError(f"an operating point failed in {name}; see {Path(folder) / name}.log")
+    return output
 
 
 def integrator_geometry(netlist_text, cell="sb_master", nodes=("vgm_p", "vctrl")):

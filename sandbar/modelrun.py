@@ -53,16 +53,9 @@ def at_trim_conditions():
 
 def run_deck(name, source, settings, overrides=None, append=""):
     try:
-        text = model.deck(ROOT / source, ROOT, HEADER, NETLIST, settings, overrides, append)
-        output = command.ngspice(FOLDER, name, text)
+        return model.run_deck(FOLDER, name, ROOT / source, ROOT, HEADER, NETLIST, settings, overrides, append)
     except MeasureError as error:
         fail(error)
-    # A failed operating point silently becomes a transient op, whose state can be wrong. Batch
-    # ngspice runs one more operating point once the control block has ended, which no figure uses.
-    log = (FOLDER / f"{name}.log").read_text().split("Note: Simulation executed from .control section")[0]
-    if "Transient op started" in log:
-        fail(f"an operating point failed in {name}; see {FOLDER / name}.log")
-    return output
 
 
 # Each reference code's capacitance, from the loop that the cref bench already runs.

@@ -36,12 +36,13 @@ def _checked(name, values, length):
     return values
 
 
-def biquad(time, source, output, frequency, period, start, stop=None, centre=CENTRE, quality=QUALITY, iterations=50):
-    """Band-pass biquad fitted to its output for a source tone, from start to stop (default the end of the run).
+def biquad(time, source, output, frequency, period, rest, stop=None, centre=CENTRE, quality=QUALITY, iterations=50):
+    """Band-pass biquad fitted to its output from rest, for a source tone that starts at rest, up to stop.
 
-    Both waveforms are averaged over whole clock periods, which removes the clock ripple and gives a
-    uniform grid, and every model term is averaged over the same periods. For each (f0, Q) the peak gain,
-    both coefficients of the natural response and an offset are linear, so only f0 and Q are searched.
+    The filter's state is zero at rest, so its natural response follows from f0, Q and the peak gain, and
+    the decay of that response pins Q. Both waveforms are averaged over whole clock periods, which removes
+    the clock ripple and gives a uniform grid, and every model term is averaged over the same periods. For
+    each (f0, Q) the peak gain, an offset and a linear drift are linear, so only f0 and Q are searched.
     """
     time = np.asarray(time, dtype=float)
     if time.ndim != 1 or len(time) < 2:
@@ -54,41 +55,47 @@ def biquad(time, source, output, frequency, period, start, stop=None, centre=CEN
     stop = time[-1] if stop is None else stop
     if not period > 0 or not math.isfinite(period):
         raise MeasureError(f"the clock period {period} s is not positive")
-    if start < time[0] or stop > time[-1] or stop <= start:
-        raise MeasureError(f"the window {start:.4g} to {stop:.4g} s is not inside the run ({time[0]:.4g} to {time[-1]:.4g} s)")
-    count = int((stop - start) / period * (1 + 1e-9))
+    if rest < time[0] or stop > time[-1] or stop <= rest:
+        raise MeasureError(f"the window {rest:.4g} to {stop:.4g} s is not inside the run ({time[0]:.4g} to {time[-1]:.4g} s)")
+    count = int((stop - rest) / period * (1 + 1e-9))
     if count < 16:
-        raise MeasureError(f"the window {start:.4g} to {stop:.4g} s holds only {count} clock periods")
+        raise MeasureError(f"the window {rest:.4g} to {stop:.4g} s holds only {count} clock periods")
 
     # PERIOD MEANS
-    drive = period_means(time, source, start, count, period)
-    samples = period_means(time, output, start, count, period)
+    drive = period_means(time, source, rest, count, period)
+    samples = period_means(time, output, rest, count, period)
     local = period * (np.arange(count) + 0.5)
 
     def averaged(exponent):
-        """Means of exp(exponent t) over each period, t from start."""
+        """Means of exp(exponent t) over each period, t from rest."""
         half = exponent * period / 2
         return np.exp(exponent * local) * np.sinh(half) / half
 
     # SOURCE TONE
+    # The phasor is taken against the tone's start, so the source is Re(tone exp(j w t)) with t from rest.
     w = 2 * math.pi * frequency
-    carrier = averaged(1j * w) * np.exp(1j * w * start)
+    carrier = averaged(1j * w)
     columns = np.column_stack([np.ones(count), carrier.real, carrier.imag])
     (_, a, b), *_ = np.linalg.lstsq(columns, drive, rcond=None)
-    source_phasor = complex(a, -b)
-    if not abs(source_phasor) > SMALLEST_SOURCE:
-        raise MeasureError(f"the source has {abs(source_phasor):.3g} V at {frequency:.4g} Hz")
-    forced = source_phasor * carrier
+    tone = complex(a, -b)
+    if not abs(tone) > SMALLEST_SOURCE:
+        raise MeasureError(f"the source has {abs(tone):.3g} V at {frequency:.4g} Hz")
 
     # MODEL COLUMNS
+    # From a zero state, the response to the tone switched on at rest is the forced response plus, at
+    # each pole p, the residue of H(s) at p times the tone's transform at p.
     offset = np.ones(count)
+    drift = local / local[-1]
 
     def fit(point):
         f0, q = np.exp(point)
         h = band_pass(frequency, f0, q)
         w0 = 2 * math.pi * f0
-        natural = averaged(complex(-w0 / (2 * q), w0 * math.sqrt(1 - 1 / (4 * q * q))))
-        columns = np.column_stack([(h * forced).real, natural.real, natural.imag, offset])
+        pole = complex(-w0 / (2 * q), w0 * math.sqrt(1 - 1 / (4 * q * q)))
+        residue = (w0 / q) * pole / (pole - pole.conjugate())
+        natural = residue * (tone / (pole - 1j * w) + tone.conjugate() / (pole + 1j * w)) / 2
+        response = (h * tone * carrier).real + 2 * (natural * averaged(pole)).real
+        columns = np.column_stack([response, offset, drift])
         coefficients, *_ = np.linalg.lstsq(columns, samples, rcond=None)
         return samples - columns @ coefficients, coefficients[0] * h
 
@@ -96,8 +103,7 @@ def biquad(time, source, output, frequency, period, start, stop=None, centre=CEN
         return np.any(np.abs(point - lower) < 1e-6) or np.any(np.abs(point - upper) < 1e-6)
 
     # COARSE GRID
-    # The phase at the tone pins f0 to about 0.1% for a given Q, and along that ridge a coarser grid in f0
-    # found its least error at the edge of Q on a whole-circuit run, so f0 steps by 0.1%.
+    # The phase at the tone pins f0 to about 0.1% for a given Q, so f0 steps by 0.1%.
     lower, upper = np.log([centre[0], quality[0]]), np.log([centre[1], quality[1]])
     f0_grid = np.arange(lower[0], upper[0] + F0_STEP / 2, F0_STEP)
     q_grid = np.linspace(lower[1], upper[1], 16)

@@ -1,4 +1,4 @@
-.subckt sb_filter inp inn outp outn phi phib vcm ib_a ib_b vdd vss
+.subckt sb_filter inp inn outp outn phi phib run vcm ib_a ib_b vdd vss
 
 * INTEGRATOR A: band-pass output
 xa vga_p vga_n outp outn vcm ib_a vdd vss sb_opamp
@@ -45,6 +45,11 @@ xrbb4_p vss vgb_p dump_b phi phib vss sb_sru4
 xrbb2_n0 vss rbb2_n_1 dump_b phi phib vss sb_sru
 xrbb2_n1 rbb2_n_1 vgb_n dump_b phi phib vss sb_sru
 xrbb4_n vss vgb_n dump_b phi phib vss sb_sru4
+
+* HOLD WHILE DISABLED
+* With the op-amps off, nothing else holds the virtual grounds, which drifted below vss.
+xhold_a run vga_p vga_n outp outn vdd vss sb_hold
+xhold_b run vgb_p vgb_n lp_p lp_n vdd vss sb_hold
 
 * DUMP NODES
 * A dump node has no DC path while phi is high, and the phib switches' turn-off charge drove it

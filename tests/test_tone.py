@@ -1,3 +1,4 @@
+import cmath
 import functools
 import math
 import os
@@ -17,6 +18,7 @@ SOURCE = 0.25  # V, half of 0.5 Vppd
 RIPPLE = 2.5e-3  # V rms at 8 MHz, as on the whole-circuit output
 GAIN = 0.5  # dB at 100 kHz
 CLOCK = 125e-9
+REST = 7e-6  # s, when the tone starts, as in the whole-circuit bench
 
 
 def peak_for(f0, q, gain=GAIN):
@@ -25,9 +27,10 @@ def peak_for(f0, q, gain=GAIN):
 
 
 @functools.lru_cache
-def biquad_run(f0, q, peak, stop=20e-6, seed=1):
-    """Band-pass biquad driven by a 100 kHz tone from a nonzero state, by RK4 on uneven steps of 0.5 to 2 ns.
+def biquad_run(f0, q, peak, stop=20e-6, seed=1, rest=REST, steady=False):
+    """Band-pass biquad at rest, driven by a 100 kHz tone from rest, by RK4 on uneven steps of 0.5 to 2 ns.
 
+    With steady, the filter starts in the steady state of a tone that runs from time zero instead.
     Returns time, source and output (with the 8 MHz ripple), read-only.
     """
     rng = np.random.default_rng(seed)
@@ -35,13 +38,18 @@ def biquad_run(f0, q, peak, stop=20e-6, seed=1):
     time = np.append(time[time < stop], stop)
     w0 = 2 * math.pi * f0
     bandwidth = w0 / q
+    start = 0.0 if steady else rest
+
+    def drive(t):
+        return SOURCE * math.cos(W * (t - start) + 0.4) if t >= start else 0.0
 
     def slope(t, x, v):
-        return v, -w0 * w0 * x - bandwidth * v + SOURCE * math.cos(W * t + 0.4)
+        return v, -w0 * w0 * x - bandwidth * v + drive(t)
 
-    # Nonzero start: 80 mV at the output, and the other state of the same size
-    v = 0.08 / (peak * bandwidth)
-    x = -v / w0
+    x = v = 0.0
+    if steady:
+        state = SOURCE * cmath.exp(0.4j) / (w0 * w0 - W * W + 1j * W * bandwidth)
+        x, v = state.real, (1j * W * state).real
     velocity = [v]
     for t0, t1 in zip(time[:-1], time[1:]):
         h = t1 - t0
@@ -53,7 +61,7 @@ def biquad_run(f0, q, peak, stop=20e-6, seed=1):
         v += h / 6 * (k1[1] + 2 * k2[1] + 2 * k3[1] + k4[1])
         velocity.append(v)
     output = peak * bandwidth * np.array(velocity) + RIPPLE * math.sqrt(2) * np.sin(2 * math.pi * 8e6 * time + 0.3)
-    source = SOURCE * np.cos(W * time + 0.4)
+    source = np.array([drive(t) for t in time])
     for wave in (time, source, output):
         wave.flags.writeable = False
     return time, source, output
@@ -68,41 +76,61 @@ def standard_run():
 @pytest.mark.parametrize("q", [4.0, 4.75])
 def test_biquad_fit_recovers_a_known_filter(f0, q):
     peak = peak_for(f0, q)
-    fit = tone.biquad(*biquad_run(f0, q, peak), 100e3, CLOCK, 1e-6)
+    fit = tone.biquad(*biquad_run(f0, q, peak), 100e3, CLOCK, REST)
     response = peak * tone.band_pass(100e3, f0, q)
-    assert fit.f0 == pytest.approx(f0, rel=3e-3)
-    assert fit.q == pytest.approx(q, rel=0.05)
-    assert fit.gain_db == pytest.approx(GAIN, abs=0.05)
-    assert tone.wrapped(fit.phase - math.atan2(response.imag, response.real)) == pytest.approx(0, abs=0.01)
+    assert fit.f0 == pytest.approx(f0, rel=1e-3)
+    assert fit.q == pytest.approx(q, rel=5e-3)
+    assert fit.gain_db == pytest.approx(GAIN, abs=0.01)
+    assert tone.wrapped(fit.phase - math.atan2(response.imag, response.real)) == pytest.approx(0, abs=0.005)
     assert fit.residual < 0.02 * RIPPLE
+
+
+def test_biquad_fit_pins_q_from_rest_where_the_steady_state_could_not():
+    """From its steady state this filter leaves no natural response but the ripple, and a fit with a free
+    initial state read Q = 3.32 on such a run. From rest the same filter is pinned, and the run from the
+    steady state, which is not from rest, fails."""
+    peak = peak_for(102e3, 3.92)
+    with pytest.raises(MeasureError):
+        tone.biquad(*biquad_run(102e3, 3.92, peak, steady=True), 100e3, CLOCK, REST)
+    fit = tone.biquad(*biquad_run(102e3, 3.92, peak), 100e3, CLOCK, REST)
+    early = tone.biquad(*biquad_run(102e3, 3.92, peak), 100e3, CLOCK, REST, 16e-6)
+    assert fit.q == pytest.approx(3.92, rel=2e-3)
+    assert early.q == pytest.approx(fit.q, rel=0.01)
+
+
+def test_biquad_fit_takes_out_a_slow_drift():
+    time, source, output = standard_run()
+    fit = tone.biquad(time, source, output + 1e-3 * time / time[-1], 100e3, CLOCK, REST)
+    assert fit.q == pytest.approx(4.75, rel=5e-3)
+    assert fit.gain_db == pytest.approx(GAIN, abs=0.01)
 
 
 def test_residual_reads_what_the_biquad_cannot_give():
     time, source, output = standard_run()
-    fit = tone.biquad(time, source, output + 0.02 * np.cos(2 * math.pi * 500e3 * time), 100e3, CLOCK, 1e-6)
+    fit = tone.biquad(time, source, output + 0.02 * np.cos(2 * math.pi * 500e3 * time), 100e3, CLOCK, REST)
     assert fit.residual == pytest.approx(0.02 / math.sqrt(2), rel=0.05)
 
 
 def test_biquad_fit_stops_where_told():
     time, source, output = standard_run()
-    spoilt = output + np.where(time > 16e-6, 0.05, 0.0)
-    assert abs(tone.biquad(time, source, spoilt, 100e3, CLOCK, 1e-6).gain_db - GAIN) > 1
-    fit = tone.biquad(time, source, spoilt, 100e3, CLOCK, 1e-6, 16e-6)
+    spoilt = output + np.where(time > 16e-6, 0.02, 0.0)
+    assert abs(tone.biquad(time, source, spoilt, 100e3, CLOCK, REST).gain_db - GAIN) > 1
+    fit = tone.biquad(time, source, spoilt, 100e3, CLOCK, REST, 16e-6)
     assert fit.f0 == pytest.approx(102e3, rel=3e-3)
     assert fit.gain_db == pytest.approx(GAIN, abs=0.05)
 
 
 def test_biquad_gain_sees_a_factor_of_two_both_ways():
     time, source, output = standard_run()
-    plain = tone.biquad(time, source, output, 100e3, CLOCK, 1e-6).gain_db
-    assert tone.biquad(time, source, 2 * output, 100e3, CLOCK, 1e-6).gain_db - plain == pytest.approx(6.0206, abs=0.01)
-    assert tone.biquad(time, 2 * source, output, 100e3, CLOCK, 1e-6).gain_db - plain == pytest.approx(-6.0206, abs=0.01)
+    plain = tone.biquad(time, source, output, 100e3, CLOCK, REST).gain_db
+    assert tone.biquad(time, source, 2 * output, 100e3, CLOCK, REST).gain_db - plain == pytest.approx(6.0206, abs=0.01)
+    assert tone.biquad(time, 2 * source, output, 100e3, CLOCK, REST).gain_db - plain == pytest.approx(-6.0206, abs=0.01)
 
 
 def test_inverted_output_reads_half_a_turn():
     time, source, output = standard_run()
-    plain = tone.biquad(time, source, output, 100e3, CLOCK, 1e-6)
-    inverted = tone.biquad(time, source, -output, 100e3, CLOCK, 1e-6)
+    plain = tone.biquad(time, source, output, 100e3, CLOCK, REST)
+    inverted = tone.biquad(time, source, -output, 100e3, CLOCK, REST)
     assert abs(tone.wrapped(inverted.phase - plain.phase)) == pytest.approx(math.pi, abs=1e-3)
     assert inverted.gain_db == pytest.approx(plain.gain_db, abs=1e-3)
 
@@ -123,7 +151,7 @@ def test_biquad_bad_input_fails():
                                ((time, source, []), "samples"), ((backwards, source, output), "increase"),
                                ((time, np.zeros_like(source), output), "source")]:
         with pytest.raises(MeasureError, match=message):
-            tone.biquad(*arguments, 100e3, CLOCK, 1e-6)
+            tone.biquad(*arguments, 100e3, CLOCK, REST)
 
 
 def test_biquad_without_a_clock_period_fails():
@@ -134,7 +162,7 @@ def test_biquad_without_a_clock_period_fails():
 
 def test_biquad_on_the_edge_of_its_search_fails():
     with pytest.raises(MeasureError, match="edge"):
-        tone.biquad(*biquad_run(60e3, 4.75, -1.0), 100e3, CLOCK, 1e-6)
+        tone.biquad(*biquad_run(60e3, 4.75, -1.0), 100e3, CLOCK, REST)
 
 
 # WHOLE-CIRCUIT POST SCRIPT
@@ -150,26 +178,29 @@ def post(folder):
     return subprocess.run([sys.executable, str(ROOT / "benches/whole_post.py")], env=environment, capture_output=True, text=True)
 
 
-def post_figures(folder, output):
-    time, source, _ = standard_run()
-    columns = [time, source, time, output, time, phi_wave(time, 2.5e-6)]
+def post_figures(folder, output, settled_at=2.5e-6, source=None):
+    time, plain_source, _ = standard_run()
+    source = plain_source if source is None else source
+    columns = [time, source, time, output, time, phi_wave(time, settled_at)]
     np.savetxt(folder / "whole.dat", np.column_stack(columns), fmt="%.12e")
     done = post(folder)
-    assert done.returncode == 0, done.stderr
+    if done.returncode:
+        return done
     figures = {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.splitlines())}
-    assert list(figures) == ["gain_db", "f0_khz", "q", "residual_mv", "q_early", "phi_width_ns", "phi_rise_ns",
-                             "phi_fall_ns"]
+    assert list(figures) == ["gain_db", "f0_khz", "q", "residual_mv", "q_early", "locked_us", "phi_width_ns",
+                             "phi_rise_ns", "phi_fall_ns"]
     return figures
 
 
-def test_post_starts_after_lock(tmp_path):
+def test_post_fits_from_the_tone_start(tmp_path):
     time, _, output = standard_run()
-    # The output is spoilt until 2.4 us, so only a start after the lock at 2.5 us reads the filter.
-    figures = post_figures(tmp_path, output + np.where(time < 2.4e-6, 0.3, 0.0))
-    assert figures["gain_db"] == pytest.approx(GAIN, abs=0.05)
-    assert figures["f0_khz"] == pytest.approx(102, rel=3e-3)
-    assert figures["q"] == pytest.approx(4.75, rel=0.05)
-    assert figures["q_early"] == pytest.approx(4.75, rel=0.05)
+    # The output is spoilt until 6.9 us, before the tone starts at 7 us, which the fit must not read.
+    figures = post_figures(tmp_path, output + np.where(time < 6.9e-6, 0.3, 0.0))
+    assert figures["gain_db"] == pytest.approx(GAIN, abs=0.01)
+    assert figures["f0_khz"] == pytest.approx(102, rel=1e-3)
+    assert figures["q"] == pytest.approx(4.75, rel=5e-3)
+    assert figures["q_early"] == pytest.approx(4.75, rel=5e-3)
+    assert figures["locked_us"] == pytest.approx(2.5, abs=0.13)
     assert figures["residual_mv"] < 0.02 * RIPPLE * 1e3
     assert figures["phi_width_ns"] == pytest.approx(62.5, abs=0.01)
     assert figures["phi_rise_ns"] == pytest.approx(4.0, abs=0.3)
@@ -178,9 +209,23 @@ def test_post_starts_after_lock(tmp_path):
 
 def test_post_early_window_ends_four_us_before_the_run(tmp_path):
     time, _, output = standard_run()
-    figures = post_figures(tmp_path, output + np.where(time > 16.5e-6, 0.05, 0.0))
-    assert figures["q_early"] == pytest.approx(4.75, rel=0.05)
+    figures = post_figures(tmp_path, output + np.where(time > 16.5e-6, 0.03, 0.0))
+    assert figures["q_early"] == pytest.approx(4.75, rel=5e-3)
     assert abs(figures["q"] / 4.75 - 1) > 0.1
+
+
+def test_post_fails_when_the_loop_locks_after_the_tone(tmp_path):
+    time, _, output = standard_run()
+    done = post_figures(tmp_path, output, settled_at=7.5e-6)
+    assert done.returncode != 0
+    assert "after the tone's start" in done.stderr
+
+
+def test_post_fails_when_the_source_moves_before_the_tone(tmp_path):
+    time, source, output = standard_run()
+    done = post_figures(tmp_path, output, source=source + np.where(time < REST, 1e-3, 0.0))
+    assert done.returncode != 0
+    assert "before the tone's start" in done.stderr
 
 
 @pytest.mark.parametrize("case", [None, "garbled.dat", "short_row.dat"])

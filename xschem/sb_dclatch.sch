@@ -223,6 +223,12 @@ C {lab_pin.sym} 1480 1300 0 0 {name=l138 lab=rn}
 C {lab_pin.sym} 1520 1330 0 0 {name=l139 lab=vss}
 C {lab_pin.sym} 1520 1300 0 0 {name=l140 lab=vss}
 T {latch, run low holds reset} 1540 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1300 0 0 {name=MPQBd l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 1270 0 0 {name=l300 lab=vdd}
+C {lab_pin.sym} 1780 1300 0 0 {name=l301 lab=run}
+C {lab_pin.sym} 1820 1330 0 0 {name=l302 lab=qb_s1}
+C {lab_pin.sym} 1820 1300 0 0 {name=l303 lab=vdd}
+T {minimum size: with run low, q and run both hold their NMOS off, so this holds qb_s1 at vdd} 1840 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1560 0 0 {name=MPIA1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1530 0 0 {name=l141 lab=vdd}
 C {lab_pin.sym} -20 1560 0 0 {name=l142 lab=qb}
