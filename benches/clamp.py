@@ -9,11 +9,13 @@ from sandbar import command, terminals  # noqa: E402
 from sandbar.waveform import MeasureError, period_means  # noqa: E402
 
 # The first clock edges from the preset states are not a state the circuit can reach, so the
-# margins start at SKIP.
+# margins start at SKIP. The inputs stay at their common mode: a tone keeps the input branches'
+# nodes moving while disabled, which would read as drift, and adds under 0.2 V to pairs far from the
+# supply.
 SKIP = 0.2e-6
 EN_FALL = 3e-6
-EN_RISE = 8e-6
-STOP = 12e-6
+EN_RISE = 13e-6
+STOP = 17e-6
 CLOCK = 125e-9
 SETTLED = 0.5e-6  # s, before en rises, over which the disabled circuit must be still
 HELD = 1e-9  # s, a pair voltage must last this long to count in the held margin
@@ -35,6 +37,7 @@ def circuit(corner, control):
 .include {ROOT}/benches/top_fixture.spice
 .model sb_ctrl_logic d_cosim simulation="ivlng" delay=100p sim_args=["{ROOT}/build/logic/sb_ctrl_cosim.vvp" "+running"]
 .param en_fall={EN_FALL} en_rise={EN_RISE}
+.param amplitude=0
 .include {corner.header}
 .options klu
 .control

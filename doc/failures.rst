@@ -126,53 +126,34 @@ D at slow and fast keeps D / (R_u C) at its tt value. The whole circuit with 670
 corner on the netlists of the commit that made the change). The filter op-amps' phase margin is
 66.7 and 56.8 degrees at tt and fast (70.4 and 59.8 without the resistors).
 
-Runs that stopped at a comparator trip
---------------------------------------
+Runs that stopped with "timestep too small"
+-------------------------------------------
 
-The loop with the bias block, preset near lock with the sequencer replaced by sources, stopped at
-the fast corner with "timestep too small" at 1.93 us, naming ``ibias``. The same deck ran its
-10 us at the typical corner and stopped at 0.57 us at the typical corner moved to 105 C. The stops
-we examined fell on a comparator trip, where phi falls.
+Long transients of the loop stopped with "timestep too small", most often at a comparator trip as
+phi falls and once 0.4 ns after a clock edge as phi rises: the loop alone at fast (1.93 us), the
+whole circuit at slow (2.98 us at a 2 ns step, then 1.26 us at a held 0.5 ns step), the tuning loop
+at fast on code 13 (2.56 us) and start-up at tt with en tied high (6.33 us). The node that a stop
+names is only the first node of the matrix, and at the stop the solution was NaN.
 
-The node in the message is only the first node of the matrix. With a resistor to a new node placed
-first and the phi wire load next, the same stop named ``phi``. With the bias block replaced by
-ideal current sinks and voltage references, the loop still stopped (7.4 us), naming the node that
-was then first. With ngspice's debug output on, the solution at the stop was NaN. The bias pin and
-its mirror are therefore not the cause.
+A diagnostic copy of the kit's PSP source that printed any terminal voltage beyond 3 V showed the
+cause (design review, "Review of the built specification", R14). Newton
+diverged within a nanosecond of the SR latch's regenerative edges, with iterates of 7 to 405 V on
+setn, q and the latch's stack nodes, then NaN from NMOS gate current, and ngspice retried from the
+bad iterate. The step had grown through those edges because every bench set ``xtrtol=7``, which
+undoes the trtol of 1 that ngspice sets whenever XSPICE devices are present. It came in with the
+logic's move into d_cosim. In the review's 3 us screen at slow the iterates left the rails
+at 19 time points with xtrtol 7 (worst 405 V) and at 3 with trtol 1 (worst 6.9 V); at fast, 62
+against none. Holding the maximum step at 0.5 or 0.25 ns only lowered the odds of a stop, which is
+why the earlier mitigation did not hold.
 
-We compiled a copy of the kit's PSP source with a check on its terminal voltages and currents. The
-trip has no breakpoint, so it is entered with a step of up to 2 ns. The first Newton iterates then
-throw the logic nodes of the latch and of the master's two-phase generator to tens or thousands of
-volts, and now and then much further (1e5 to 1e13 V). The kit's PSP applies no voltage limiting.
-With NMOS gate current on, the gate and junction currents at such voltages exceed 1e100 A or turn
-to NaN, and so does the solution. Every retry at a smaller step then failed too, as if it started
-from that iterate. With NMOS gate current off in every device, iterates still reached 3e8 V and Newton
-recovered each time, which is why switching the gate current off in the models made the runs pass.
-Switching it off in single blocks or devices only moved the stop (for example 15.7 us with the
-comparator's middle inverter alone).
-
-With the whole circuit the same stop came at other times and corners: the whole-circuit run at
-slow stopped at 2.98 us, and the start-up run at tt with en tied high stopped at 6.33 us, naming
-ibias again, both at the 2 ns step.
-
-The tuning-loop bench stopped the same way in the sign-off run, at fast on code 13 (2.56 us).
-
-Mitigation, in the benches: the whole-circuit and start-up benches hold the maximum step to 0.5 ns,
-and the tuning-loop bench to 0.25 ns. Every run that had stopped then ran through (whole circuit at
-slow, tt and fast, start-up at every corner, the tuning loop at every corner and code), at about the
-same cost for the first two, because the trips dominate the step count, and at about 1.3 times the
-cost for the tuning loop. This lowers the odds of a stop and does not remove its cause, which lies
-in the model's missing limiting and in the retry, not in a node of the design. The tuning loop at
-0.5 ns shows it: the run at slow on code 3, which had passed at 2 ns, stopped at 2.51 us. In a
-reduced deck at fast, iterates above 100 V still occurred at eight time points in 10 us at 0.5 ns,
-and at 0.25 ns one trip still went above 1 kV. The supply bench keeps the 2 ns step,
-under which its short locked run went through at every corner. The noise bench kept it too until
-its short locked run at fast on the extracted master stopped at 0.56 us, and it now takes 0.5 ns.
-In the same sign-off run the start-up run at fast, en low, stopped at 11.8 us at 0.5 ns; with the
-decoupling redrawn (above) it ran through. With the latch's stacks then reordered, the
-whole-circuit run at slow stopped at 1.26 us at 0.5 ns, 0.4 ns after a clock edge as phi rises, so
-the stops do not keep to comparator trips either. The case stays in ``signoff/pending`` as
-``comparator_trip_stops``, and the rows of that run as ``tone`` and ``quality``.
+Fix: no bench sets xtrtol, so trtol stays 1. The held maximum steps are gone too, and the long
+transients (whole circuit, tuning loop, start-up, disable) use KLU. In trial runs of the
+whole-circuit bench from rest (the tone at 5 us at tt and fast, at 7 us at slow) the whole circuit
+ran its 20 us at every corner: -0.356, -0.326 and -0.315 dB at tt, slow and fast, against -0.376,
+stopped and -0.357 dB in the sign-off run of e2b379f. One run costs more than before. The whole circuit at tt took 121,867
+time points and 19.5 minutes of CPU, against 83,782 and 14.8 minutes with xtrtol 7 and the held
+0.5 ns step. The tuning loop at tt, code 8, took 46,551 points and 5.7 minutes over 8 us, against
+47,210 and 5.0 minutes with xtrtol 7 and 0.25 ns, with the same duty cycle (0.5151 and 0.5151).
 
 Virtual-ground common-mode spikes
 ---------------------------------
@@ -287,6 +268,48 @@ inverter as en falls (1.391 V) and to the kit buffer that drives run out of the 
 kit cell we do not redesign. The couplings were moved in a copy of the extracted netlist only, and
 the drawn master is unchanged. ``disable_clamp`` stays in ``signoff/pending`` with its figure.
 
+Virtual grounds below vss while disabled
+----------------------------------------
+
+With en low the op-amps are off, and nothing held the filter's virtual grounds. In the disable
+bench at fast they reached -156 mV and were still drifting after 5 us (design review, "Review of
+the built specification", R16).
+
+Fix: ``sb_hold`` holds each integrator's virtual grounds and outputs at vss while run is low, and
+releases them with run. Its first cut had four equal 0.15u/0.13u switches. They pulled the virtual
+grounds down within 10 ns, while the outputs fell over about 100 ns, so the falling outputs dragged
+the virtual grounds to -63 mV through the integrating capacitors, held for over 1 ns (``clamp`` at
+fast on the netlists of commit 9cc7c27). The virtual-ground switches are now 1u/0.13u and the output
+switches 0.15u/1u, so the outputs discharge over about 1 us into virtual grounds that stay within a
+few millivolts of vss. The short channel keeps the off leakage of the virtual-ground switches at
+1.5 nA at ff and 105 C, where a 0.5 um channel leaks 13 nA. With the first cut in, the whole
+circuit at fast gave -0.3151 dB, 103.377 kHz and Q = 4.0889, against -0.3149 dB, 103.376 kHz and
+4.0888 without it (trial runs with the tone at 5 us); the larger switches add under 1 fF to each
+virtual ground.
+
+The latch's qb_s1 floated too. With run low, q and run hold both NMOS of its stack off, and the node
+held -58 mV. A minimum PMOS on run now holds it at vdd while run is low.
+
+Q read from what the preset left
+--------------------------------
+
+The whole-circuit bench preset the filter to the steady state of its tone and fitted the biquad,
+with its initial state free, from the lock to the end of the run. One tone gives one complex gain,
+so Q came only from the natural response that the preset happened to leave. The Q of a window
+ending 4 us earlier read 3.81 against 3.92 at tt, and window starts moved Q from 3.90 to 6.24. On a
+synthetic run from the steady state, a fit with a free initial state read Q = 3.32 for a filter of
+3.92.
+
+Fix: the filter starts at rest and the tone starts at 7 us, once the loop has locked (the slow
+corner locks last, at 6.1 us). The natural response then follows from f0, Q and the peak gain, the
+fit has only f0 and Q to search, and the decay pins Q. In trial runs with the tone at 5 us, Q and
+the Q of the earlier window read 3.969 and 3.959 at tt and 4.089 and 4.057 at fast.
+
+The same runs answer why Q seemed to follow the trim code (review R29): at fast, code 4 gave
+Q = 4.096 against 4.089 at code 8, 0.2% for a 4.1% lower D, where the old fit had read 4.189 against
+3.975. What remains is the op-amp's settling at each phi edge, a fixed time that takes a larger
+share of a shorter phi pulse, against the series resistor's drop, which follows the pulse at once.
+
 Bench failures
 --------------
 
@@ -317,6 +340,11 @@ Bench failures
 - The noise bench's short locked run included the corner's header before the bench fixture, whose
   ``.param vdd=1.2`` then won, so that run ran at 1.2 V at every corner. The header now comes after
   every file that sets vdd for plain runs.
+- The op-amp bench held its inputs at the outputs less 0.2 V, so their common mode followed the
+  outputs'. Once the op-amps took their bias and reference from ``sb_bias`` in place of an ideal
+  10 uA and a fixed 0.45 V, its operating point at slow settled with inputs and outputs near the
+  supply, where the input pair is off. The inputs now sit at the virtual ground, which scales with
+  vdd as in the filter, plus half the output difference, so the loop is closed differentially only.
 - The first biquad fit resampled the run on a uniform grid, and the 8 MHz ripple alone pulled the
   gain 0.2 dB low for a 1 to 12 us window on a synthetic run. The fit now works on means over whole
   clock periods, which remove the ripple and its harmonics exactly.
