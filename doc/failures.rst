@@ -301,14 +301,20 @@ synthetic run from the steady state, a fit with a free initial state read Q = 3.
 3.92.
 
 Fix: the filter starts at rest and the tone starts at 7 us, once the loop has locked (the slow
-corner locks last, at 6.1 us). The natural response then follows from f0, Q and the peak gain, the
-fit has only f0 and Q to search, and the decay pins Q. In trial runs with the tone at 5 us, Q and
-the Q of the earlier window read 3.969 and 3.959 at tt and 4.089 and 4.057 at fast.
+corner locks last, at 6.1 us). The natural response then follows from f0, Q and the peak gain, and
+its decay pins Q. A bare biquad from rest still read a Q that moved with the window's end, from 4.07
+at 14 us to 3.95 at 20 us at tt, with 0.040 mV rms left over. The switched filter answers a few
+nanoseconds later than a biquad would (the phi pulses sample the input), so the fit now carries a
+delay as a third unknown: it finds 2 to 8 ns, leaves 0.001 to 0.008 mV, and the Q of the earlier
+window agrees within 0.3%. In trial runs on the hold switches' first cut (the tone at 7 us at tt and
+slow, 5 us at fast), Q and the earlier window's Q read 3.951 and 3.962 at tt, 3.920 and 3.922 at
+slow, and 4.044 and 4.042 at fast.
 
 The same runs answer why Q seemed to follow the trim code (review R29): at fast, code 4 gave
-Q = 4.096 against 4.089 at code 8, 0.2% for a 4.1% lower D, where the old fit had read 4.189 against
-3.975. What remains is the op-amp's settling at each phi edge, a fixed time that takes a larger
-share of a shorter phi pulse, against the series resistor's drop, which follows the pulse at once.
+Q = 4.048 against 4.044 at code 8, 0.1% for a 4.1% lower D, where the old fit had read 4.189 against
+3.975. The old fit's spread, not the circuit, made most of that difference. What remains follows
+from the op-amp's settling at each phi edge, a fixed time that takes a larger share of a shorter
+phi pulse.
 
 Bench failures
 --------------

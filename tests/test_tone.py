@@ -27,10 +27,11 @@ def peak_for(f0, q, gain=GAIN):
 
 
 @functools.lru_cache
-def biquad_run(f0, q, peak, stop=20e-6, seed=1, rest=REST, steady=False):
+def biquad_run(f0, q, peak, stop=20e-6, seed=1, rest=REST, steady=False, delay=0.0):
     """Band-pass biquad at rest, driven by a 100 kHz tone from rest, by RK4 on uneven steps of 0.5 to 2 ns.
 
-    With steady, the filter starts in the steady state of a tone that runs from time zero instead.
+    With steady, the filter starts in the steady state of a tone that runs from time zero instead. With
+    delay, the tone reaches the biquad that much later than the source shows it.
     Returns time, source and output (with the 8 MHz ripple), read-only.
     """
     rng = np.random.default_rng(seed)
@@ -44,7 +45,7 @@ def biquad_run(f0, q, peak, stop=20e-6, seed=1, rest=REST, steady=False):
         return SOURCE * math.cos(W * (t - start) + 0.4) if t >= start else 0.0
 
     def slope(t, x, v):
-        return v, -w0 * w0 * x - bandwidth * v + drive(t)
+        return v, -w0 * w0 * x - bandwidth * v + drive(t - delay)
 
     x = v = 0.0
     if steady:
@@ -96,6 +97,16 @@ def test_biquad_fit_pins_q_from_rest_where_the_steady_state_could_not():
     early = tone.biquad(*biquad_run(102e3, 3.92, peak), 100e3, CLOCK, REST, 16e-6)
     assert fit.q == pytest.approx(3.92, rel=2e-3)
     assert early.q == pytest.approx(fit.q, rel=0.01)
+
+
+@pytest.mark.parametrize("delay", [-20e-9, 40e-9])
+def test_biquad_fit_finds_the_delay_of_the_tone(delay):
+    peak = peak_for(102e3, 4.0)
+    fit = tone.biquad(*biquad_run(102e3, 4.0, peak, delay=delay), 100e3, CLOCK, REST)
+    assert fit.delay == pytest.approx(delay, abs=3e-9)
+    assert fit.q == pytest.approx(4.0, rel=5e-3)
+    assert fit.f0 == pytest.approx(102e3, rel=1e-3)
+    assert fit.gain_db == pytest.approx(GAIN, abs=0.02)
 
 
 def test_biquad_fit_takes_out_a_slow_drift():
@@ -187,8 +198,8 @@ def post_figures(folder, output, settled_at=2.5e-6, source=None):
     if done.returncode:
         return done
     figures = {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.splitlines())}
-    assert list(figures) == ["gain_db", "f0_khz", "q", "residual_mv", "q_early", "locked_us", "phi_width_ns",
-                             "phi_rise_ns", "phi_fall_ns"]
+    assert list(figures) == ["gain_db", "f0_khz", "q", "residual_mv", "q_early", "delay_ns", "locked_us",
+                             "phi_width_ns", "phi_rise_ns", "phi_fall_ns"]
     return figures
 
 
@@ -209,9 +220,9 @@ def test_post_fits_from_the_tone_start(tmp_path):
 
 def test_post_early_window_ends_four_us_before_the_run(tmp_path):
     time, _, output = standard_run()
-    figures = post_figures(tmp_path, output + np.where(time > 16.5e-6, 0.03, 0.0))
+    figures = post_figures(tmp_path, output + np.where(time > 16.5e-6, 0.02, 0.0))
     assert figures["q_early"] == pytest.approx(4.75, rel=5e-3)
-    assert abs(figures["q"] / 4.75 - 1) > 0.1
+    assert abs(figures["f0_khz"] / 102 - 1) > 0.03
 
 
 def test_post_fails_when_the_loop_locks_after_the_tone(tmp_path):
