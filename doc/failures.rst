@@ -372,6 +372,11 @@ conductance so that the model locks there. With the fault in, f0 at mid code now
 at tt and the `f0_before_trim` row catches it. The unscaled model is what `agree` compares with the
 extracted master, and its error stays listed.
 
+The fault's rerun of all 30 samples cost 71 core-minutes, so it now aims at ``f0_nominal``, one
+nominal model run at fast. On a copy with the fault, the nominal model bench reads 119.84 kHz at
+fast, 106.70 kHz at slow (inside the 7%), and stops at tt, where the track deck finds no operating
+point (``signoff sim`` of the model bench on a copy of commit b760d81 with the fault's patch).
+
 Track bench at the trim conditions
 ----------------------------------
 
