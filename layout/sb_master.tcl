@@ -152,6 +152,7 @@ proc checktracks {table spans} {
     upvar #0 $table tracklist $spans span
     foreach channel [array names tracklist] {
         foreach tagged $tracklist($channel) {
+            if {$tagged eq "shield"} { continue }
             set key "$channel $tagged"
             if {![info exists span($key)]} { error "track $tagged in channel $channel has no pin" }
         }
@@ -286,6 +287,8 @@ set pitch 0.5
 
 # TRACK TABLE
 # channel: tracks from the bottom
+# run and runb lie between vss shields, because run's fall kicked runb to -71 mV and trim0 to -53 mV,
+# and runb's rise kicked trimb0 to 1.373 V, through up to 32 fF of neighbouring tracks.
 array set tracks {
     0  {vss/down}
     1  {lev_hi/up vss/down}
@@ -301,11 +304,11 @@ array set tracks {
     10 {ibias/up xa_o1p/down xa_tail/down xa_o1n/down}
     11 {vgm_n/up vgm_p/up xa_cmfb/down xa_cmr/down xa_etail/down}
     12 {vcm/up xa_cms/up
-        trimb0/down vgm_n/down trimb1/down dump_m/down mo_p/down runb/down vctrl/down trimb2/down trimb3/down
+        trimb0/down vgm_n/down trimb1/down dump_m/down mo_p/down shield runb/down shield vctrl/down trimb2/down trimb3/down
         u1_x/down u2_x/down vss/down vgm_p/down}
-    13 {phi/up phib/up run/up runb/up trim0/up trim1/up trim2/up trim3/up
-        runb/down trimb0/down trimb1/down trimb2/down trimb3/down vdd/down}
-    14 {run/up trim0/up trim1/up trim2/up trim3/up
+    13 {phi/up phib/up shield run/up shield runb/up shield trim0/up trim1/up trim2/up trim3/up
+        shield runb/down shield trimb0/down trimb1/down trimb2/down trimb3/down vdd/down}
+    14 {shield run/up shield trim0/up trim1/up trim2/up trim3/up
         lev_hi/down lev_lo/down u1_x/down u2_x/down vss/down xa_cms/down xa_zn/down xa_zp/down}
     15 {xa_o1p/up lev_hi/up mo_p/up vdd/up vctrl/up lev_lo/up xa_o1n/up}
 }
@@ -332,29 +335,46 @@ proc connect {net x y} { global connectors; lappend connectors [list $net $x $y]
 # The phase generator is wired in three channels of its own under the switch column, because slow must
 # carry little more than CP1 for p1 to come about 20 ns after phi rises. Only phi, p1, p2, vdd and vss
 # leave the group.
+# Each inner node carries the gates of an NMOS to vss and a PMOS to vdd (mc), and every track and strap
+# of the group lies between vss shields. At fast the edges kicked the nodes up to 131 mV beyond a rail
+# through the couplings between neighbouring nets.
 set groupN {
-    {n mp1 0.3 6 1 slow phi vss} {n mp3 0.5 0.13 1 phid slow vss} {n mp8 1 0.13 1 nd1 phi vss}
-    {n mp7 1 0.13 1 nd phid nd1} {n mp9 0.5 0.13 1 a1 nd vss} {n mp13 0.5 0.13 1 q1 nd vss}
-    {n mp14 0.5 0.13 1 q1 p2 vss} {n mb10 0.5 0.13 1 q1b q1 vss} {n mb12 0.5 0.13 1 p1 q1b vss}
-    {n mp17 0.5 0.13 1 q2 a1 vss} {n mp18 0.5 0.13 1 q2 p1 vss} {n mb14 0.5 0.13 1 q2b q2 vss}
-    {n mb16 0.5 0.13 1 p2 q2b vss}
+    {n mc1 1 0.7 1 vss phid vss} {n mc2 1 0.7 1 vss nd vss}
+    {n mp19 0.5 0.13 1 slow phi slow_tail} {n mp1 0.3 6 1 slow_tail vdd vss} {n mp3 0.5 0.13 1 phid slow vss}
+    {n mp8 1 0.13 1 nd1 phi vss} {n mp7 1 0.13 1 nd phid nd1} {n mp9 0.5 0.13 1 a1 nd vss}
+    {n mp13 0.5 0.13 1 q1 nd vss} {n mp14 0.5 0.13 1 q1 p2 vss} {n mb10 0.5 0.13 1 q1b q1 vss}
+    {n mb12 0.5 0.13 1 p1 q1b vss} {n mp17 0.5 0.13 1 q2 a1 vss} {n mp18 0.5 0.13 1 q2 p1 vss}
+    {n mb14 0.5 0.13 1 q2b q2 vss} {n mb16 0.5 0.13 1 p2 q2b vss}
+    {n mc3 1 0.7 1 vss a1 vss} {n mc4 1 0.7 1 vss q1 vss} {n mc5 1 0.7 1 vss q1b vss}
+    {n mc6 1 0.7 1 vss q2 vss} {n mc7 1 0.7 1 vss q2b vss} {n mc8 1 0.7 1 vss p1 vss}
+    {n mc9 1 0.7 1 vss p2 vss}
 }
 set groupP {
+    {p mc10 1 0.7 1 vdd phid vdd} {p mc11 1 0.7 1 vdd nd vdd}
     {p mp2 1 0.13 1 slow phi vdd} {p mp4 1 0.13 1 phid slow vdd} {p mp5 1 0.13 1 nd phi vdd}
     {p mp6 1 0.13 1 nd phid vdd} {p mp10 1 0.13 1 a1 nd vdd} {p mp11 2 0.13 1 q1m nd vdd}
     {p mp12 2 0.13 1 q1 p2 q1m} {p mb11 1 0.13 1 q1b q1 vdd} {p mb13 1 0.13 1 p1 q1b vdd}
     {p mp15 2 0.13 1 q2m a1 vdd} {p mp16 2 0.13 1 q2 p1 q2m} {p mb15 1 0.13 1 q2b q2 vdd}
     {p mb17 1 0.13 1 p2 q2b vdd}
+    {p mc12 1 0.7 1 vdd a1 vdd} {p mc13 1 0.7 1 vdd q1 vdd} {p mc14 1 0.7 1 vdd q1b vdd}
+    {p mc15 1 0.7 1 vdd q2 vdd} {p mc16 1 0.7 1 vdd q2b vdd} {p mc17 1 0.7 1 vdd p1 vdd}
+    {p mc18 1 0.7 1 vdd p2 vdd}
+}
+
+# A shield is a vss track between every two tracks of the group and at both ends.
+proc shielded {nets} {
+    set tracks {shield}
+    foreach net $nets { lappend tracks $net shield }
+    return $tracks
 }
 
 # group channels 100 to 102, tracks from the bottom
-array set gtracks {
-    100 {vss/down slow/down phid/down nd1/down nd/down a1/down q1/down q1b/down p1/down q2/down q2b/down p2/down}
-    101 {phi/up slow/up phid/up nd/up p2/up q1/up q1b/up a1/up p1/up q2/up q2b/up
-         slow/down phid/down nd/down a1/down q1m/down q1/down q1b/down p1/down q2m/down q2/down q2b/down p2/down vdd/down}
-    102 {phi/up slow/up phid/up nd/up p2/up q1/up q1b/up a1/up p1/up q2/up q2b/up}
-}
-set gpitch 0.8
+array set gtracks [list \
+    100 [shielded {vss/down slow/down slow_tail/down phid/down nd1/down nd/down a1/down q1/down q1b/down p1/down q2/down q2b/down p2/down}] \
+    101 [shielded {phi/up vdd/up slow/up phid/up nd/up p2/up q1/up q1b/up a1/up p1/up q2/up q2b/up
+         slow/down phid/down nd/down a1/down q1m/down q1/down q1b/down p1/down q2m/down q2/down q2b/down p2/down vdd/down}] \
+    102 [shielded {phi/up slow/up phid/up nd/up p2/up q1/up q1b/up a1/up p1/up q2/up q2b/up}]]
+set gpitch 0.5
 set outside {vss vdd phi p1 p2}
 
 set gpins {}
@@ -383,21 +403,10 @@ proc gtracky {channel net} { global gpitch; return [trackat gtracks gbase $gpitc
 stubs $gpins gtracky gspan
 checktracks gtracks gspan
 
-# CP1 left of the group: bottom plate to vss at x = edge + 0.5, top plate to slow at x = edge + 2.1
-set cpcell [kitcell cap_cmim w 8 l 8 wmax 60 lmax 60]
-set cpedge [expr {$groupleft - 6.0}]
-set cpx [expr {$cpedge - 4.6}]
-set cpy [expr {[gtracky 101 slow/up] + 2.0}]
-put $cpcell cp1 $cpx $cpy
-rect metal5 [expr {$cpedge - 0.5}] [expr {$cpy - 1.0}] [expr {$cpedge + 0.8}] [expr {$cpy - 0.4}]
-via 4 [expr {$cpedge + 0.5}] [expr {$cpy - 0.7}]
-rect metal6 [expr {$cpx + 2.5}] [expr {$cpy + 0.5}] [expr {$cpedge + 2.9}] [expr {$cpy + 2.14}]
-topvia [expr {$cpedge + 2.1}] [expr {$cpy + 1.32}]
-via 4 [expr {$cpedge + 2.1}] [expr {$cpy + 1.32}]
-
 # STRAPS
 # A net on more than one group track is joined by a Metal4 strap beside the group, on the side nearer its
-# pins; the outside nets take the right side and leave from there on Metal3.
+# pins; the outside nets take the right side and leave from there on Metal3. A vss shield strap runs
+# beside every strap, joined to every shield track.
 array set gkeys {}
 array set gmean {}
 foreach key [array names gspan] {
@@ -406,24 +415,66 @@ foreach key [array names gspan] {
     lappend gkeys($net) $key
 }
 foreach pin $gpins { lappend gmean([lindex $pin 0]) [lindex $pin 1] }
+set groupleft [expr {round($groupleft * 100.0) / 100.0}]
+set groupright [expr {round($groupright * 100.0) / 100.0}]
 set middle [expr {($groupleft + $groupright) / 2.0}]
-set strapx(slow) [expr {$cpedge + 2.1}]
-set strapx(vss) [expr {$cpedge + 0.5}]
-set leftx [expr {$groupleft - 0.6}]
-set rightx [expr {$groupright + 0.6}]
-foreach net {phid nd a1 q1 q1b q2 q2b p1 p2 phi} {
+set strapstep 1.1
+set leftx [expr {$groupleft - $strapstep}]
+set rightx [expr {$groupright + $strapstep}]
+set shieldx [list [expr {$groupleft - $strapstep / 2.0}] [expr {$groupright + $strapstep / 2.0}]]
+set strapped {phid nd a1 q1 q1b q2 q2b p1 p2 phi vdd}
+foreach net $strapped {
     set xs $gmean($net)
     set mean [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
     if {$net ni $outside && $mean < $middle} {
         set strapx($net) $leftx
-        set leftx [expr {$leftx - 0.6}]
+        lappend shieldx [expr {$leftx - $strapstep / 2.0}]
+        set leftx [expr {$leftx - $strapstep}]
     } else {
         set strapx($net) $rightx
-        set rightx [expr {$rightx + 0.6}]
+        lappend shieldx [expr {$rightx + $strapstep / 2.0}]
+        set rightx [expr {$rightx + $strapstep}]
     }
 }
-if {$leftx + 0.6 < $cpedge + 2.8} { error "group straps run into CP1" }
-set groupright $rightx
+foreach net [array names gkeys] {
+    if {[llength $gkeys($net)] > 1 && $net ni $strapped && $net ni {slow vss}} { error "net $net has no group strap" }
+}
+set shieldx [lsort -real $shieldx]
+set groupright [expr {[lindex $shieldx end] + 0.5}]
+
+# CP1 left of the group: bottom plate to vss at x = edge + 0.5, top plate to slow at x = edge + 2.1
+set cpcell [kitcell cap_cmim w 8 l 8 wmax 60 lmax 60]
+set cpedge [expr {min($groupleft - 6.0, [lindex $shieldx 0] - 2.8)}]
+set cpx [expr {$cpedge - 4.6}]
+set cpy [expr {[gtracky 101 slow/up] + 2.0}]
+put $cpcell cp1 $cpx $cpy
+rect metal5 [expr {$cpedge - 0.5}] [expr {$cpy - 1.0}] [expr {$cpedge + 0.8}] [expr {$cpy - 0.4}]
+via 4 [expr {$cpedge + 0.5}] [expr {$cpy - 0.7}]
+rect metal6 [expr {$cpx + 2.5}] [expr {$cpy + 0.5}] [expr {$cpedge + 2.9}] [expr {$cpy + 2.14}]
+topvia [expr {$cpedge + 2.1}] [expr {$cpy + 1.32}]
+via 4 [expr {$cpedge + 2.1}] [expr {$cpy + 1.32}]
+set strapx(slow) [expr {$cpedge + 2.1}]
+set strapx(vss) [expr {$cpedge + 0.5}]
+
+# shield tracks from the vss strap across every shield strap
+set shieldys {}
+foreach channel {100 101 102} {
+    set k 0
+    foreach tagged $gtracks($channel) {
+        if {$tagged eq "shield"} {
+            set yt [expr {$gbase($channel) + ($k + 0.5) * $gpitch}]
+            rect metal3 [expr {$strapx(vss) - 0.145}] [expr {$yt - 0.1}] [expr {[lindex $shieldx end] + 0.145}] [expr {$yt + 0.1}]
+            via 3 $strapx(vss) $yt
+            foreach xs $shieldx { via 3 $xs $yt }
+            lappend shieldys $yt
+        }
+        incr k
+    }
+}
+set shieldys [lsort -real $shieldys]
+foreach xs $shieldx {
+    rect metal4 [expr {$xs - 0.1}] [expr {[lindex $shieldys 0] - 0.145}] [expr {$xs + 0.1}] [expr {[lindex $shieldys end] + 0.145}]
+}
 
 foreach net [array names gkeys] {
     set ys {}
@@ -440,7 +491,7 @@ foreach net [array names gkeys] {
         rect metal3 [expr {$low - 0.145}] [expr {$yt - 0.1}] [expr {$high + 0.145}] [expr {$yt + 0.1}]
     }
     if {$net eq "slow"} { lappend ys [expr {$cpy + 1.32}] }
-    if {$net eq "vss"} { lappend ys [expr {$cpy - 0.7}] }
+    if {$net eq "vss"} { lappend ys [expr {$cpy - 0.7}] {*}$shieldys }
     if {[llength $ys] > 1} {
         set ys [lsort -real $ys]
         rect metal4 [expr {$strapx($net) - 0.1}] [expr {[lindex $ys 0] - 0.145}] [expr {$strapx($net) + 0.1}] [expr {[lindex $ys end] + 0.145}]
@@ -622,6 +673,7 @@ set currentrow local
 array set riserspan {}
 
 set placed {}
+set phaseshields {}
 foreach tab $tabs {
     lassign $tab middle y
     if {$middle in $placed} {
@@ -669,13 +721,16 @@ foreach tab $tabs {
         connect $leftnet $xo [expr {$y - 1.0}]
     }
 
-    # gates: the right one straight up to Metal3, the left one 0.6 um higher
+    # gates: the right one straight up to Metal3, the left one 0.6 um higher, or 1.2 um with a vss
+    # shield between where the gates are the two phases
     set yg [expr {$ytop + 0.5}]
+    set rise [expr {$leftgate in {p1 p2} ? 1.2 : 0.6}]
     stack 1 3 $xr $yg
     connect $rightgate $xr $yg
-    rect metal2 [expr {$xl - 0.1}] $yg [expr {$xl + 0.1}] [expr {$yg + 0.6}]
-    via 2 $xl [expr {$yg + 0.6}]
-    connect $leftgate $xl [expr {$yg + 0.6}]
+    rect metal2 [expr {$xl - 0.1}] $yg [expr {$xl + 0.1}] [expr {$yg + $rise}]
+    via 2 $xl [expr {$yg + $rise}]
+    connect $leftgate $xl [expr {$yg + $rise}]
+    if {$rise > 1.0} { lappend phaseshields [list [expr {$xl - 0.3}] [expr {$yg + 0.6}] $leftgate $rightgate] }
 }
 foreach net [array names slices] {
     if {$net ni $placed} { error "switch slice $net has no tab" }
@@ -736,9 +791,10 @@ set rightmost $x
 # SPINES
 # One vertical Metal4 spine a net, right of every row and block; tracks and connectors end on it with Via3.
 set ports {phi phib run trim0 trim1 trim2 trim3 vcm ibias vctrl vdd vss}
+# run lies between the supplies and each phase of the reference switches between quiet spines.
 set spineorder {
-    vss vdd lev_hi lev_lo trim0 trim1 vgm_p trim2 trim3 trimb0 trimb1 vgm_n trimb2 trimb3
-    mo_p vcm vctrl ibias dump_m run runb phi phib p1 p2
+    vss run vdd p1 lev_hi p2 lev_lo trim0 trim1 vgm_p trim2 trim3 trimb0 trimb1 vgm_n trimb2 trimb3
+    mo_p vcm vctrl ibias runb dump_m phi phib
     u1_x u2_x xa_o1p xa_tail xa_o1n xa_nbias xa_cmfb xa_cmr xa_cms xa_etail xa_zp xa_zn
 }
 array set channelcount {}
@@ -783,6 +839,29 @@ foreach connection $connectors {
     rect metal3 [expr {$x - 0.145}] [expr {$y - 0.1}] [expr {$spine($net) + 0.145}] [expr {$y + 0.1}]
     via 3 $spine($net) $y
     widen reach $net $y
+}
+
+# SHIELDS
+# Shield tracks of the channels run from the rows' left edge to the vss spine; the shield between the
+# phases at the reference switches runs past both phase spines.
+foreach channel [array names tracks] {
+    set k 0
+    foreach tagged $tracks($channel) {
+        if {$tagged eq "shield"} {
+            set yt [expr {$base($channel) + ($k + 0.5) * $pitch}]
+            rect metal3 [expr {$x0 - 1.4}] [expr {$yt - 0.1}] [expr {$spine(vss) + 0.145}] [expr {$yt + 0.1}]
+            via 3 $spine(vss) $yt
+            widen reach vss $yt
+        }
+        incr k
+    }
+}
+foreach shield $phaseshields {
+    lassign $shield xs y first second
+    set end [expr {max($spine($first), $spine($second)) + 0.5}]
+    rect metal3 $xs [expr {$y - 0.1}] $end [expr {$y + 0.1}]
+    via 3 $spine(vss) $y
+    widen reach vss $y
 }
 set top 0
 foreach net [array names spine] {

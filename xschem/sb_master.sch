@@ -376,11 +376,11 @@ C {lab_pin.sym} 880 2600 0 0 {name=l258 lab=run}
 C {lab_pin.sym} 920 2570 0 0 {name=l259 lab=vdd}
 C {lab_pin.sym} 920 2600 0 0 {name=l260 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2600 0 0 {name=MP1 w=0.3u l=6u ng=1 model=sg13_lv_nmos spiceprefix=X m=1}
-C {lab_pin.sym} 1220 2570 0 0 {name=l261 lab=slow}
-C {lab_pin.sym} 1180 2600 0 0 {name=l262 lab=phi}
+C {lab_pin.sym} 1220 2570 0 0 {name=l261 lab=slow_tail}
+C {lab_pin.sym} 1180 2600 0 0 {name=l262 lab=vdd}
 C {lab_pin.sym} 1220 2630 0 0 {name=l263 lab=vss}
 C {lab_pin.sym} 1220 2600 0 0 {name=l264 lab=vss}
-T {weak pull-down: slow's fall delays p1 about 20 ns after phi rises} 1240 2540 0 0 0.15 0.15 {}
+T {starved pull-down: slow's fall delays p1 about 20 ns after phi rises. Its gate sits on vdd, because on phi its long channel lifted slow to 1.375 V at fast} 1240 2540 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 2600 0 0 {name=MP2 w=1u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
 C {lab_pin.sym} 1520 2630 0 0 {name=l265 lab=slow}
 C {lab_pin.sym} 1480 2600 0 0 {name=l266 lab=phi}
@@ -512,3 +512,101 @@ C {lab_pin.sym} 20 3630 0 0 {name=l363 lab=p2}
 C {lab_pin.sym} -20 3600 0 0 {name=l364 lab=q2b}
 C {lab_pin.sym} 20 3570 0 0 {name=l365 lab=vdd}
 C {lab_pin.sym} 20 3600 0 0 {name=l366 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 3600 0 0 {name=MP19 w=0.5u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 320 3570 0 0 {name=l367 lab=slow}
+C {lab_pin.sym} 280 3600 0 0 {name=l368 lab=phi}
+C {lab_pin.sym} 320 3630 0 0 {name=l369 lab=slow_tail}
+C {lab_pin.sym} 320 3600 0 0 {name=l370 lab=vss}
+T {switch above the starved device} 340 3540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 3600 0 0 {name=MC1 w=1u l=0.7u ng=1 model=sg13_lv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 620 3570 0 0 {name=l371 lab=vss}
+C {lab_pin.sym} 580 3600 0 0 {name=l372 lab=phid}
+C {lab_pin.sym} 620 3630 0 0 {name=l373 lab=vss}
+C {lab_pin.sym} 620 3600 0 0 {name=l374 lab=vss}
+T {gate capacitance on each inner node of the phase generator, about 12 fF to vss with the node high: slower edges kick no node far beyond a rail} 640 3540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 3600 0 0 {name=MC10 w=1u l=0.7u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 920 3630 0 0 {name=l375 lab=vdd}
+C {lab_pin.sym} 880 3600 0 0 {name=l376 lab=phid}
+C {lab_pin.sym} 920 3570 0 0 {name=l377 lab=vdd}
+C {lab_pin.sym} 920 3600 0 0 {name=l378 lab=vdd}
+T {about 12 fF to vdd with the node low} 940 3540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3600 0 0 {name=MC2 w=1u l=0.7u ng=1 model=sg13_lv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 1220 3570 0 0 {name=l379 lab=vss}
+C {lab_pin.sym} 1180 3600 0 0 {name=l380 lab=nd}
+C {lab_pin.sym} 1220 3630 0 0 {name=l381 lab=vss}
+C {lab_pin.sym} 1220 3600 0 0 {name=l382 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 3600 0 0 {name=MC11 w=1u l=0.7u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 1520 3630 0 0 {name=l383 lab=vdd}
+C {lab_pin.sym} 1480 3600 0 0 {name=l384 lab=nd}
+C {lab_pin.sym} 1520 3570 0 0 {name=l385 lab=vdd}
+C {lab_pin.sym} 1520 3600 0 0 {name=l386 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3800 0 0 {name=MC3 w=1u l=0.7u ng=1 model=sg13_lv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 20 3770 0 0 {name=l387 lab=vss}
+C {lab_pin.sym} -20 3800 0 0 {name=l388 lab=a1}
+C {lab_pin.sym} 20 3830 0 0 {name=l389 lab=vss}
+C {lab_pin.sym} 20 3800 0 0 {name=l390 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 3800 0 0 {name=MC12 w=1u l=0.7u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 320 3830 0 0 {name=l391 lab=vdd}
+C {lab_pin.sym} 280 3800 0 0 {name=l392 lab=a1}
+C {lab_pin.sym} 320 3770 0 0 {name=l393 lab=vdd}
+C {lab_pin.sym} 320 3800 0 0 {name=l394 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 3800 0 0 {name=MC4 w=1u l=0.7u ng=1 model=sg13_lv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 620 3770 0 0 {name=l395 lab=vss}
+C {lab_pin.sym} 580 3800 0 0 {name=l396 lab=q1}
+C {lab_pin.sym} 620 3830 0 0 {name=l397 lab=vss}
+C {lab_pin.sym} 620 3800 0 0 {name=l398 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 3800 0 0 {name=MC13 w=1u l=0.7u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 920 3830 0 0 {name=l399 lab=vdd}
+C {lab_pin.sym} 880 3800 0 0 {name=l400 lab=q1}
+C {lab_pin.sym} 920 3770 0 0 {name=l401 lab=vdd}
+C {lab_pin.sym} 920 3800 0 0 {name=l402 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3800 0 0 {name=MC5 w=1u l=0.7u ng=1 model=sg13_lv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 1220 3770 0 0 {name=l403 lab=vss}
+C {lab_pin.sym} 1180 3800 0 0 {name=l404 lab=q1b}
+C {lab_pin.sym} 1220 3830 0 0 {name=l405 lab=vss}
+C {lab_pin.sym} 1220 3800 0 0 {name=l406 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 3800 0 0 {name=MC14 w=1u l=0.7u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 1520 3830 0 0 {name=l407 lab=vdd}
+C {lab_pin.sym} 1480 3800 0 0 {name=l408 lab=q1b}
+C {lab_pin.sym} 1520 3770 0 0 {name=l409 lab=vdd}
+C {lab_pin.sym} 1520 3800 0 0 {name=l410 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4000 0 0 {name=MC6 w=1u l=0.7u ng=1 model=sg13_lv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 20 3970 0 0 {name=l411 lab=vss}
+C {lab_pin.sym} -20 4000 0 0 {name=l412 lab=q2}
+C {lab_pin.sym} 20 4030 0 0 {name=l413 lab=vss}
+C {lab_pin.sym} 20 4000 0 0 {name=l414 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 4000 0 0 {name=MC15 w=1u l=0.7u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 320 4030 0 0 {name=l415 lab=vdd}
+C {lab_pin.sym} 280 4000 0 0 {name=l416 lab=q2}
+C {lab_pin.sym} 320 3970 0 0 {name=l417 lab=vdd}
+C {lab_pin.sym} 320 4000 0 0 {name=l418 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 4000 0 0 {name=MC7 w=1u l=0.7u ng=1 model=sg13_lv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 620 3970 0 0 {name=l419 lab=vss}
+C {lab_pin.sym} 580 4000 0 0 {name=l420 lab=q2b}
+C {lab_pin.sym} 620 4030 0 0 {name=l421 lab=vss}
+C {lab_pin.sym} 620 4000 0 0 {name=l422 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 4000 0 0 {name=MC16 w=1u l=0.7u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 920 4030 0 0 {name=l423 lab=vdd}
+C {lab_pin.sym} 880 4000 0 0 {name=l424 lab=q2b}
+C {lab_pin.sym} 920 3970 0 0 {name=l425 lab=vdd}
+C {lab_pin.sym} 920 4000 0 0 {name=l426 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 4000 0 0 {name=MC8 w=1u l=0.7u ng=1 model=sg13_lv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 1220 3970 0 0 {name=l427 lab=vss}
+C {lab_pin.sym} 1180 4000 0 0 {name=l428 lab=p1}
+C {lab_pin.sym} 1220 4030 0 0 {name=l429 lab=vss}
+C {lab_pin.sym} 1220 4000 0 0 {name=l430 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 4000 0 0 {name=MC17 w=1u l=0.7u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 1520 4030 0 0 {name=l431 lab=vdd}
+C {lab_pin.sym} 1480 4000 0 0 {name=l432 lab=p1}
+C {lab_pin.sym} 1520 3970 0 0 {name=l433 lab=vdd}
+C {lab_pin.sym} 1520 4000 0 0 {name=l434 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4200 0 0 {name=MC9 w=1u l=0.7u ng=1 model=sg13_lv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 20 4170 0 0 {name=l435 lab=vss}
+C {lab_pin.sym} -20 4200 0 0 {name=l436 lab=p2}
+C {lab_pin.sym} 20 4230 0 0 {name=l437 lab=vss}
+C {lab_pin.sym} 20 4200 0 0 {name=l438 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 4200 0 0 {name=MC18 w=1u l=0.7u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 320 4230 0 0 {name=l439 lab=vdd}
+C {lab_pin.sym} 280 4200 0 0 {name=l440 lab=p2}
+C {lab_pin.sym} 320 4170 0 0 {name=l441 lab=vdd}
+C {lab_pin.sym} 320 4200 0 0 {name=l442 lab=vdd}
