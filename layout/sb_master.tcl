@@ -288,7 +288,8 @@ set pitch 0.5
 # TRACK TABLE
 # channel: tracks from the bottom
 # run and runb lie between vss shields, because run's fall kicked runb to -71 mV and trim0 to -53 mV,
-# and runb's rise kicked trimb0 to 1.373 V, through up to 32 fF of neighbouring tracks.
+# and runb's rise kicked trimb0 to 1.373 V, through up to 32 fF of neighbouring tracks. So do phi, phib
+# and the virtual ground vgm_n.
 array set tracks {
     0  {vss/down}
     1  {lev_hi/up vss/down}
@@ -304,9 +305,9 @@ array set tracks {
     10 {ibias/up xa_o1p/down xa_tail/down xa_o1n/down}
     11 {vgm_n/up vgm_p/up xa_cmfb/down xa_cmr/down xa_etail/down}
     12 {vcm/up xa_cms/up
-        trimb0/down vgm_n/down trimb1/down dump_m/down mo_p/down shield runb/down shield vctrl/down trimb2/down trimb3/down
+        trimb0/down shield vgm_n/down shield trimb1/down shield dump_m/down mo_p/down shield runb/down shield vctrl/down trimb2/down trimb3/down
         u1_x/down u2_x/down vss/down vgm_p/down}
-    13 {phi/up phib/up shield run/up shield runb/up shield trim0/up trim1/up trim2/up trim3/up
+    13 {phi/up shield phib/up shield run/up shield runb/up shield trim0/up trim1/up trim2/up trim3/up
         shield runb/down shield trimb0/down trimb1/down trimb2/down trimb3/down vdd/down}
     14 {shield run/up shield trim0/up trim1/up trim2/up trim3/up
         lev_hi/down lev_lo/down u1_x/down u2_x/down vss/down xa_cms/down xa_zn/down xa_zp/down}
@@ -339,9 +340,9 @@ proc connect {net x y} { global connectors; lappend connectors [list $net $x $y]
 # of the group lies between vss shields. At fast the edges kicked the nodes up to 131 mV beyond a rail
 # through the couplings between neighbouring nets.
 set groupN {
-    {n mc1 1 0.7 1 vss phid vss} {n mc2 1 0.7 1 vss nd vss}
+    {n mc1 1 1.4 1 vss phid vss} {n mc2 1 0.7 1 vss nd vss}
     {n mp19 0.5 0.13 1 slow phi slow_tail} {n mp1 0.3 6 1 slow_tail vdd vss} {n mp3 0.5 0.13 1 phid slow vss}
-    {n mp8 1 0.13 1 nd1 phi vss} {n mp7 1 0.13 1 nd phid nd1} {n mp9 0.5 0.13 1 a1 nd vss}
+    {n mp8 1 0.13 1 nd1 phi vss} {n mp7 0.5 0.13 1 nd phid nd1} {n mp9 0.5 0.13 1 a1 nd vss}
     {n mp13 0.5 0.13 1 q1 nd vss} {n mp14 0.5 0.13 1 q1 p2 vss} {n mb10 0.5 0.13 1 q1b q1 vss}
     {n mb12 0.5 0.13 1 p1 q1b vss} {n mp17 0.5 0.13 1 q2 a1 vss} {n mp18 0.5 0.13 1 q2 p1 vss}
     {n mb14 0.5 0.13 1 q2b q2 vss} {n mb16 0.5 0.13 1 p2 q2b vss}
@@ -350,11 +351,11 @@ set groupN {
     {n mc9 1 0.7 1 vss p2 vss}
 }
 set groupP {
-    {p mc10 1 0.7 1 vdd phid vdd} {p mc11 1 0.7 1 vdd nd vdd}
-    {p mp2 1 0.13 1 slow phi vdd} {p mp4 1 0.13 1 phid slow vdd} {p mp5 1 0.13 1 nd phi vdd}
-    {p mp6 1 0.13 1 nd phid vdd} {p mp10 1 0.13 1 a1 nd vdd} {p mp11 2 0.13 1 q1m nd vdd}
-    {p mp12 2 0.13 1 q1 p2 q1m} {p mb11 1 0.13 1 q1b q1 vdd} {p mb13 1 0.13 1 p1 q1b vdd}
-    {p mp15 2 0.13 1 q2m a1 vdd} {p mp16 2 0.13 1 q2 p1 q2m} {p mb15 1 0.13 1 q2b q2 vdd}
+    {p mc10 1 1.4 1 vdd phid vdd} {p mc11 1 0.7 1 vdd nd vdd}
+    {p mp2 0.5 0.13 1 slow phi vdd} {p mp4 2 0.13 1 phid slow vdd} {p mp5 0.5 0.13 1 nd phi vdd}
+    {p mp6 0.5 0.13 1 nd phid vdd} {p mp10 1 0.13 1 a1 nd vdd} {p mp11 2 0.13 1 q1m nd vdd}
+    {p mp12 0.5 0.13 1 q1 p2 q1m} {p mb11 0.5 0.13 1 q1b q1 vdd} {p mb13 1 0.13 1 p1 q1b vdd}
+    {p mp15 2 0.13 1 q2m a1 vdd} {p mp16 0.5 0.13 1 q2 p1 q2m} {p mb15 0.5 0.13 1 q2b q2 vdd}
     {p mb17 1 0.13 1 p2 q2b vdd}
     {p mc12 1 0.7 1 vdd a1 vdd} {p mc13 1 0.7 1 vdd q1 vdd} {p mc14 1 0.7 1 vdd q1b vdd}
     {p mc15 1 0.7 1 vdd q2 vdd} {p mc16 1 0.7 1 vdd q2b vdd} {p mc17 1 0.7 1 vdd p1 vdd}
@@ -443,14 +444,15 @@ set shieldx [lsort -real $shieldx]
 set groupright [expr {[lindex $shieldx end] + 0.5}]
 
 # CP1 left of the group: bottom plate to vss at x = edge + 0.5, top plate to slow at x = edge + 2.1
-set cpcell [kitcell cap_cmim w 8 l 8 wmax 60 lmax 60]
+set cpsize 5.9
+set cpcell [kitcell cap_cmim w $cpsize l $cpsize wmax 60 lmax 60]
 set cpedge [expr {min($groupleft - 6.0, [lindex $shieldx 0] - 2.8)}]
-set cpx [expr {$cpedge - 4.6}]
+set cpx [expr {$cpedge - $cpsize / 2.0 - 0.6}]
 set cpy [expr {[gtracky 101 slow/up] + 2.0}]
 put $cpcell cp1 $cpx $cpy
 rect metal5 [expr {$cpedge - 0.5}] [expr {$cpy - 1.0}] [expr {$cpedge + 0.8}] [expr {$cpy - 0.4}]
 via 4 [expr {$cpedge + 0.5}] [expr {$cpy - 0.7}]
-rect metal6 [expr {$cpx + 2.5}] [expr {$cpy + 0.5}] [expr {$cpedge + 2.9}] [expr {$cpy + 2.14}]
+rect metal6 [expr {$cpx + $cpsize / 2.0 - 1.5}] [expr {$cpy + 0.5}] [expr {$cpedge + 2.9}] [expr {$cpy + 2.14}]
 topvia [expr {$cpedge + 2.1}] [expr {$cpy + 1.32}]
 via 4 [expr {$cpedge + 2.1}] [expr {$cpy + 1.32}]
 set strapx(slow) [expr {$cpedge + 2.1}]
@@ -791,10 +793,12 @@ set rightmost $x
 # SPINES
 # One vertical Metal4 spine a net, right of every row and block; tracks and connectors end on it with Via3.
 set ports {phi phib run trim0 trim1 trim2 trim3 vcm ibias vctrl vdd vss}
-# run lies between the supplies and each phase of the reference switches between quiet spines.
+# run lies between the supplies and each phase of the reference switches between quiet spines. A shield
+# is a vss spine of the block's full height: phi and phib lie between shields, and so do the virtual grounds,
+# whose kicks reached the trim nets.
 set spineorder {
-    vss run vdd p1 lev_hi p2 lev_lo trim0 trim1 vgm_p trim2 trim3 trimb0 trimb1 vgm_n trimb2 trimb3
-    mo_p vcm vctrl ibias runb dump_m phi phib
+    vss run vdd p1 lev_hi p2 lev_lo trim0 trim1 trim2 trim3 trimb0 trimb1 trimb2 trimb3
+    shield vgm_p shield vgm_n shield mo_p vcm vctrl ibias dump_m runb shield phi shield phib shield
     u1_x u2_x xa_o1p xa_tail xa_o1n xa_nbias xa_cmfb xa_cmr xa_cms xa_etail xa_zp xa_zn
 }
 array set channelcount {}
@@ -812,8 +816,12 @@ set rightedge [expr {max($rightmost, $columnright, $groupright)}]
 foreach key [array names span] { set rightedge [expr {max($rightedge, [lindex $span($key) 1])}] }
 set spinex [expr {$rightedge + 4.0}]
 array set spine {}
+set shieldspines {}
 foreach net $spineorder {
-    if {$net in $needed} {
+    if {$net eq "shield"} {
+        lappend shieldspines $spinex
+        set spinex [expr {$spinex + 0.6}]
+    } elseif {$net in $needed} {
         set spine($net) $spinex
         set spinex [expr {$spinex + 0.6}]
     }
@@ -872,6 +880,14 @@ foreach net [array names spine] {
     lassign $reach($net) low high
     if {$net in $ports} { set high [expr {$top + 2.0}] }
     rect metal4 [expr {$spine($net) - 0.1}] [expr {$low - 0.145}] [expr {$spine($net) + 0.1}] [expr {$high + 0.145}]
+}
+
+# shield spines, joined to the vss spine at its foot, where no other spine reaches
+set foot [lindex $reach(vss) 0]
+rect metal3 $spine(vss) [expr {$foot - 0.1}] [expr {[lindex $shieldspines end] + 0.145}] [expr {$foot + 0.1}]
+foreach xs $shieldspines {
+    via 3 $xs $foot
+    rect metal4 [expr {$xs - 0.1}] [expr {$foot - 0.145}] [expr {$xs + 0.1}] [expr {$top + 2.145}]
 }
 
 # PORTS

@@ -381,38 +381,38 @@ C {lab_pin.sym} 1180 2600 0 0 {name=l262 lab=vdd}
 C {lab_pin.sym} 1220 2630 0 0 {name=l263 lab=vss}
 C {lab_pin.sym} 1220 2600 0 0 {name=l264 lab=vss}
 T {starved pull-down: slow's fall delays p1 about 20 ns after phi rises. Its gate sits on vdd, because on phi its long channel lifted slow to 1.375 V at fast} 1240 2540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 2600 0 0 {name=MP2 w=1u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 2600 0 0 {name=MP2 w=0.5u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
 C {lab_pin.sym} 1520 2630 0 0 {name=l265 lab=slow}
 C {lab_pin.sym} 1480 2600 0 0 {name=l266 lab=phi}
 C {lab_pin.sym} 1520 2570 0 0 {name=l267 lab=vdd}
 C {lab_pin.sym} 1520 2600 0 0 {name=l268 lab=vdd}
-T {strong pull-up: p1 ends as phi falls} 1540 2540 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 0 2800 0 0 {name=CP1 w=8u l=8u model=cap_cmim spiceprefix=X m=1}
+T {small pull-up: slow need only be back up before the next phi, and a 1 um device's fast edge kicked phid above vdd at fast} 1540 2540 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 0 2800 0 0 {name=CP1 w=5.9u l=5.9u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 0 2770 0 0 {name=l269 lab=slow}
 C {lab_pin.sym} 0 2830 0 0 {name=l270 lab=vss}
-T {about 100 fF of delay capacitance} 40 2740 0 0 0.15 0.15 {}
+T {53 fF of delay capacitance: the shielded wiring of slow adds about 37 fF, and p2 then falls 12.1 ns after phi rises at tt, as it did with the unshielded group} 40 2740 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 2800 0 0 {name=MP3 w=0.5u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 320 2770 0 0 {name=l271 lab=phid}
 C {lab_pin.sym} 280 2800 0 0 {name=l272 lab=slow}
 C {lab_pin.sym} 320 2830 0 0 {name=l273 lab=vss}
 C {lab_pin.sym} 320 2800 0 0 {name=l274 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 2800 0 0 {name=MP4 w=1u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 2800 0 0 {name=MP4 w=2u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
 C {lab_pin.sym} 620 2830 0 0 {name=l275 lab=phid}
 C {lab_pin.sym} 580 2800 0 0 {name=l276 lab=slow}
 C {lab_pin.sym} 620 2770 0 0 {name=l277 lab=vdd}
 C {lab_pin.sym} 620 2800 0 0 {name=l278 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 2800 0 0 {name=MP5 w=1u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 2800 0 0 {name=MP5 w=0.5u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
 C {lab_pin.sym} 920 2830 0 0 {name=l279 lab=nd}
 C {lab_pin.sym} 880 2800 0 0 {name=l280 lab=phi}
 C {lab_pin.sym} 920 2770 0 0 {name=l281 lab=vdd}
 C {lab_pin.sym} 920 2800 0 0 {name=l282 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2800 0 0 {name=MP6 w=1u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2800 0 0 {name=MP6 w=0.5u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
 C {lab_pin.sym} 1220 2830 0 0 {name=l283 lab=nd}
 C {lab_pin.sym} 1180 2800 0 0 {name=l284 lab=phid}
 C {lab_pin.sym} 1220 2770 0 0 {name=l285 lab=vdd}
 C {lab_pin.sym} 1220 2800 0 0 {name=l286 lab=vdd}
 T {phid, the later input, at nd: with phi there, phid's fall left nd1 up to 0.2 V below vss for most of each period} 1540 2740 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2800 0 0 {name=MP7 w=1u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2800 0 0 {name=MP7 w=0.5u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 1520 2770 0 0 {name=l287 lab=nd}
 C {lab_pin.sym} 1480 2800 0 0 {name=l288 lab=phid}
 C {lab_pin.sym} 1520 2830 0 0 {name=l289 lab=nd1}
@@ -437,7 +437,7 @@ C {lab_pin.sym} 920 3030 0 0 {name=l303 lab=q1m}
 C {lab_pin.sym} 880 3000 0 0 {name=l304 lab=nd}
 C {lab_pin.sym} 920 2970 0 0 {name=l305 lab=vdd}
 C {lab_pin.sym} 920 3000 0 0 {name=l306 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3000 0 0 {name=MP12 w=2u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3000 0 0 {name=MP12 w=0.5u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
 C {lab_pin.sym} 1220 3030 0 0 {name=l307 lab=q1}
 C {lab_pin.sym} 1180 3000 0 0 {name=l308 lab=p2}
 C {lab_pin.sym} 1220 2970 0 0 {name=l309 lab=q1m}
@@ -457,7 +457,7 @@ C {lab_pin.sym} 320 3230 0 0 {name=l319 lab=q2m}
 C {lab_pin.sym} 280 3200 0 0 {name=l320 lab=a1}
 C {lab_pin.sym} 320 3170 0 0 {name=l321 lab=vdd}
 C {lab_pin.sym} 320 3200 0 0 {name=l322 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 3200 0 0 {name=MP16 w=2u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 3200 0 0 {name=MP16 w=0.5u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
 C {lab_pin.sym} 620 3230 0 0 {name=l323 lab=q2}
 C {lab_pin.sym} 580 3200 0 0 {name=l324 lab=p1}
 C {lab_pin.sym} 620 3170 0 0 {name=l325 lab=q2m}
@@ -477,7 +477,7 @@ C {lab_pin.sym} 1520 3170 0 0 {name=l335 lab=q1b}
 C {lab_pin.sym} 1480 3200 0 0 {name=l336 lab=q1}
 C {lab_pin.sym} 1520 3230 0 0 {name=l337 lab=vss}
 C {lab_pin.sym} 1520 3200 0 0 {name=l338 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3400 0 0 {name=MB11 w=1u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3400 0 0 {name=MB11 w=0.5u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
 C {lab_pin.sym} 20 3430 0 0 {name=l339 lab=q1b}
 C {lab_pin.sym} -20 3400 0 0 {name=l340 lab=q1}
 C {lab_pin.sym} 20 3370 0 0 {name=l341 lab=vdd}
@@ -497,7 +497,7 @@ C {lab_pin.sym} 920 3370 0 0 {name=l351 lab=q2b}
 C {lab_pin.sym} 880 3400 0 0 {name=l352 lab=q2}
 C {lab_pin.sym} 920 3430 0 0 {name=l353 lab=vss}
 C {lab_pin.sym} 920 3400 0 0 {name=l354 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3400 0 0 {name=MB15 w=1u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3400 0 0 {name=MB15 w=0.5u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
 C {lab_pin.sym} 1220 3430 0 0 {name=l355 lab=q2b}
 C {lab_pin.sym} 1180 3400 0 0 {name=l356 lab=q2}
 C {lab_pin.sym} 1220 3370 0 0 {name=l357 lab=vdd}
@@ -518,13 +518,13 @@ C {lab_pin.sym} 280 3600 0 0 {name=l368 lab=phi}
 C {lab_pin.sym} 320 3630 0 0 {name=l369 lab=slow_tail}
 C {lab_pin.sym} 320 3600 0 0 {name=l370 lab=vss}
 T {switch above the starved device} 340 3540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 3600 0 0 {name=MC1 w=1u l=0.7u ng=1 model=sg13_lv_nmos spiceprefix=X m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 3600 0 0 {name=MC1 w=1u l=1.4u ng=1 model=sg13_lv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 620 3570 0 0 {name=l371 lab=vss}
 C {lab_pin.sym} 580 3600 0 0 {name=l372 lab=phid}
 C {lab_pin.sym} 620 3630 0 0 {name=l373 lab=vss}
 C {lab_pin.sym} 620 3600 0 0 {name=l374 lab=vss}
 T {gate capacitance on each inner node of the phase generator, about 12 fF to vss with the node high: slower edges kick no node far beyond a rail} 640 3540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 3600 0 0 {name=MC10 w=1u l=0.7u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 3600 0 0 {name=MC10 w=1u l=1.4u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
 C {lab_pin.sym} 920 3630 0 0 {name=l375 lab=vdd}
 C {lab_pin.sym} 880 3600 0 0 {name=l376 lab=phid}
 C {lab_pin.sym} 920 3570 0 0 {name=l377 lab=vdd}
@@ -610,3 +610,7 @@ C {lab_pin.sym} 320 4230 0 0 {name=l439 lab=vdd}
 C {lab_pin.sym} 280 4200 0 0 {name=l440 lab=p2}
 C {lab_pin.sym} 320 4170 0 0 {name=l441 lab=vdd}
 C {lab_pin.sym} 320 4200 0 0 {name=l442 lab=vdd}
+T {NAND of phi and phid at half width: nd's edges and the channel charge of MP7 kick phid and a1 less} 940 2740 0 0 0.15 0.15 {}
+T {small pull-ups of q1b and q2b: their slower rise kicks p1 and p2 less far below vss} 40 3340 0 0 0.15 0.15 {}
+T {the other phase's PMOS at half a micron: at 2 um its channel charge kicked p1 and p2 below vss as q1 and q2 fell. With the phase at vdd, q1m and q2m floated above vdd instead} 940 2940 0 0 0.15 0.15 {}
+T {phid holds against slow, nd and nd1 rising together as phi falls: a 2 um pull-up and twice the capacitance of the other nodes} 640 2740 0 0 0.15 0.15 {}
