@@ -289,7 +289,7 @@ set pitch 0.5
 # channel: tracks from the bottom
 # run and runb lie between vss shields, because run's fall kicked runb to -71 mV and trim0 to -53 mV,
 # and runb's rise kicked trimb0 to 1.373 V, through up to 32 fF of neighbouring tracks. So do phi, phib
-# and the virtual ground vgm_n.
+# and the virtual ground vgm_n, and the trim nets lie apart from the op-amp's nets, which jump as run falls.
 array set tracks {
     0  {vss/down}
     1  {lev_hi/up vss/down}
@@ -305,7 +305,8 @@ array set tracks {
     10 {ibias/up xa_o1p/down xa_tail/down xa_o1n/down}
     11 {vgm_n/up vgm_p/up xa_cmfb/down xa_cmr/down xa_etail/down}
     12 {vcm/up xa_cms/up
-        trimb0/down shield vgm_n/down shield trimb1/down shield dump_m/down mo_p/down shield runb/down shield vctrl/down trimb2/down trimb3/down
+        shield trimb0/down shield vgm_n/down shield trimb1/down shield dump_m/down mo_p/down shield runb/down shield vctrl/down
+        shield trimb2/down trimb3/down
         u1_x/down u2_x/down vss/down vgm_p/down}
     13 {phi/up shield phib/up shield run/up shield runb/up shield trim0/up trim1/up trim2/up trim3/up
         shield runb/down shield trimb0/down trimb1/down trimb2/down trimb3/down vdd/down}
@@ -341,7 +342,7 @@ proc connect {net x y} { global connectors; lappend connectors [list $net $x $y]
 # through the couplings between neighbouring nets.
 set groupN {
     {n mc1 1 1.4 1 vss phid vss} {n mc2 1 0.7 1 vss nd vss}
-    {n mp19 0.5 0.13 1 slow phi slow_tail} {n mp1 0.3 6 1 slow_tail vdd vss} {n mp3 0.5 0.13 1 phid slow vss}
+    {n mp19 0.3 0.13 1 slow phi slow_tail} {n mp1 0.3 6 1 slow_tail vdd vss} {n mp3 0.5 0.13 1 phid slow vss}
     {n mp8 1 0.13 1 nd1 phi vss} {n mp7 0.5 0.13 1 nd phid nd1} {n mp9 0.5 0.13 1 a1 nd vss}
     {n mp13 0.5 0.13 1 q1 nd vss} {n mp14 0.5 0.13 1 q1 p2 vss} {n mb10 0.5 0.13 1 q1b q1 vss}
     {n mb12 0.5 0.13 1 p1 q1b vss} {n mp17 0.5 0.13 1 q2 a1 vss} {n mp18 0.5 0.13 1 q2 p1 vss}

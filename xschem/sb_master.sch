@@ -512,12 +512,12 @@ C {lab_pin.sym} 20 3630 0 0 {name=l363 lab=p2}
 C {lab_pin.sym} -20 3600 0 0 {name=l364 lab=q2b}
 C {lab_pin.sym} 20 3570 0 0 {name=l365 lab=vdd}
 C {lab_pin.sym} 20 3600 0 0 {name=l366 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 3600 0 0 {name=MP19 w=0.5u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 3600 0 0 {name=MP19 w=0.3u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 320 3570 0 0 {name=l367 lab=slow}
 C {lab_pin.sym} 280 3600 0 0 {name=l368 lab=phi}
 C {lab_pin.sym} 320 3630 0 0 {name=l369 lab=slow_tail}
 C {lab_pin.sym} 320 3600 0 0 {name=l370 lab=vss}
-T {switch above the starved device} 340 3540 0 0 0.15 0.15 {}
+T {switch above the starved device, narrow: at 0.5 um its channel charge kicked slow_tail 7 mV below vss as phi fell} 340 3540 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 3600 0 0 {name=MC1 w=1u l=1.4u ng=1 model=sg13_lv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 620 3570 0 0 {name=l371 lab=vss}
 C {lab_pin.sym} 580 3600 0 0 {name=l372 lab=phid}
