@@ -258,34 +258,120 @@ failure.
 Terminal pairs above the supply at fast
 ---------------------------------------
 
-The disable bench (``clamp``) at fast gives -161 mV: a pair of MOS terminals sees up to 1.481 V
-against the 1.32 V supply. Every pair above 1.40 V lies in the master's phase generator, at an edge.
-When q1 rises, the inverter that makes q1b overshoots vdd by 85 mV through its own gate-drain
-capacitance and 8.4 fF of wiring between q1 and q1b. p1, held low, is pulled to -93 mV by p2's fall
-through 14.7 fF of wiring between the two phases, which run side by side out of the group. The pair
-q1b to p1 of the last inverter then sees 1.48 V for a fraction of a nanosecond.
+The disable bench (``clamp``) runs the whole circuit at fast from near lock, holds en low from 3 to
+8 us and restarts it. On the netlists of commit b9b2cdc it gave -162.75 mV. Every pair above 1.40 V
+lay in the master's phase generator, at an edge:
 
-Such overshoot comes with every CMOS gate whose input edge is faster than its output can hold, so
-we first ran a chain of five of the kit's own ``sg13g2_inv_1`` at the fast corner (ff, 105 C,
-1.32 V) from a 200 ps input edge: the input-output pairs of the chain reach 1.320, 1.333, 1.352
-and 1.387 V, and the chain's nodes swing from -53 mV to 1.390 V. A margin of zero at every
-instant is therefore out of reach for any logic of kit-style gates at this corner. We kept the
-limit and made three attempts, each a clamp run at fast on a copy of the sign-off netlist:
+- q1's rise lifted q1b to 1.410 V through its inverter's gate-drain capacitance and 8.4 fF of
+  wiring between q1 and q1b, while p2's fall pulled p1 to -72 mV through 14.7 fF of wiring between
+  the two phases. The last inverter of p1 then saw 1.483 V.
+- q1's fall pulled q1b to -131 mV, and the other inner nodes went up to 106 mV past a rail in the
+  same way (phid to 1.426 V, p2 to -98 mV).
+- slow's pull-down had its 0.3u x 6u channel under phi, and phi's rise lifted slow to 1.380 V.
 
-=================================================================  ==========  =========
-attempt                                                            margin      held 1 ns
-=================================================================  ==========  =========
-netlist of the sign-off run                                        -161.0 mV   -97.1 mV
-latch NAND stacks reordered, so no inner node is left floating     -161.0 mV   -58.3 mV
-as above, and the ten couplings among q1, q1b, q2, q2b, p1, p2     -105.7 mV   -57.5 mV
-as above, and every coupling among the phase generator's nets       -70.9 mV   -58.0 mV
-=================================================================  ==========  =========
+With en low the worst pair was the master's run inverter (1.391 V). run's fall pulled runb to -71 mV
+through 32 fF of neighbouring track and trim0 to -53 mV through 30 fF, and runb's rise lifted trimb0
+to 1.373 V.
 
-The reordered latch only moves the held figure, and it is now in the design. With every coupling of
-the phase generator taken to vss, which no layout reaches, the worst pairs move to the master's run
-inverter as en falls (1.391 V) and to the kit buffer that drives run out of the logic (1.378 V), a
-kit cell we do not redesign. The couplings were moved in a copy of the extracted netlist only, and
-the drawn master is unchanged. ``disable_clamp`` stays in ``signoff/pending`` with its figure.
+An earlier version of this note called the row out of reach, because a chain of the kit's
+``sg13g2_inv_1`` reaches 1.387 V at fast from a 200 ps edge. That chain had fanout 1 and no load.
+Run again with fanout 4 (five stages, ff, 105 C, 1.32 V), the same chain reaches 1.341 V, and its
+nodes stay between -16 mV and 1.344 V. Of the three attempts recorded then, one changed nothing and
+two moved couplings in a copy of the extracted netlist, so none was a design attempt.
+
+We made three design attempts. Each was drawn, clean in DRC and LVS, and run with
+``signoff sim signoff/sandbar.toml clamp --corner fast`` at the commit named. The master's columns
+count only the devices inside ``xdut.xloop.xmaster``, read from the same run's waveforms.
+
+=======  =======  =======  =======  =======  =======  ======  ================  ======
+commit   attempt  margin   running  en low   restart  held    master (en low)   master
+                                                                                held
+=======  =======  =======  =======  =======  =======  ======  ================  ======
+b9b2cdc  before   -162.75  -162.75  -70.91   -162.75  -60.22  -162.75 (-70.91)  -28.00
+62f2c88  1        -64.10   -60.79   -64.10   -60.85   -60.94  -14.95 (-2.44)    -3.87
+eafc607  2        -64.01   -60.80   -64.01   -60.78   -60.80  -6.98 (-2.52)     -1.80
+aa8050e  3        -64.01   -60.80   -64.01   -60.81   -60.81  -6.93 (-2.28)     -1.33
+=======  =======  =======  =======  =======  =======  ======  ================  ======
+
+Margins are in mV, supply less the largest pair; held is the largest pair that lasts 1 ns.
+
+Attempt 1 made the changes that the couplings called for:
+
+- slow's starved pull-down has its gate on vdd under a short phi switch, as in the latch's delay
+  cells, so the long channel no longer couples phi into slow;
+- each inner node of the group (phid, nd, a1, q1, q1b, q2, q2b, p1 and p2) carries the gates of an
+  NMOS to vss and a PMOS to vdd, 1u x 0.7u each, about 12 fF each at its rail;
+- every track and strap of the group lies between vss shields, which add 32 to 74 fF to vss on each
+  node and leave at most 2.3 fF between any two of its nets;
+- run and runb lie between vss shields in the row channels, run's spine lies between the vss and
+  vdd spines, and p1 and p2 lie between quiet spines, with a vss line between them at the reference
+  switches (1.2 fF between the phases).
+
+The worst master pair fell to -14.95 mV. As phi falls, slow, nd and nd1 rise together under phid,
+and the channel of the NAND's phid device, on while phid is high, lifted phid to 1.335 V. As q1
+and q2 fell, the channel of the NOR's 2 um PMOS on the other phase pulled p2 and p1 to -8 mV. The
+group's shielded wiring also lengthened p2's hold into phi, and the balance at tt rose by 0.47%
+(0.51714 against 0.51474 at code 8).
+
+Attempt 2 slowed the edges that kick a held node and cut the channels that carry the kick:
+
+- the NAND's phid device, its pull-ups and slow's pull-up at 0.5 um, and phid held by a 2 um
+  pull-up and twice the capacitance of the other nodes;
+- the NOR PMOS on the other phase and the pull-ups of q1b and q2b at 0.5 um;
+- phi and phib, and vgm_p and vgm_n, between vss spines of the block's full height, and the tracks
+  of vgm_n and dump_m between shields, since their kicks reached trimb1 through 70 and 35 fF;
+- CP1 cut from 8 um to 5.9 um square, so that p2's hold into phi at tt, and with it the balance,
+  stays where the unshielded group had it.
+
+A variant with each NOR's phase PMOS moved to vdd left q1m and q2m floating up to 1.358 V in a
+1.5 us run of the same deck, and was dropped. The worst master pair fell to -6.98 mV: the 0.5 um
+phi switch above slow's starved device kicked slow_tail to -7.0 mV as phi fell, and only the
+starved device holds that node.
+
+Attempt 3 drew that switch at 0.3 um and took the trim tracks away from vctrl and xa_cms, which
+jump as run falls. The master's worst pairs are then:
+
+=========  ============  ==========  =========================================================
+node       extreme       worst pair  where and when
+=========  ============  ==========  =========================================================
+phi        -6.9 mV       1.3269 V    slow's and nd's pull-ups and the phi switch, 9.137 us
+phi        1.3264 V      1.3264 V    unit switches' gates against their body, running
+phib       1.3261 V      1.3261 V    unit switches' gates against their body, running
+run        1.3259 V      1.3259 V    run inverter, running
+slow_tail  -5.0 mV       1.3250 V    against MP1's gate on vdd, 9.206 us as phi falls
+phid       1.3249 V      1.3249 V    against vss, 9.206 us as phi falls
+=========  ============  ==========  =========================================================
+
+What limits the master now:
+
+- phi, phib and run reach its ports 6 to 7 mV beyond the rails. The latch's phase drivers and the
+  logic's kit buffer make those edges, and every gate on them sees the overshoot, in the filter as
+  in the master. The master's own wiring on those nets now goes to the supplies.
+- Its own nodes stay within 5 mV of the rails. What remains is the charge that a gate's input edge
+  injects through its gate-drain and channel capacitance while the output is held at a rail. It
+  scales with the input's slope and the holding device's on-resistance, not with the wiring. To
+  halve it again every node needs about twice its capacitance, and the group twice its delay,
+  against a phi pulse of about 41 ns at fast.
+
+The whole circuit's -64.01 mV lies outside the master: the latch's qb_s1 floats when run falls
+(1.384 V across ``xmnqba`` at 3.0025 us, 1.381 V for 1 ns), and pairs in the latch reach 1.381 V
+while it runs. ``disable_clamp`` stays in ``signoff/pending`` with its figure.
+
+The balance of the extracted master moves by 0.11% at most (``signoff sim
+signoff/sandbar_master.toml balance`` at each corner and codes 3, 8 and 13):
+
+======  ============================  ============================
+corner  b9b2cdc                       aa8050e
+======  ============================  ============================
+tt      0.48977, 0.51474, 0.54794     0.48960, 0.51460, 0.54783
+slow    0.71925, 0.75611, 0.80383     0.71857, 0.75544, 0.80299
+fast    0.32928, 0.34586, 0.36850     0.32965, 0.34623, 0.36889
+======  ============================  ============================
+
+The tuning loop (``master`` at tt) locks at 0.49001, 0.51487 and 0.54793 at codes 3, 8 and 13 on
+aa8050e, against 0.49025, 0.51509 and 0.54812 on b9b2cdc, and settles within 4.19 us on both. The
+virtual grounds' common-mode ripple there rose from 14.2 to 16.3 mV at code 8, and their ripple while
+the units conduct stayed at 3.7 mV.
 
 Bench failures
 --------------

@@ -380,7 +380,7 @@ C {lab_pin.sym} 1220 2570 0 0 {name=l261 lab=slow_tail}
 C {lab_pin.sym} 1180 2600 0 0 {name=l262 lab=vdd}
 C {lab_pin.sym} 1220 2630 0 0 {name=l263 lab=vss}
 C {lab_pin.sym} 1220 2600 0 0 {name=l264 lab=vss}
-T {starved pull-down: slow's fall delays p1 about 20 ns after phi rises. Its gate sits on vdd, because on phi its long channel lifted slow to 1.375 V at fast} 1240 2540 0 0 0.15 0.15 {}
+T {starved pull-down: slow's fall sets how long p1 waits after phi rises. Its gate sits on vdd, because on phi its long channel lifted slow to 1.38 V at fast} 1240 2540 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 2600 0 0 {name=MP2 w=0.5u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
 C {lab_pin.sym} 1520 2630 0 0 {name=l265 lab=slow}
 C {lab_pin.sym} 1480 2600 0 0 {name=l266 lab=phi}
@@ -390,7 +390,7 @@ T {small pull-up: slow need only be back up before the next phi, and a 1 um devi
 C {sg13g2_pr/cap_cmim.sym} 0 2800 0 0 {name=CP1 w=5.9u l=5.9u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 0 2770 0 0 {name=l269 lab=slow}
 C {lab_pin.sym} 0 2830 0 0 {name=l270 lab=vss}
-T {53 fF of delay capacitance: the shielded wiring of slow adds about 37 fF, and p2 then falls 12.1 ns after phi rises at tt, as it did with the unshielded group} 40 2740 0 0 0.15 0.15 {}
+T {53 fF of delay capacitance: the shielded wiring of slow adds about 37 fF, and the sum keeps p2's hold into phi, and with it the balance, where the unshielded group had them} 40 2740 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 2800 0 0 {name=MP3 w=0.5u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 320 2770 0 0 {name=l271 lab=phid}
 C {lab_pin.sym} 280 2800 0 0 {name=l272 lab=slow}

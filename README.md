@@ -228,10 +228,17 @@ layers that Magic leaves off the resistors (`layout/resistor_layers.py`), and pl
   half in extraction.
 - The reference and trim switches sit in a column at the array's tabs, and the phase generator is
   one compact group, so that no reference or timing node runs on a long spine.
+- Every track and strap of the phase generator lies between vss shields, and each of its inner
+  nodes carries the gates of an NMOS to vss and a PMOS to vdd, so that an edge on one net kicks no
+  neighbour past a rail. The shields add about 37 fF to slow, so CP1 is 5.9 um square.
+- In the row channels vss shields separate run, runb, phi, phib and vgm_n from their neighbours,
+  and the inverted trim bits from the op-amp's tracks. The spines of phi, phib and the virtual
+  grounds lie between vss spines of the block's full height, and run's spine lies between the vss
+  and vdd spines.
 - The two switched units lie side by side in the same orientation, and the op-amp's input pair and
   loads are interdigitated.
 - The level decoupling (about 100 pF on each of lev_hi and lev_lo) is eight devices of five 10u x
-  40u fingers, so the extracted master holds 170 MOS and its benches stay short.
+  40u fingers, so the extracted master holds 189 MOS and its benches stay short.
 
 The master has its own configuration of kind analog, `signoff/sandbar_master.toml`, with DRC, LVS
 against the schematic without its wire loads (`build/netlist/sb_master_lvs.spice`), the `balance`
