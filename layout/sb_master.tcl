@@ -334,8 +334,8 @@ set connectors {}
 proc connect {net x y} { global connectors; lappend connectors [list $net $x $y] }
 
 # PHASE GENERATOR
-# The phase generator is wired in three channels of its own under the switch column, because slow must
-# carry little more than CP1 for p1 to come about 20 ns after phi rises. Only phi, p1, p2, vdd and vss
+# The phase generator is wired in three channels of its own under the switch column, so that its nets stay
+# short and slow's wiring adds to CP1 a capacitance that the layout fixes. Only phi, p1, p2, vdd and vss
 # leave the group.
 # Each inner node carries the gates of an NMOS to vss and a PMOS to vdd (mc), and every track and strap
 # of the group lies between vss shields. At fast the edges kicked the nodes up to 131 mV beyond a rail
