@@ -93,12 +93,6 @@ C {lab_pin.sym} 280 520 0 0 {name=l52 lab=run}
 C {lab_pin.sym} 320 550 0 0 {name=l53 lab=vss}
 C {lab_pin.sym} 320 520 0 0 {name=l54 lab=vss}
 T {set, gated by run} 340 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 520 0 0 {name=MPSd l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 490 0 0 {name=l304 lab=vdd}
-C {lab_pin.sym} 1780 520 0 0 {name=l305 lab=run}
-C {lab_pin.sym} 1820 550 0 0 {name=l306 lab=s_s2}
-C {lab_pin.sym} 1820 520 0 0 {name=l307 lab=vdd}
-T {minimum size: run's fall pulled s_s2 below vss while clkdb held it apart from setn, so this holds it at vdd while run is low} 1840 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 520 0 0 {name=MPB1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 490 0 0 {name=l55 lab=vdd}
 C {lab_pin.sym} 580 520 0 0 {name=l56 lab=q}
