@@ -87,9 +87,9 @@ C {lab_pin.sym} 400 90 0 0 {name=l47 lab=tap11}
 C {lab_pin.sym} 400 150 0 0 {name=l48 lab=tap10}
 C {sg13g2_pr/rhigh.sym} 480 120 0 0 {name=RD10 w=1u l=25u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 480 90 0 0 {name=l49 lab=tap10}
-C {lab_pin.sym} 480 150 0 0 {name=l50 lab=sense_p}
+C {lab_pin.sym} 480 150 0 0 {name=l50 lab=tap9}
 C {sg13g2_pr/rhigh.sym} 560 120 0 0 {name=RD9 w=1u l=25u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 560 90 0 0 {name=l51 lab=sense_p}
+C {lab_pin.sym} 560 90 0 0 {name=l51 lab=tap9}
 C {lab_pin.sym} 560 150 0 0 {name=l52 lab=tap8}
 C {sg13g2_pr/rhigh.sym} 640 120 0 0 {name=RD8 w=1u l=25u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 640 90 0 0 {name=l53 lab=tap8}
@@ -123,78 +123,88 @@ C {sg13g2_pr/cap_cmim.sym} 300 300 0 0 {name=C2 model=cap_cmim w=36u l=36u m=1 s
 C {lab_pin.sym} 300 270 0 0 {name=l71 lab=vcm_m}
 C {lab_pin.sym} 300 330 0 0 {name=l72 lab=vss}
 T {about 2 pF: vcm_m decoupling} 340 280 0 0 0 0.2 0.2 {}
-T {Power-on reset: detect trips near 0.9 V where the PMOS on 7/16 vdd beats the NMOS on 1/4 vdd} 0 420 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 560 0 0 {name=MD1 l=20u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 530 0 0 {name=l73 lab=detect}
-C {lab_pin.sym} -20 560 0 0 {name=l74 lab=vcm_m}
-C {lab_pin.sym} 20 590 0 0 {name=l75 lab=vss}
-C {lab_pin.sym} 20 560 0 0 {name=l76 lab=vss}
-T {1u/20u: ratio with MD2 sets the trip, flat over corners} 60 540 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 480 0 0 {name=MD2 l=10u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 450 0 0 {name=l77 lab=vdd}
-C {lab_pin.sym} -20 480 0 0 {name=l78 lab=sense_p}
-C {lab_pin.sym} 20 510 0 0 {name=l79 lab=detect}
-C {lab_pin.sym} 20 480 0 0 {name=l80 lab=vdd}
-T {1.2u/10u: tunes the trip to about 0.9 V} 60 460 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 480 0 0 {name=MP2 l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 450 0 0 {name=l81 lab=vdd}
-C {lab_pin.sym} 480 480 0 0 {name=l82 lab=detect}
-C {lab_pin.sym} 520 510 0 0 {name=l83 lab=detect_b}
-C {lab_pin.sym} 520 480 0 0 {name=l84 lab=vdd}
-T {long inverter: detect moves slowly} 560 460 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 560 0 0 {name=MN2 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 530 0 0 {name=l85 lab=detect_b}
-C {lab_pin.sym} 480 560 0 0 {name=l86 lab=detect}
-C {lab_pin.sym} 520 590 0 0 {name=l87 lab=vss}
-C {lab_pin.sym} 520 560 0 0 {name=l88 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 560 0 0 {name=MC l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 530 0 0 {name=l89 lab=delay}
-C {lab_pin.sym} 780 560 0 0 {name=l90 lab=detect_b}
-C {lab_pin.sym} 820 590 0 0 {name=l91 lab=vss}
-C {lab_pin.sym} 820 560 0 0 {name=l92 lab=vss}
-T {holds delay at vss until detect} 860 540 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 480 0 0 {name=MCH l=20u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 450 0 0 {name=l93 lab=vdd}
-C {lab_pin.sym} 780 480 0 0 {name=l94 lab=vss}
-C {lab_pin.sym} 820 510 0 0 {name=l95 lab=delay}
-C {lab_pin.sym} 820 480 0 0 {name=l96 lab=vdd}
-T {0.5u/20u: about 0.4 uA into C3; at 80u the delay node was so weakly held that ngspice stalled} 860 460 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 520 0 0 {name=C3 model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
-C {lab_pin.sym} 1100 490 0 0 {name=l97 lab=delay}
-C {lab_pin.sym} 1100 550 0 0 {name=l98 lab=vss}
-T {about 3.8 pF: sets the release delay with MCH} 1140 500 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 700 0 0 {name=MP3 l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 670 0 0 {name=l99 lab=vdd}
-C {lab_pin.sym} -20 700 0 0 {name=l100 lab=delay}
-C {lab_pin.sym} 20 730 0 0 {name=l101 lab=delay_b}
-C {lab_pin.sym} 20 700 0 0 {name=l102 lab=vdd}
-T {delay rises slowly, so long first stage} 60 680 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=MN3 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 750 0 0 {name=l103 lab=delay_b}
-C {lab_pin.sym} -20 780 0 0 {name=l104 lab=delay}
-C {lab_pin.sym} 20 810 0 0 {name=l105 lab=vss}
-C {lab_pin.sym} 20 780 0 0 {name=l106 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 700 0 0 {name=MP4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 670 0 0 {name=l107 lab=vdd}
-C {lab_pin.sym} 480 700 0 0 {name=l108 lab=delay_b}
-C {lab_pin.sym} 520 730 0 0 {name=l109 lab=por_b}
-C {lab_pin.sym} 520 700 0 0 {name=l110 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 780 0 0 {name=MN4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 750 0 0 {name=l111 lab=por_b}
-C {lab_pin.sym} 480 780 0 0 {name=l112 lab=delay_b}
-C {lab_pin.sym} 520 810 0 0 {name=l113 lab=vss}
-C {lab_pin.sym} 520 780 0 0 {name=l114 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 700 0 0 {name=MP5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 670 0 0 {name=l115 lab=vdd}
-C {lab_pin.sym} 780 700 0 0 {name=l116 lab=por_b}
-C {lab_pin.sym} 820 730 0 0 {name=l117 lab=por}
-C {lab_pin.sym} 820 700 0 0 {name=l118 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 780 0 0 {name=MN5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 750 0 0 {name=l119 lab=por}
-C {lab_pin.sym} 780 780 0 0 {name=l120 lab=por_b}
-C {lab_pin.sym} 820 810 0 0 {name=l121 lab=vss}
-C {lab_pin.sym} 820 780 0 0 {name=l122 lab=vss}
-T {drives the logic reset and the latch} 860 760 0 0 0 0.2 0.2 {}
+T {Power-on reset: one PMOS on 11/16 vdd against rhigh, hysteresis, then a release delay} 0 420 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=MS l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 470 0 0 {name=l201 lab=vdd}
+C {lab_pin.sym} -20 500 0 0 {name=l202 lab=tap5}
+C {lab_pin.sym} 20 530 0 0 {name=l203 lab=sense}
+C {lab_pin.sym} 20 500 0 0 {name=l204 lab=vdd}
+T {1u/8u on the 5/16 tap: on once 11/16 vdd passes the PMOS threshold; 8 um puts the trip current near the zero-TC point} 60 480 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 620 0 0 {name=RL w=0.5u l=400u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 590 0 0 {name=l205 lab=sense}
+C {lab_pin.sym} 0 650 0 0 {name=l206 lab=vss}
+T {about 1.3 MOhm: 0.3 uA at the trip, 1 uA at 1.32 V; a resistor, so NMOS-PMOS skew cannot move the trip} 40 600 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 500 0 0 {name=MSH l=8u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 470 0 0 {name=l207 lab=hyst}
+C {lab_pin.sym} 980 500 0 0 {name=l208 lab=tap5}
+C {lab_pin.sym} 1020 530 0 0 {name=l209 lab=sense}
+C {lab_pin.sym} 1020 500 0 0 {name=l210 lab=vdd}
+T {half of MS, switched in once released: the reset asserts again 50 to 80 mV lower} 1060 480 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 380 0 0 {name=MSW l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 350 0 0 {name=l211 lab=vdd}
+C {lab_pin.sym} 980 380 0 0 {name=l212 lab=sense_b}
+C {lab_pin.sym} 1020 410 0 0 {name=l213 lab=hyst}
+C {lab_pin.sym} 1020 380 0 0 {name=l214 lab=vdd}
+T {switch for MSH, minimum length} 1060 360 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 760 0 0 {name=MP2 l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 730 0 0 {name=l215 lab=vdd}
+C {lab_pin.sym} -20 760 0 0 {name=l216 lab=sense}
+C {lab_pin.sym} 20 790 0 0 {name=l217 lab=sense_b}
+C {lab_pin.sym} 20 760 0 0 {name=l218 lab=vdd}
+T {reads sense; 1 um keeps the current small while sense moves slowly} 60 740 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 840 0 0 {name=MN2 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 810 0 0 {name=l219 lab=sense_b}
+C {lab_pin.sym} -20 840 0 0 {name=l220 lab=sense}
+C {lab_pin.sym} 20 870 0 0 {name=l221 lab=vss}
+C {lab_pin.sym} 20 840 0 0 {name=l222 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 840 0 0 {name=MC l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 810 0 0 {name=l223 lab=delay}
+C {lab_pin.sym} 980 840 0 0 {name=l224 lab=sense_b}
+C {lab_pin.sym} 1020 870 0 0 {name=l225 lab=vss}
+C {lab_pin.sym} 1020 840 0 0 {name=l226 lab=vss}
+T {empties C3 whenever sense_b is high} 1060 820 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 760 0 0 {name=MCH l=20u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 730 0 0 {name=l227 lab=vdd}
+C {lab_pin.sym} 980 760 0 0 {name=l228 lab=vss}
+C {lab_pin.sym} 1020 790 0 0 {name=l229 lab=delay}
+C {lab_pin.sym} 1020 760 0 0 {name=l230 lab=vdd}
+T {0.5u/20u: about 0.4 uA into C3 at 1.2 V; at 80u the delay node was so weakly held that ngspice stalled} 1060 740 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 800 0 0 {name=C3 model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
+C {lab_pin.sym} 2000 770 0 0 {name=l231 lab=delay}
+C {lab_pin.sym} 2000 830 0 0 {name=l232 lab=vss}
+T {about 3.8 pF: release 2 to 3.5 us after the trip on a 2 us ramp} 2040 780 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 960 0 0 {name=MP3 l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 930 0 0 {name=l233 lab=vdd}
+C {lab_pin.sym} -20 960 0 0 {name=l234 lab=delay}
+C {lab_pin.sym} 20 990 0 0 {name=l235 lab=delay_b}
+C {lab_pin.sym} 20 960 0 0 {name=l236 lab=vdd}
+T {delay rises slowly, so a long first stage} 60 940 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1040 0 0 {name=MN3 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1010 0 0 {name=l237 lab=delay_b}
+C {lab_pin.sym} -20 1040 0 0 {name=l238 lab=delay}
+C {lab_pin.sym} 20 1070 0 0 {name=l239 lab=vss}
+C {lab_pin.sym} 20 1040 0 0 {name=l240 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 960 0 0 {name=MP4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 930 0 0 {name=l241 lab=vdd}
+C {lab_pin.sym} 980 960 0 0 {name=l242 lab=delay_b}
+C {lab_pin.sym} 1020 990 0 0 {name=l243 lab=por_b}
+C {lab_pin.sym} 1020 960 0 0 {name=l244 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1040 0 0 {name=MN4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 1010 0 0 {name=l245 lab=por_b}
+C {lab_pin.sym} 980 1040 0 0 {name=l246 lab=delay_b}
+C {lab_pin.sym} 1020 1070 0 0 {name=l247 lab=vss}
+C {lab_pin.sym} 1020 1040 0 0 {name=l248 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 960 0 0 {name=MP5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 930 0 0 {name=l249 lab=vdd}
+C {lab_pin.sym} 1980 960 0 0 {name=l250 lab=por_b}
+C {lab_pin.sym} 2020 990 0 0 {name=l251 lab=por}
+C {lab_pin.sym} 2020 960 0 0 {name=l252 lab=vdd}
+T {drives the por inverter of sb_ctrl} 2060 940 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1040 0 0 {name=MN5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 1010 0 0 {name=l253 lab=por}
+C {lab_pin.sym} 1980 1040 0 0 {name=l254 lab=por_b}
+C {lab_pin.sym} 2020 1070 0 0 {name=l255 lab=vss}
+C {lab_pin.sym} 2020 1040 0 0 {name=l256 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1800 -600 0 0 {name=CP1 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 1800 -630 0 0 {name=l123 lab=bias_off}
 C {lab_pin.sym} 1800 -570 0 0 {name=l124 lab=vss}
@@ -205,13 +215,13 @@ C {sg13g2_pr/cap_cpara.sym} 1920 -600 0 0 {name=CP3 model=cparasitic C=3f spicep
 C {lab_pin.sym} 1920 -630 0 0 {name=l127 lab=vcm_m}
 C {lab_pin.sym} 1920 -570 0 0 {name=l128 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1980 -600 0 0 {name=CP4 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1980 -630 0 0 {name=l129 lab=sense_p}
+C {lab_pin.sym} 1980 -630 0 0 {name=l129 lab=sense}
 C {lab_pin.sym} 1980 -570 0 0 {name=l130 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2040 -600 0 0 {name=CP5 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2040 -630 0 0 {name=l131 lab=detect}
+C {lab_pin.sym} 2040 -630 0 0 {name=l131 lab=sense_b}
 C {lab_pin.sym} 2040 -570 0 0 {name=l132 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2100 -600 0 0 {name=CP6 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2100 -630 0 0 {name=l133 lab=detect_b}
+C {lab_pin.sym} 2100 -630 0 0 {name=l133 lab=hyst}
 C {lab_pin.sym} 2100 -570 0 0 {name=l134 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2160 -600 0 0 {name=CP7 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 2160 -630 0 0 {name=l135 lab=delay}
