@@ -8,7 +8,7 @@ sb_bias bench: mirror outputs, references, power-on reset trips and supply curre
 
 * SUPPLY
 * A 2 us ramp as in the start-up bench, the mirror windows, then 1 ms down to zero and 1 ms back up.
-* At about 1 mV/us the release delay of a few us adds under 6 mV to the rising trip.
+* At about 1 mV/us the release delay of about 5 us adds 6 mV to the rising trip.
 Vdd vdd 0 pwl(0 0 2u {vdd} 40u {vdd} 1040u 0 1060u 0 2060u {vdd} 2080u {vdd})
 
 * BIAS INPUT

@@ -48,6 +48,37 @@ delivered procedure (``python3 -m sandbar.trim FILE``) returns the code. The pro
 tan(phase) = Q (f0/f - f/f0) with Q = 3.924, the Q measured on transistors, and 1.0% of mid-code
 Cref a code.
 
+ready promises a locked tuning loop. The power-on reset holds the logic, and with it the loop, in
+reset until the supply passes its rising trip, 0.67 to 0.84 V over the five corners from -40 to
+105 C, and asserts it again 59 to 87 mV lower (``signoff sim signoff/sandbar.toml bias`` at commit
+d3e6cdf). With en tied high, ready rises 150 clock periods after the reset releases.
+
+At code 13, the highest duty cycle that the trim uses, the loop still settles within 6 us of en at
+the supplies in the table below (``signoff sim signoff/sandbar.toml master --corner C --at vdd=V
+--at code=13`` at the same commit, one supply a run). On a ramp from 0 to the corner's supply in
+100 us (``signoff sim signoff/sandbar.toml slow_ramp``), ready rose at 0.98 V or above, at least
+9 us after the supply had passed that level, longer than the loop takes to settle there. The loop
+has therefore locked when ready rises on any ramp of 100 us or less. On a slower ramp ready can rise
+with the supply as low as the rising trip, below the 0.96 V at which the loop locks at the slow
+corner, so en must then be held low until the supply is within its range.
+
+======  ==============  ==================  ==================  =================
+corner  loop locks (V)  reset releases      ready rises         after lock level
+======  ==============  ==================  ==================  =================
+tt      0.80            0.831 V, 69.3 us    1.059 V, 88.3 us    21.6 us
+slow    0.96            0.889 V, 82.3 us    1.080 V, 101.3 us   12.4 us
+fast    0.70            0.730 V, 55.3 us    0.980 V, 74.3 us    21.2 us
+sf      0.90            0.794 V, 73.5 us    0.999 V, 92.5 us    9.2 us
+fs      0.80            0.830 V, 76.8 us    1.034 V, 95.8 us    21.7 us
+======  ==============  ==================  ==================  =================
+
+The first column gives the lowest supply tried at which the loop settled within 1% in the 8 us of
+the tuning-loop bench, in 2.8 to 5.7 us. At tt, fast and fs that supply lies just above the rising
+trip. Below it the loop settled too slowly for the bench at the slow corner (0.92 and 0.94 V), and
+ngspice found no operating point at sf and 0.85 V. The ramp figures come from a run at commit
+d3e6cdf whose logic reads its supply as good from 0.5 V, the lowest level at which the kit's flops
+hold a state.
+
 Results
 -------
 

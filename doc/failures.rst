@@ -287,6 +287,49 @@ inverter as en falls (1.391 V) and to the kit buffer that drives run out of the 
 kit cell we do not redesign. The couplings were moved in a copy of the extracted netlist only, and
 the drawn master is unchanged. ``disable_clamp`` stays in ``signoff/pending`` with its figure.
 
+Power-on reset followed the NMOS-PMOS skew
+------------------------------------------
+
+The first power-on reset weighed an NMOS (1u/20u) with its gate on vcm_m, a quarter of the supply,
+against a PMOS (1.2u/10u) with its gate at 7/16 of the supply. In the runs of the design review
+(Review of the built specification) it released at 0.81 to 0.95 V at tt, but at 1.10, 1.22 and
+1.24 V at fs (-40, 27 and 105 C), and at 1.042 V at ss and 105 C, 38 mV under the lowest supply. At
+fs, 27 C and 1.2 V it never released, so the logic stayed cleared and the loop never started. It had
+no hysteresis, and the bias bench only ramped the supply up, so nothing showed that.
+
+Both devices were at or below their threshold at the trip, and each current followed its own
+threshold, so the trip moved with the difference between the NMOS and PMOS corners. At fs the fast
+NMOS outweighed the slow PMOS until the supply was above its range.
+
+Fix: the detector is now one PMOS (1u/8u) with its gate on the divider's 5/16 tap, pulling its node
+up against 1.3 MOhm of rhigh. It trips when 11/16 of the supply passes the PMOS threshold, at about
+0.3 uA, close to the PMOS's zero-temperature-coefficient current, so the trip follows the PMOS
+threshold alone and moves little with temperature. Once the detector has tripped, a second PMOS of
+half the width is switched in beside the first, so the reset asserts again 59 to 87 mV lower. The
+release delay after the detector is unchanged, and on a 2 us ramp the reset stays asserted for
+2.0 to 4.4 us after the supply passes 0.5 V. The bias bench now ramps the supply down and back up
+over 1 ms each, and fails when por does not rise or fall. Its trips at the five corners, each at
+both temperature ends (``signoff sim signoff/sandbar.toml bias`` at commit d3e6cdf, whose rows run
+the bench at -40, 27 and 105 C):
+
+=======  ===============  ===============  ===============
+corner   -40 C (V)        27 C (V)         105 C (V)
+=======  ===============  ===============  ===============
+tt       0.782 / 0.719    0.779 / 0.704    0.749 / 0.665
+slow     0.840 / 0.781    0.839 / 0.767    0.819 / 0.732
+fast     0.727 / 0.657    0.724 / 0.644    0.673 / 0.606
+sf       0.749 / 0.683    0.747 / 0.670    0.715 / 0.634
+fs       0.811 / 0.750    0.807 / 0.734    0.779 / 0.694
+=======  ===============  ===============  ===============
+
+Each cell gives the rising trip and the falling trip. The kit's flop (``sg13g2_dfrbpq_1``) resets,
+takes both levels and holds them from 0.45 V up at ss and -40 C, and lower at every other corner (a
+transient of the cell alone at fixed supplies in 50 mV steps with a 10 us clock, not kept as a
+bench), so both trips stay above the supply at which the logic can lose its state. The resistor's
+corner moves the trip most. At the crossings (``signoff sim benches/crossings.toml bias`` at the
+same commit) the rising trip spans 0.556 V (ff, 105 C, slow passives, falling trip 0.503 V) to 0.959
+V (ss, 105 C, fast passives), against 0.673 and 0.819 V with each corner's own passives.
+
 Bench failures
 --------------
 

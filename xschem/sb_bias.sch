@@ -139,7 +139,7 @@ C {lab_pin.sym} 1020 470 0 0 {name=l207 lab=hyst}
 C {lab_pin.sym} 980 500 0 0 {name=l208 lab=tap5}
 C {lab_pin.sym} 1020 530 0 0 {name=l209 lab=sense}
 C {lab_pin.sym} 1020 500 0 0 {name=l210 lab=vdd}
-T {half of MS, switched in once released: the reset asserts again 50 to 80 mV lower} 1060 480 0 0 0 0.2 0.2 {}
+T {half of MS, switched in once released: the reset asserts again 60 to 90 mV lower} 1060 480 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 380 0 0 {name=MSW l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 350 0 0 {name=l211 lab=vdd}
 C {lab_pin.sym} 980 380 0 0 {name=l212 lab=sense_b}
@@ -168,7 +168,7 @@ C {lab_pin.sym} 1020 730 0 0 {name=l227 lab=vdd}
 C {lab_pin.sym} 980 760 0 0 {name=l228 lab=vss}
 C {lab_pin.sym} 1020 790 0 0 {name=l229 lab=delay}
 C {lab_pin.sym} 1020 760 0 0 {name=l230 lab=vdd}
-T {0.5u/20u: about 0.4 uA into C3 at 1.2 V; at 80u the delay node was so weakly held that ngspice stalled} 1060 740 0 0 0 0.2 0.2 {}
+T {0.5u/20u: about 0.8 uA into C3 at 1.2 V and 0.3 uA at 0.8 V; at 80u the delay node was so weakly held that ngspice stalled} 1060 740 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 800 0 0 {name=C3 model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 770 0 0 {name=l231 lab=delay}
 C {lab_pin.sym} 2000 830 0 0 {name=l232 lab=vss}
