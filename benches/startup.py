@@ -9,7 +9,7 @@ from sandbar.waveform import MeasureError, read  # noqa: E402
 
 RAMP = 2e-6
 EN_AT = 2.5e-6
-STOP = 12e-6
+STOP = 10.5e-6
 SIGNALS = {
     "out_p": "v(outp)", "out_n": "v(outn)",
     "lp_p": "v(xdut.xfilter.lp_p)", "lp_n": "v(xdut.xfilter.lp_n)",

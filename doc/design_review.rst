@@ -143,7 +143,8 @@ finding below was checked before the design took its fix.
        took 27 minutes for 20 us at tt and the slow-corner loop runs stopped.
      - blocks landing
      - ``sb_ctrl`` runs event-driven in Icarus through d_cosim, between kit inverters on clk, en
-       and por and kit buffers on bias_on, run and ready, with 100 ps bridges and ``xtrtol=7``.
+       and por and kit buffers on bias_on, run and ready, with 100 ps bridges. The ``xtrtol=7`` that
+       came with it made runs stop and is gone (R14).
      - every bench that runs the logic; the README's CI table
    * - R2
      - The gain fit of a tone plus a free damped term over 10 to 20 us moved by 0.4 dB with the
@@ -237,12 +238,134 @@ finding below was checked before the design took its fix.
      - The whole circuit at fast stops with "timestep too small" at a comparator trip under every
        option tried, and the start-up run with en tied high stops at tt, naming ibias.
      - blocks the tone row at fast
-     - The named node is only the first node of the matrix. The kit's PSP has no voltage limiting,
-       and a comparator trip has no breakpoint, so with a 2 ns step the first Newton iterates
-       threw the latch's logic nodes to kilovolts, where NMOS gate current turned the solution to
-       NaN. The whole-circuit, start-up, disable and noise benches hold the maximum step to 0.5 ns
-       and the tuning-loop bench to 0.25 ns, under which every run that had stopped ran through. That
-       lowers the odds of a stop and does not remove them (a tuning-loop run that passed at 2 ns
-       stopped at 0.5 ns), so the case stays listed (``comparator_trip_stops``).
+     - The named node is only the first node of the matrix. Held maximum steps lowered the odds of
+       a stop and did not remove them. The cause was the ``xtrtol=7`` of R1, found later (R14).
      - ``whole`` and ``startup`` at every corner
 
+Review of the built specification
+---------------------------------
+
+These findings came from the review of the built specification, which read the netlists, benches,
+model and documents side by side and reran short benches on scratch copies. R18 to R24 and R27 concern the model, the trim, the logic's flow and
+the drawn array, which the model work that follows takes up; until then each stays in
+``signoff/pending`` where a row misses, or is named here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix or state
+     - covered by
+   * - R14
+     - The whole circuit at slow stopped with "timestep too small" at 1.26 us. ``xtrtol=7`` undid
+       ngspice's trtol of 1 for XSPICE devices, so the step grew through the SR latch's edges and
+       Newton diverged there.
+     - blocks the tone row at slow
+     - No bench sets xtrtol. The held maximum steps are gone, and the whole-circuit, tuning-loop,
+       start-up and disable transients use KLU.
+     - ``whole``, ``master``, ``startup``, ``noise`` and ``clamp`` at every corner in the sign-off
+       run of SIGNOFF_COMMIT; ``make crossings`` (``doc/records/crossings.txt``)
+   * - R15
+     - The power-on reset weighed an NMOS against a PMOS, so it released at 1.10 to 1.24 V at fs and
+       never fell at fs, 27 C and 1.2 V.
+     - blocks the product on an fs die
+     - The detector is one PMOS on the divider's 5/16 tap against 1.3 MOhm of rhigh, so the trip
+       follows the PMOS threshold alone. A half-width PMOS switched in after the trip gives 59 to
+       87 mV of hysteresis. The rising trip spans 0.673 to 0.840 V and the falling trip 0.606 to
+       0.781 V over the five corners at -40, 27 and 105 C.
+     - rows ``reset_rising_trip``, ``reset_falling_trip``, ``reset_hysteresis`` and
+       ``reset_pulse`` at five corners and both temperature ends; ``startup`` at five corners
+   * - R16
+     - With en low the virtual grounds reached -156 mV and drifted; the master's phase generator
+       saw -161 mV at fast; runb and the latch's inner nodes dipped below vss.
+     - misses the overstress rule
+     - ``sb_hold`` holds the filter's virtual grounds and outputs at vss while run is low, and a minimum
+       PMOS holds the latch's qb_s1 at vdd while run is low. Three recorded design attempts on the
+       drawn master built slow's starved device under a short phi switch, put about 12 fF of gate
+       on each node of the phase generator, shielded its tracks and ran run and runb between vss
+       shields. The master's own worst pair is -6.9 mV at fast, and the latch limits the row.
+     - ``clamp`` at fast (row ``disable_clamp``), run until the disabled circuit has settled
+   * - R17
+     - Q came only from the natural response that the preset happened to leave, so windows gave
+       3.81 to 6.24 at tt.
+     - false pass or fail of the Q row
+     - The filter starts at rest and the tone at 7 us, after lock, and the biquad fit carries a
+       delay for the switched filter's excess phase. The Q of a window ending 4 us earlier agrees
+       within 0.3% in trial runs.
+     - ``whole`` prints ``q``, ``q_early`` and ``delay_ns``; ``tests/test_tone.py``, with a run from
+       the steady state whose Q a free initial state could not pin
+   * - R18
+     - The model's own loop locks 1.6 to 2.5% below the extracted master, mostly from p2's hold.
+     - misses the agreement row
+     - Not built yet: the model work that follows.
+     - ``agree``; listed as ``duty_agreement``
+   * - R19
+     - The model's THD leaves out the branches' curvature.
+     - overstates THD
+     - Not built yet: the model work that follows.
+     - the THD rows, which are met
+   * - R20
+     - The trim assumes a uniform 1% step and gives an end code for a part outside its range.
+     - degrades the after-trim row
+     - Not built yet: the model work that follows.
+     - model rows after trim; listed as ``stretch_f0_after_trim``
+   * - R21
+     - The flow's slacks come from an own timing script, and one check of the logic bench cannot
+       fail.
+     - an own check beside the flow
+     - Not built yet: the model work that follows.
+     - ``flow``, ``logic``
+   * - R22
+     - CI took 343 core-minutes and 75.6 minutes on 8 cores.
+     - blocks landing
+     - The model's planted fault aims at one nominal run (``f0_nominal``), the noise bench takes D
+       from the balance deck, the en-low start-up deck runs at the three main corners only, and the
+       tuning loop runs 7 us. The model bench still runs track and comp for every sample, because
+       each sample is its own run and benches share no results.
+     - the README's CI table
+   * - R23
+     - f0 sits 2.2% high at tt and mid code.
+     - degrades margin
+     - Not built yet: the redrawn array of the model work that follows.
+     - ``f0_before_trim``
+   * - R24
+     - Without the scaling of the master's branch, the model would miss the filter unit's planted
+       slip.
+     - blocks landing of R18
+     - The scaling stays until the model takes the master's branch from the extracted master.
+     - fault ``half_unit_switch`` on ``f0_nominal``
+   * - R25
+     - Step control and the skewed corners would take CI to about 110 minutes on 8 cores.
+     - blocks landing
+     - Measured on the whole circuit at tt: CI_MEASURES
+     - the README's CI table
+   * - R26
+     - A release row with its own limit passes a trip at 1.07 V, a ramp only up passes a trip
+       without hysteresis, and on a slow ramp ready can rise before the loop can lock.
+     - false pass
+     - The bias bench ramps the supply down and back up over 1 ms each, and the rows read both
+       trips. ready rises 150 clock periods after the release, which on a ramp of 100 us or less
+       puts it above the supply at which the loop locks. The datasheet says so, and says that on a
+       slower ramp en must stay low until the supply is within its range.
+     - rows ``reset_rising_trip`` and ``reset_falling_trip`` (``bias``); row ``ready_supply``
+       (``slow_ramp``, 100 us ramp with en tied high) at five corners
+   * - R27
+     - Shared switches and tabs make the trim steps 0.33 to 1.42%.
+     - degrades margin
+     - Not built yet: the redrawn array of the model work that follows.
+     - listed as ``trim_step_low`` and ``trim_step_high``
+   * - R28
+     - A met row could be parked as pending.
+     - false pass
+     - ``signoff/pending`` holds only rows that miss, each with its reason.
+     - every sign-off run
+   * - R29
+     - At fast, Q read 3.975 at code 8 and 4.189 at code 4.
+     - false pass of the Q row
+     - With the fit of R17, code 4 gives 4.048 against 4.044 at code 8 (trial runs). The old fit's
+       spread made the difference. Q is also judged at code 3 at fast, the lowest code that the trim
+       gives there, where D is least.
+     - rows ``quality`` at every corner and ``quality_trim`` at fast, code 3

@@ -200,9 +200,11 @@ about 20 ns after phi rises, carried 297 fF of wiring, so p1 came about 80 ns la
 phi is high for about 41 ns, p1 never came, and ``balance`` found no sign change of the drift over
 0.30 to 0.85.
 
-Fix: the phase generator is one compact group with local wiring, slow carries 12 fF and every
-other inner net 30 fF at most. ``balance`` on the extracted master then gave 0.329, 0.346 and 0.369
-at fast at codes 3, 8 and 13.
+Fix: the phase generator is one compact group with local wiring, and at the time slow carried
+12 fF and every other inner net 30 fF at most. ``balance`` on the extracted master then gave 0.329,
+0.346 and 0.369 at fast at codes 3, 8 and 13. The shields of "Terminal pairs above the supply at
+fast" later added 32 to 74 fF to vss on each node of the group, on purpose, and CP1 was cut to keep
+p2's hold where it was.
 
 Extracted master doubled the run time
 -------------------------------------
