@@ -145,7 +145,7 @@ record-dead-por: all
 # Each block's shortest bench, and the long transients, at the crossing corners and at the skewed
 # corners' two temperature ends, once and outside CI; failures are recorded too. The whole circuit
 # runs at mid code alone there.
-CROSSING_BENCHES := bias branch latch opamp comp track cref stability noise master whole startup clamp
+CROSSING_BENCHES := bias slow_ramp branch latch opamp comp track cref stability noise master whole startup clamp
 CROSSING_CORNERS := slow_hot,fast_hot_low,slow_fast_passives,fast_slow_passives,sf,sf_hot,fs,fs_cold
 CROSSING_JOBS ?= 8
 crossings: all

@@ -35,7 +35,7 @@ supply               1.08 to 1.32 V
 temperature          -40 to 105 C
 clock                8 MHz
 trim measurement     phase of the output at 100 kHz, mid code, 27 C and 1.2 V
-start-up             en low while vdd rises; ready 150 clock periods after en
+start-up             en low while vdd rises, or tied high on a ramp of 100 us or less
 ===================  ==========================================================
 
 Normal operation
@@ -49,18 +49,20 @@ tan(phase) = Q (f0/f - f/f0) with Q = 3.924, the Q measured on transistors, and 
 Cref a code.
 
 ready promises a locked tuning loop. The power-on reset holds the logic, and with it the loop, in
-reset until the supply passes its rising trip, 0.67 to 0.84 V over the five corners from -40 to
-105 C, and asserts it again 59 to 87 mV lower (``signoff sim signoff/sandbar.toml bias`` at commit
-d3e6cdf). With en tied high, ready rises 150 clock periods after the reset releases.
+reset until the supply passes its rising trip, 0.673 to 0.840 V over the five corners at -40, 27 and
+105 C, and asserts it again 59 to 87 mV lower. With en tied high, ready rises 150 clock periods
+after the reset releases.
 
-At code 13, the highest duty cycle that the trim uses, the loop still settles within 6 us of en at
-the supplies in the table below (``signoff sim signoff/sandbar.toml master --corner C --at vdd=V
---at code=13`` at the same commit, one supply a run). On a ramp from 0 to the corner's supply in
-100 us (``signoff sim signoff/sandbar.toml slow_ramp``), ready rose at 0.98 V or above, at least
-9 us after the supply had passed that level, longer than the loop takes to settle there. The loop
-has therefore locked when ready rises on any ramp of 100 us or less. On a slower ramp ready can rise
-with the supply as low as the rising trip, below the 0.96 V at which the loop locks at the slow
-corner, so en must then be held low until the supply is within its range.
+At code 13, the highest duty cycle that the trim uses, the loop settles within 6 us of en at the
+supplies in the table below (``signoff sim signoff/sandbar.toml master --corner C --at vdd=V --at
+code=13`` at commit d3e6cdf, one supply a run, with the 8 us tuning-loop bench of that commit). On
+a ramp from 0 to the corner's supply in 100 us with en tied high (``slow_ramp``), ready rose at
+0.98 V or above, at least 9 us after the supply had passed the level at which the loop locks,
+longer than the loop takes to settle there. The row ``ready_supply`` holds ready above 0.96 V on
+that ramp at every corner. The loop has therefore locked when ready rises on any ramp of 100 us or
+less. On a slower ramp ready can rise with the supply as low as the rising trip, below the 0.96 V
+at which the loop locks at the slow corner, so en must then be held low until the supply is within
+its range.
 
 ======  ==============  ==================  ==================  =================
 corner  loop locks (V)  reset releases      ready rises         after lock level
@@ -72,12 +74,12 @@ sf      0.90            0.794 V, 73.5 us    0.999 V, 92.5 us    9.2 us
 fs      0.80            0.830 V, 76.8 us    1.034 V, 95.8 us    21.7 us
 ======  ==============  ==================  ==================  =================
 
-The first column gives the lowest supply tried at which the loop settled within 1% in the 8 us of
-the tuning-loop bench, in 2.8 to 5.7 us. At tt, fast and fs that supply lies just above the rising
-trip. Below it the loop settled too slowly for the bench at the slow corner (0.92 and 0.94 V), and
-ngspice found no operating point at sf and 0.85 V. The ramp figures come from a run at commit
-d3e6cdf whose logic reads its supply as good from 0.5 V, the lowest level at which the kit's flops
-hold a state.
+The first column gives the lowest supply tried at which the loop settled within 1%, in 2.8 to
+5.7 us. At tt, fast and fs that supply lies just above the rising trip. Below it the loop settled
+too slowly for the bench at the slow corner (0.92 and 0.94 V), and ngspice found no operating point
+at sf and 0.85 V. The ramp columns come from ``signoff sim signoff/sandbar.toml slow_ramp`` at
+commit d3e6cdf, whose bias block and logic are those of this release. Its edges are read from
+0.5 V of supply up, above the 0.45 V from which the kit's flops hold a state.
 
 Results
 -------

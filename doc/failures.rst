@@ -338,7 +338,19 @@ What limits the master now:
 
 The whole circuit's -64.01 mV lies outside the master: the latch's qb_s1 floats when run falls
 (1.384 V across ``xmnqba`` at 3.0025 us, 1.381 V for 1 ns), and pairs in the latch reach 1.381 V
-while it runs. ``disable_clamp`` stays in ``signoff/pending`` with its figure.
+while it runs.
+
+With qb_s1 held at vdd while run is low (below), the whole circuit gives -60.62 mV at fast
+(``signoff sim signoff/sandbar.toml clamp --corner fast`` at the merge of the power-on reset). The
+worst pair is the latch's q at 1.381 V while it runs, at each reset: as qb_s1 rises, it lifts q
+through the gate-source capacitance of ``xmnqba``, whose drain q is held only by the set stack's
+weak pull-up. With en low the worst pair is the kit buffer that drives ready (1.369 V as en
+falls), and the worst that lasts 1 ns is the latch's ``xmnsb`` (1.356 V). In a trial of the latch
+alone at fast (a copy of the latch bench, not kept), an NMOS and a PMOS gate of 1u x 0.7u on each of q, qb,
+setn and rn, and of 0.5u x 0.5u on each inner stack node, lowered q's overshoot from 57 to 20 mV and the stack nodes' dips
+from 111 to 64 mV. That slows the edges that set the blanking and the duty cycle, which the loop
+and every balance figure were tuned on, so it was not carried into the design.
+``disable_clamp`` stays in ``signoff/pending`` with its figure.
 
 The balance of the extracted master moves by 0.11% at most (``signoff sim
 signoff/sandbar_master.toml balance`` at each corner and codes 3, 8 and 13):

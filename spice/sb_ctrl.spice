@@ -22,7 +22,9 @@ xout_bias bias_on bias_on_a vdd vss sg13g2_buf_1
 * Bridges default to 1 ns delays, so each has explicit 100 ps delays and edges. The undefined
 * output level sits at half the supply, where the start-up bench looks for it.
 .model sb_ctrl_read adc_bridge in_low={0.3*vdd} in_high={0.6*vdd} rise_delay=100p fall_delay=100p
-.model sb_ctrl_supply adc_bridge in_low={0.7*vdd} in_high={0.75*vdd} rise_delay=100p fall_delay=100p
+* The logic keeps its state from 0.45 V of supply up (the kit's flop at ss and -40 C), so the
+* supply bridge reads good from 0.5 V at every corner and not from a share of the corner's supply.
+.model sb_ctrl_supply adc_bridge in_low=0.45 in_high=0.5 rise_delay=100p fall_delay=100p
 .model sb_ctrl_drive dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1f t_rise=100p t_fall=100p
 
 * WIRE LOADS

@@ -255,8 +255,10 @@ includes the master simulates its extracted netlist (capacitance only).
 `make f0` prints the centre frequency, Q and gain of the biquad fitted to the whole-circuit run at
 tt. `make record-dead-por` repeats the start-up bench on a copy whose logic has no power-on reset
 and writes `doc/records/startup_dead_por.txt`; that run must fail, and it does. `make crossings` runs each
-block's shortest bench at four crossing corners (ss at 105 C and 1.08 V, ff at 105 C and 1.08 V, ss
-against fast passives, ff against slow passives) and writes `doc/records/crossings.txt`.
+block's shortest bench, the bias block, the tuning loop, the whole circuit at mid code, start-up and
+the disable bench at four crossing corners (ss at 105 C and 1.08 V, ff at 105 C and 1.08 V, ss
+against fast passives, ff against slow passives) and at sf and fs at both temperature ends, and
+writes `doc/records/crossings.txt`, failures included.
 `make model` builds the real-number model, `make model-params` writes `model/typical.params` from
 the model bench at tt for the logic's bench, `make model-records` writes the model's sweeps to
 `doc/records/model_*.txt` with their plots, `make f0-tt` records the centre frequency on
