@@ -1,4 +1,6 @@
+import hashlib
 import math
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -72,6 +74,46 @@ def run_deck(folder, name, source, root, header, netlist, settings=(), overrides
     log = (Path(folder) / f"{name}.log").read_text().split("Note: Simulation executed from .control section")[0]
     if "Transient op started" in log:
         raise MeasureError(f"an operating point failed in {name}; see {Path(folder) / name}.log")
+    return output
+
+
+def nominal_header(text):
+    """A corner's header without its mismatch: each library's nominal section, no seed and no comments."""
+    lines = []
+    for line in text.splitlines():
+        if line.lstrip().startswith("*"):
+            continue
+        line = re.sub(r"_mismatch\b", "", line)
+        lines.append(re.sub(r"(?i)\bseed=\S+\s*", "", line))
+    return "\n".join(lines) + "\n"
+
+
+def run_shared_deck(folder, name, source, root, header, netlist, store, settings=(), overrides=None, append=""):
+    """run_deck without mismatch, once for every sample of a corner.
+
+    The output is kept in store under a hash of everything the deck reads, so the next sample with the
+    same corner, netlist and settings takes it from there. Two samples that start together both run it,
+    and the second write replaces the first with the same text."""
+    header_path, netlist_path = Path(header), Path(netlist)
+    if not header_path.is_file():
+        raise MeasureError(f"cannot read the corner's header {header}")
+    if not netlist_path.is_file():
+        raise MeasureError(f"cannot read the netlist {netlist}")
+    nominal = nominal_header(header_path.read_text())
+    key = hashlib.sha256("\0".join([
+        nominal, Path(source).read_text() if Path(source).is_file() else "", netlist_path.read_text(),
+        repr(list(settings)), repr(sorted((overrides or {}).items())), append]).encode()).hexdigest()
+    kept = Path(store) / f"{key}.out"
+    (Path(folder) / f"{name}.shared").write_text(f"{kept}\n")
+    if kept.is_file():
+        return kept.read_text()
+    nominal_path = Path(folder) / f"{name}_header.spice"
+    nominal_path.write_text(nominal)
+    output = run_deck(folder, name, source, root, nominal_path, netlist, settings, overrides, append)
+    kept.parent.mkdir(parents=True, exist_ok=True)
+    partial = kept.with_suffix(f".{os.getpid()}")
+    partial.write_text(output)
+    os.replace(partial, kept)
     return output
 
 

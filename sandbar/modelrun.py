@@ -17,6 +17,7 @@ OUTPUT_SWING = 0.25  # 0.5 Vppd at the output
 LOCK_SETTLE = 15e-6  # three times the loop's settling from its preset
 LOCK_WINDOW = 5e-6
 BALANCE = {}  # the model's own lock and the extracted master's balance, by label
+SHARED = ROOT / "build/model/shared"  # track and comp outputs, kept for the corner's other samples
 
 # BENCH CONDITIONS
 # The source and common modes of the whole-circuit bench. The master's common-mode reference, the
@@ -58,6 +59,14 @@ def run_deck(name, source, settings, overrides=None, append=""):
         fail(error)
 
 
+def run_shared(name, source, settings):
+    """A block deck whose figures mismatch does not move, run once for every sample of the corner."""
+    try:
+        return model.run_shared_deck(FOLDER, name, ROOT / source, ROOT, HEADER, NETLIST, SHARED, settings)
+    except MeasureError as error:
+        fail(error)
+
+
 # Each reference code's capacitance, from the loop that the cref bench already runs.
 CREF_CODES = "setplot const\nforeach k " + " ".join(str(k) for k in range(16)) + """
   let one = cref[$k]
@@ -73,7 +82,9 @@ def block_parameters(label, settings, comparator=None, drawn_master=False):
     where the extracted master balances at mid code: the track bench takes that conductance from
     schematic copies of the unit, which carry none of the drawn master's parasitics."""
     try:
-        track = model.figures(run_deck(f"{label}_track", "benches/track.sp", settings),
+        # Track and comp run once a corner without mismatch. Mismatch moves neither the levels nor the
+        # comparator's figures, and with the drawn master the balance below sets the master's branch.
+        track = model.figures(run_shared(f"{label}_track", "benches/track.sp", settings),
                               ["master_us", "level_hi_v", "level_lo_v", "vg_a_v", "vg_b_v", "duty_estimate"])
         cref_text = run_deck(f"{label}_cref", "benches/cref.sp", settings, append=CREF_CODES)
         crefs = model.named_values(cref_text, "model_cref")
@@ -81,7 +92,7 @@ def block_parameters(label, settings, comparator=None, drawn_master=False):
                               ["opamp_dc_gain_db", "opamp_gbw_mhz", "opamp_offset_mv", "opamp_out_cm_v",
                                "opamp_error_pos_uv", "opamp_error_neg_uv"])
         comp_names = ["ramp_slope_mv_ns"] + [f"delay_at_0p{level}_ns" for level in COMP_LEVELS]
-        comp = comparator or model.figures(run_deck(f"{label}_comp", "benches/comp.sp", settings), comp_names)
+        comp = comparator or model.figures(run_shared(f"{label}_comp", "benches/comp.sp", settings), comp_names)
         units_text = run_deck(f"{label}_units", "benches/model/units.sp", settings,
                               {"vg_a": track["vg_a_v"], "vg_b": track["vg_b_v"], "far": FAR_LEVEL,
                                "cint_w": CINT_W * 1e-6, "cint_l": CINT_L * 1e-6})

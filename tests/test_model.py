@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import pytest
 
@@ -208,3 +209,58 @@ def test_write_parameters_refuses_non_finite(tmp_path):
         model.write_parameters(tmp_path / "p.txt", {"gbw": float("nan")})
     model.write_parameters(tmp_path / "p.txt", {"gbw": 2.67e7})
     assert (tmp_path / "p.txt").read_text() == "gbw 2.670000000000e+07\n"
+
+
+SAMPLE_HEADER = """* fast sample 3
+.lib /kit/cornerMOSlv.lib mos_ff_mismatch
+.lib /kit/cornerRES.lib res_bcs_mismatch
+.option seed=3 method=gear reltol=1e-4
+.temp 105
+.param vdd=1.32
+"""
+
+
+def test_nominal_header_drops_mismatch_and_seed():
+    nominal = model.nominal_header(SAMPLE_HEADER)
+    assert ".lib /kit/cornerMOSlv.lib mos_ff\n" in nominal
+    assert ".lib /kit/cornerRES.lib res_bcs\n" in nominal
+    assert ".option method=gear reltol=1e-4\n" in nominal
+    assert "mismatch" not in nominal and "seed" not in nominal and "sample" not in nominal
+    assert ".temp 105\n" in nominal and ".param vdd=1.32\n" in nominal
+
+
+def test_nominal_header_same_for_every_sample_of_a_corner():
+    other = SAMPLE_HEADER.replace("sample 3", "sample 4").replace("seed=3", "seed=4")
+    assert model.nominal_header(other) == model.nominal_header(SAMPLE_HEADER)
+    hot = SAMPLE_HEADER.replace(".temp 105", ".temp 27")
+    assert model.nominal_header(hot) != model.nominal_header(SAMPLE_HEADER)
+
+
+def test_shared_deck_missing_header_fails(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.control\n.endc\n.end\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("")
+    with pytest.raises(MeasureError):
+        model.run_shared_deck(tmp_path, "track", deck, tmp_path, tmp_path / "none.spice", netlist, tmp_path / "store")
+
+
+def test_shared_deck_takes_a_kept_output(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.op\n.control\nop\necho done\n.endc\n.end\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("r1 a 0 1k\nv1 a 0 1\n")
+    plain = "* tt sample 3\n.option seed=3 reltol=1e-4\n.temp 27\n.param vdd=1.2\n"
+    header = tmp_path / "header.spice"
+    header.write_text(plain)
+    store = tmp_path / "store"
+    first, second = tmp_path / "first", tmp_path / "second"
+    first.mkdir()
+    second.mkdir()
+    assert "done" in model.run_shared_deck(first, "track", deck, tmp_path, header, netlist, store)
+    kept = Path((first / "track.shared").read_text().strip())
+    kept.write_text("master_us = 1.5\n")
+    other = tmp_path / "other.spice"
+    other.write_text(plain.replace("seed=3", "seed=7"))
+    assert model.run_shared_deck(second, "track", deck, tmp_path, other, netlist, store) == "master_us = 1.5\n"
+    assert not (second / "track.sp").exists()
