@@ -84,11 +84,11 @@ commit d3e6cdf, whose bias block and logic are those of this release. Its edges 
 Results
 -------
 
-Unless a row names another run, every figure below comes from the sign-off run of ``.ci/run`` on
-a clean clone of commit e2b379f. The source column says what was simulated: the real-number model,
-the xschem netlists on transistors with the master as its extracted layout (capacitance only), or
-the logic. Model rows over mismatch take 10 fixed-seed samples at each corner; a range gives the
-least and greatest of them.
+Unless a row names another run, every figure below comes from ``make test`` at commit 68f5ef4,
+the last full run of the project's configuration. The source column says what was simulated: the
+real-number model, the xschem netlists on transistors with the master as its extracted layout
+(capacitance only), or the logic. Model rows over mismatch take 10 fixed-seed samples at each
+corner; a range gives the least and greatest of them.
 
 .. list-table::
    :header-rows: 1
@@ -100,142 +100,139 @@ least and greatest of them.
      - limit
      - source
    * - f0 at mid code, before trim (kHz)
-     - 100.99 to 103.32
-     - 99.79 to 102.11
-     - 102.29 to 104.71
+     - 100.5 to 103.6
+     - 99.1 to 102.4
+     - 102.0 to 104.8
      - 93 to 107
      - model, 10 samples a corner
    * - f0 after trim (kHz)
-     - 99.72 to 100.99
-     - 99.78 to 101.09
-     - 99.38 to 100.61
-     - 98 to 102
-     - model, 10 samples a corner
-   * - f0 after trim within 1% (stretch)
-     - met
-     - missed at sample 1, 101.09
-     - met
-     - 99 to 101
+     - 99.93 to 100.70
+     - 99.28 to 100.60
+     - 99.48 to 100.70
+     - 98 to 102 (stretch 99 to 101)
      - model, 10 samples a corner
    * - gain at 100 kHz after trim (dB)
-     - -0.43 to -0.30
-     - -0.43 to -0.32
-     - -0.36 to -0.24
+     - -0.45 to -0.34
+     - -0.46 to -0.35
+     - -0.33 to -0.24
      - -1.5 to 1.5
      - model, 10 samples a corner
    * - THD at 0.5 Vppd out, 100 kHz (dB)
-     - -120.3 to -107.8
-     - -119.5 to -108.5
-     - -116.4 to -98.3
+     - -125.4 to -103.0
+     - -120.2 to -102.7
+     - -108.0 to -98.0
      - -55 (stretch -70)
      - model, 10 samples a corner
-   * - trim code chosen
-     - 5 to 7
-     - 6 to 8
-     - 4 to 6
-     - 0 to 15
-     - model and trim procedure
    * - model's lock against the master's balance (%)
-     - 1.76
-     - 1.55
-     - 2.44
+     - 1.85
+     - 1.54
+     - 2.81
      - 1
-     - model against the extracted master, signoff sim at the last commit
+     - model against the extracted master
    * - gain of a 100 kHz tone, whole circuit (dB)
-     - -0.376
-     - stopped
-     - -0.357
+     - -0.386
+     - -0.321
+     - -0.426
      - -1.5 to 1.5
      - schematic with the extracted master
    * - f0 and Q of the same fit
-     - 102.23 kHz, 3.924
-     - stopped
-     - 103.52 kHz, 3.975
+     - 102.25 kHz, 3.951
+     - 100.89 kHz, 3.920
+     - 103.68 kHz, 4.040
      - Q 3.8 to 4.2
      - schematic with the extracted master
+   * - Q at code 3, the trim's lowest code at fast
+     -
+     -
+     - 4.044
+     - 3.8 to 4.2
+     - schematic with the extracted master
    * - locked D, codes 3 to 13
-     - 0.490 to 0.548
-     - 0.719 to 0.802
-     - 0.331 to 0.369
+     - 0.491 to 0.549
+     - 0.718 to 0.800
+     - 0.331 to 0.370
      - 0.30 to 0.85
      - schematic with the extracted master
    * - loop settling from en (us)
-     - 4.06
-     - 3.56
+     - 3.81
+     - 3.44
      - 3.94
      - 20
      - schematic with the extracted master
    * - output noise, 10 kHz to 1 MHz (uV rms)
-     - 140.2
-     - 118.6
-     - 167.9
+     - 140.3
+     - 118.8
+     - 168.0
      - 200
      - schematic with the extracted master, .noise
    * - supply current (mA)
-     - 0.886
-     - 
-     - 
+     - 0.890
+     -
+     -
      - 1.1
      - schematic with the extracted master
    * - start-up, worst of en low and en tied high (us)
      - 5.01
-     - 6.81
-     - 4.51
-     - 20
+     - 5.26
+     - 4.64
+     - 20 (4.01 at sf, 5.64 at fs)
      - schematic with the extracted master
+   * - power-on reset, rising / falling trip, -40 to 105 C (V)
+     - 0.749 to 0.782 / 0.665 to 0.719
+     - 0.819 to 0.840 / 0.732 to 0.781
+     - 0.673 to 0.727 / 0.606 to 0.657
+     - rising 0.5 to 1.0, falling from 0.5
+     - schematic
    * - worst op-amp phase margin (deg)
-     - 61.1
-     - 67.3
-     - 51.9
+     - 58.6
+     - 65.3
+     - 49.0
      - 45
      - schematic with the extracted master
    * - disable: supply less largest MOS pair (mV)
-     - 
-     - 
-     - -161.0
+     -
+     -
+     - -60.62
      - 0
      - schematic with the extracted master
    * - logic bench failures
      - 0
-     - 
-     - 
+     -
+     -
      - 0
      - logic, Verilator
    * - unknown outputs after reset
      - 0
-     - 
-     - 
+     -
+     -
      - 0
      - logic, Icarus
    * - routed flow: violations, setup / hold slack (ns)
      - 0, 123.6 / 0.127
-     - 
-     - 
+     -
+     -
      - 0, 0 / 0
      - logic, OpenROAD
 
-The lock against the master's balance was run again with ``signoff sim`` at the last commit, whose
-model decks keep the sign-off benches' 1 TOhm shunts in their transients; the sign-off run of
-e2b379f gave 1.41% at slow and 2.35% at fast with 1 GOhm. Whole-circuit figures on transistors
-are those of one 20 us run at mid code with a 100 kHz tone, fitted to the biquad. Noise is a
-``.noise`` estimate with each switched unit as R_u/D behind a closed switch, because ngspice has no
-periodic noise analysis.
+Whole-circuit figures on transistors are those of one 20 us run at mid code from near lock, with
+the filter at rest and a 100 kHz tone from 7 us, fitted to the biquad. Noise is a ``.noise``
+estimate with each switched unit as R_u/D behind a closed switch, because ngspice has no periodic
+noise analysis.
 
 Unmet rows
 ----------
 
 These rows are not met and stand in the project's pending list with their best figures:
 
-- The model's own loop locks 1.55 to 2.44% below the extracted master's balance, against 1%. Its
-  master integrator takes the op-amp bench's loop crossing (26.7 MHz at tt), while the drawn
-  master's loop crosses at 19.1 MHz. The model bench scales the master's branch to the measured
-  balance, so the model's f0 follows the drawn master.
-- The whole-circuit run at slow stops with "timestep too small" at 1.26 us, so tone and Q at slow
-  are not measured.
+- The model's own loop locks 1.54 to 2.81% below the extracted master's balance, against 1%. Its
+  master integrator takes the op-amp bench's loop crossing, while the drawn master's loop crosses
+  at 19.1 MHz. The model bench scales the master's branch to the measured balance, so the model's
+  f0 follows the drawn master.
 - Block parameters: the master pair over one filter unit (2.018 to 2.030 against 2 +-0.25%), the
-  virtual-ground spread (11.2 to 26.3 mV against 5 mV), the unit ratio's spread (1.10% against
+  virtual-ground spread (11.2 to 26.3 mV against 5 mV), the unit ratio's spread (0.66% against
   0.5%) and the trim steps (0.26 to 1.46% against 0.8 to 1.2%).
-- The disable overstress margin at fast (-161 mV against 0).
+- The disable overstress margin at fast (-60.62 mV against 0). The latch's q overshoots the supply
+  at each reset while the loop runs.
 
 Plots
 -----

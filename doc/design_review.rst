@@ -267,7 +267,7 @@ the drawn array, which the model work that follows takes up; until then each sta
      - No bench sets xtrtol. The held maximum steps are gone, and the whole-circuit, tuning-loop,
        start-up and disable transients use KLU.
      - ``whole``, ``master``, ``startup``, ``noise`` and ``clamp`` at every corner in the sign-off
-       run of SIGNOFF_COMMIT; ``make crossings`` (``doc/records/crossings.txt``)
+       ``make test`` at 68f5ef4; ``make crossings`` (``doc/records/crossings.txt``)
    * - R15
      - The power-on reset weighed an NMOS against a PMOS, so it released at 1.10 to 1.24 V at fs and
        never fell at fs, 27 C and 1.2 V.
@@ -294,7 +294,9 @@ the drawn array, which the model work that follows takes up; until then each sta
      - false pass or fail of the Q row
      - The filter starts at rest and the tone at 7 us, after lock, and the biquad fit carries a
        delay for the switched filter's excess phase. The Q of a window ending 4 us earlier agrees
-       within 0.3% in trial runs.
+       within 0.3% at tt, 0.05% at slow and 0.8% at fast, and by 1.0% at fast, code 3
+       (``make test`` at 68f5ef4). At fast the fit's delay is largest (7.5 ns), where a pure
+       delay describes the sampling least well.
      - ``whole`` prints ``q``, ``q_early`` and ``delay_ns``; ``tests/test_tone.py``, with a run from
        the steady state whose Q a free initial state could not pin
    * - R18
@@ -323,8 +325,8 @@ the drawn array, which the model work that follows takes up; until then each sta
      - blocks landing
      - The model's planted fault aims at one nominal run (``f0_nominal``), the noise bench takes D
        from the balance deck, the en-low start-up deck runs at the three main corners only, and the
-       tuning loop runs 7 us. The model bench still runs track and comp for every sample, because
-       each sample is its own run and benches share no results.
+       tuning loop runs 7 us. The model bench runs track and comp once a corner without mismatch,
+       and the corner's other samples take their outputs.
      - the README's CI table
    * - R23
      - f0 sits 2.2% high at tt and mid code.
@@ -340,7 +342,11 @@ the drawn array, which the model work that follows takes up; until then each sta
    * - R25
      - Step control and the skewed corners would take CI to about 110 minutes on 8 cores.
      - blocks landing
-     - Measured on the whole circuit at tt: CI_MEASURES
+     - KLU shortened the tuning loop by about 13% a microsecond, and the runs need no held step.
+       Dropping the extracted master's couplings under 0.1 fF saved 2% of the whole circuit's time
+       and moved f0 by 0.05%, so they stay. ``make test`` at 68f5ef4 still took 68.6 minutes on
+       8 cores, so Q at fast, code 3, left CI for ``make quality-trim`` and both configurations run
+       at once. Listed as ``ci_budget``.
      - the README's CI table
    * - R26
      - A release row with its own limit passes a trip at 1.07 V, a ramp only up passes a trip
@@ -367,5 +373,5 @@ the drawn array, which the model work that follows takes up; until then each sta
      - false pass of the Q row
      - With the fit of R17, code 4 gives 4.048 against 4.044 at code 8 (trial runs). The old fit's
        spread made the difference. Q is also judged at code 3 at fast, the lowest code that the trim
-       gives there, where D is least.
-     - rows ``quality`` at every corner and ``quality_trim`` at fast, code 3
+       gives there, where D is least: 4.044 in ``make test`` at 68f5ef4.
+     - row ``quality`` at every corner; ``make quality-trim`` at fast, code 3, outside CI

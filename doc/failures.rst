@@ -147,13 +147,15 @@ against none. Holding the maximum step at 0.5 or 0.25 ns only lowered the odds o
 why the earlier mitigation did not hold.
 
 Fix: no bench sets xtrtol, so trtol stays 1. The held maximum steps are gone too, and the long
-transients (whole circuit, tuning loop, start-up, disable) use KLU. In trial runs of the
-whole-circuit bench from rest (the tone at 5 us at tt and fast, at 7 us at slow) the whole circuit
-ran its 20 us at every corner: -0.356, -0.326 and -0.315 dB at tt, slow and fast, against -0.376,
-stopped and -0.357 dB in the sign-off run of e2b379f. One run costs more than before. The whole circuit at tt took 121,867
-time points and 19.5 minutes of CPU, against 83,782 and 14.8 minutes with xtrtol 7 and the held
-0.5 ns step. The tuning loop at tt, code 8, took 46,551 points and 5.7 minutes over 8 us, against
-47,210 and 5.0 minutes with xtrtol 7 and 0.25 ns, with the same duty cycle (0.5151 and 0.5151).
+transients (whole circuit, tuning loop, start-up, disable) use KLU. In ``make test`` at 68f5ef4
+every transistor run ran through: the whole circuit at tt, slow and fast and at fast on code 3, the
+tuning loop at three codes a corner, start-up at five corners, noise and the disable bench. The
+whole circuit gave -0.386, -0.321 and -0.426 dB at tt, slow and fast. ``make crossings`` ran the
+same benches at eight more corners (``doc/records/crossings.txt``). One run costs more than before.
+The whole circuit at tt took 121,867 time points and 19.5 minutes of CPU on a trial run alone,
+against 83,782 and 14.8 minutes with xtrtol 7 and the held 0.5 ns step. The tuning loop at tt, code
+8, took 46,551 points and 5.7 minutes over 8 us, against 47,210 and 5.0 minutes with xtrtol 7 and
+0.25 ns, with the same duty cycle (0.5151 and 0.5151).
 
 Virtual-ground common-mode spikes
 ---------------------------------
@@ -406,9 +408,11 @@ its decay pins Q. A bare biquad from rest still read a Q that moved with the win
 at 14 us to 3.95 at 20 us at tt, with 0.040 mV rms left over. The switched filter answers a few
 nanoseconds later than a biquad would (the phi pulses sample the input), so the fit now carries a
 delay as a third unknown: it finds 2 to 8 ns, leaves 0.001 to 0.008 mV, and the Q of the earlier
-window agrees within 0.3%. In trial runs on the hold switches' first cut (the tone at 7 us at tt and
-slow, 5 us at fast), Q and the earlier window's Q read 3.951 and 3.962 at tt, 3.920 and 3.922 at
-slow, and 4.044 and 4.042 at fast.
+window agrees within 0.3%. In ``make test`` at 68f5ef4, Q and the earlier window's Q read 3.951 and 3.962
+at tt, 3.920 and 3.922 at slow, 4.040 and 4.073 at fast, and 4.044 and 4.085 at fast, code 3. In a
+trial run at fast with the tone at 5 us, on the first cut of the hold switches, they read 4.044
+and 4.042, so at fast the two windows
+agree better when the response has longer to decay.
 
 The same runs answer why Q seemed to follow the trim code (review R29): at fast, code 4 gave
 Q = 4.048 against 4.044 at code 8, 0.1% for a 4.1% lower D, where the old fit had read 4.189 against
@@ -458,6 +462,20 @@ bench), so both trips stay above the supply at which the logic can lose its stat
 corner moves the trip most. At the crossings (``signoff sim benches/crossings.toml bias`` at the
 same commit) the rising trip spans 0.556 V (ff, 105 C, slow passives, falling trip 0.503 V) to 0.959
 V (ss, 105 C, fast passives), against 0.673 and 0.819 V with each corner's own passives.
+
+Logic unknown after a slow supply ramp
+--------------------------------------
+
+In ``make test`` at 68f5ef4 the 100 us ramp bench (``slow_ramp``) gave no value at tt, fast and
+sf: ready crossed half the supply at 75.1 us, a few microseconds after the reset's release, and was
+not high at the end. The supply bridge of ``sb_ctrl``'s analog wrapper read the supply as good only
+from three quarters of the corner's nominal supply (0.90 V at tt, 0.99 V at fast, 0.81 V at sf),
+above the reset's release at those corners (0.83, 0.73 and 0.79 V). The reset had ended before the
+wrapper called the logic powered, so the registers never saw it and stayed unknown.
+
+Fix: the bridge reads the supply as good from 0.5 V at every corner, above the 0.45 V from which the
+kit's flop holds a state at ss and -40 C, and below every falling trip of the reset. The reset then
+clears the registers on the ramp at every corner.
 
 Bench failures
 --------------

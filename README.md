@@ -17,7 +17,7 @@ capacitor array in the reference is the production trim. No gate voltage is tune
                │ phi                                                          ▲ vctrl
                ▼                                                              │
         sb_master: two sb_sru units against two Cref halves + trim[3:0], sb_opamp integrator
- ibias ─► sb_bias: mirrors, common-mode references, power-on reset
+ ibias ─► sb_bias: mirrors, common-mode references, power-on reset with hysteresis
  en ─► sb_ctrl (logic): synchroniser, saturating counter, run, ready
 ```
 
@@ -27,13 +27,14 @@ capacitor array in the reference is the production trim. No gate voltage is tune
 | `sb_filter` | `spice/sb_filter.spice` | two integrators with series resistors, their branches and bleeders |
 | `sb_loop` | `spice/sb_loop.spice` | master, ramp, comparator, latch |
 | `sb_ctrl` | `spice/sb_ctrl.spice` | the logic in the analog benches: kit cells at its ports, bridges, d_cosim |
-| leaves | `xschem/*.sch` | `sb_opamp`, `sb_sru`, `sb_sru4`, `sb_master`, `sb_ramp`, `sb_comp`, `sb_dclatch`, `sb_bias` |
+| leaves | `xschem/*.sch` | `sb_opamp`, `sb_sru`, `sb_sru4`, `sb_hold`, `sb_master`, `sb_ramp`, `sb_comp`, `sb_dclatch`, `sb_bias` |
 | logic | `rtl/sb_ctrl.sv` | run by Icarus inside ngspice, and mapped by Yosys to kit cells |
 
 `sb_sru` is one unit (rhigh, a phi switch to the virtual ground and a phib switch to the op-amp's
 dump node). `sb_sru4` is a four-unit branch with its four resistors in series, then four switches in
 series on each phase, so that every switch sits at the virtual ground or the dump node. R_in, R_Q
-and the four-unit bleeders use it.
+and the four-unit bleeders use it. `sb_hold` holds an integrator's virtual grounds and outputs at
+vss while run is low, with switches that stay off in normal operation.
 
 ## Ports
 
@@ -46,110 +47,118 @@ and the four-unit bleeders use it.
 | ibias | in | 10 uA into the pin |
 | en | in | high runs; low holds every block off and in reset |
 | trim[3:0] | in | static binary trim code, code 8 is mid code |
-| ready | out | high 150 clock periods after the synchronised en |
+| ready | out | high 150 clock periods after the synchronised en; with en tied high, on a supply ramp of 100 us or less, only once the loop has locked (datasheet) |
 
 ## Results
 
-The figures below come from the sign-off run of `.ci/run` on a clean clone of commit e2b379f. The
-master is its extracted layout (capacitance only) and every other block its xschem netlist, in
-ngspice with `method=gear reltol=1e-4 rshunt=1e12 xtrtol=7` and the control logic event-driven in
-Icarus. Model rows take 10 fixed-seed mismatch samples at each corner and give their least and
-greatest. The noise figure is a `.noise` estimate with each switched unit taken as R_u/D behind a
-closed switch, because ngspice has no periodic noise analysis.
+The figures below come from `make test` at commit 68f5ef4 in a fresh worktree on the 8-core machine
+(`/usr/bin/time -v`), the last full run of the project's configuration. The master is its
+extracted layout (capacitance only) and every other block its xschem netlist, in ngspice with
+`method=gear reltol=1e-4 rshunt=1e12`, KLU on the long transients and the control logic
+event-driven in Icarus. Model rows take 10 fixed-seed mismatch samples at each corner and give
+their least and greatest. The noise figure is a `.noise` estimate with each switched unit taken as
+R_u/D behind a closed switch, because ngspice has no periodic noise analysis.
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
-| f0 at mid code before trim, model (kHz) | 100.99 to 103.32 | 99.79 to 102.11 | 102.29 to 104.71 | 93 to 107 |
-| f0 after trim, model (kHz) | 99.72 to 100.99 | 99.78 to 101.09 | 99.38 to 100.61 | 98 to 102 (stretch 99 to 101) |
-| gain at 100 kHz after trim, model (dB) | -0.43 to -0.30 | -0.43 to -0.32 | -0.36 to -0.24 | -1.5 to 1.5 |
-| THD at 0.5 Vppd out, model (dB) | -120.3 to -107.8 | -119.5 to -108.5 | -116.4 to -98.3 | -55 (stretch -70) |
-| model's own lock below the master's balance (%) | 1.76 | 1.55 | 2.44 | 1 |
-| tone gain at 100 kHz (dB) | -0.376 | stopped | -0.357 | -1.5 to 1.5 at tt, -3 to 3 at every corner |
-| f0 from the same fit (kHz) | 102.23 | stopped | 103.52 | no row |
-| Q from the same fit | 3.92 | stopped | 3.98 | 3.8 to 4.2 (project row) |
-| locked duty cycle, code 3 / 8 / 13 | 0.490 / 0.515 / 0.548 | 0.719 / 0.755 / 0.802 | 0.331 / 0.347 / 0.369 | 0.30 to 0.85 |
-| duty cycle where the master balances, code 3 / 8 / 13 | 0.490 / 0.515 / 0.548 | 0.719 / 0.756 / 0.804 | 0.329 / 0.346 / 0.369 | 0.30 to 0.85 (master's configuration) |
-| loop settling from en to within 1% (us) | 4.06 | 3.56 | 3.94 | 20 |
-| output noise, 10 kHz to 1 MHz (uV rms) | 140.2 | 118.6 | 167.9 | 200 |
-| supply current (mA) | 0.886 | | | 1.1 at tt |
+| f0 at mid code before trim, model (kHz) | 100.5 to 103.6 | 99.1 to 102.4 | 102.0 to 104.8 | 93 to 107 |
+| f0 after trim, model (kHz) | 99.93 to 100.70 | 99.28 to 100.60 | 99.48 to 100.70 | 98 to 102 (stretch 99 to 101) |
+| gain at 100 kHz after trim, model (dB) | -0.45 to -0.34 | -0.46 to -0.35 | -0.33 to -0.24 | -1.5 to 1.5 |
+| THD at 0.5 Vppd out, model (dB) | -125.4 to -103.0 | -120.2 to -102.7 | -108.0 to -98.0 | -55 (stretch -70) |
+| model's own lock below the master's balance (%) | 1.85 | 1.54 | 2.81 | 1 |
+| tone gain at 100 kHz (dB) | -0.386 | -0.321 | -0.426 | -1.5 to 1.5 at tt, -3 to 3 at every corner |
+| f0 from the same fit (kHz) | 102.25 | 100.89 | 103.68 | no row |
+| Q from the same fit, and from a window ending 4 us earlier | 3.951, 3.962 | 3.920, 3.922 | 4.040, 4.073 | 3.8 to 4.2 (project row) |
+| locked duty cycle, code 3 / 8 / 13 | 0.491 / 0.516 / 0.549 | 0.718 / 0.754 / 0.800 | 0.331 / 0.348 / 0.370 | 0.30 to 0.85 |
+| loop settling from en to within 1% (us) | 3.81 | 3.44 | 3.94 | 20 |
+| output noise, 10 kHz to 1 MHz (uV rms) | 140.3 | 118.8 | 168.0 | 200 |
+| supply current (mA) | 0.890 | | | 1.1 at tt |
 | filter op-amp phase margin, differential / common mode (deg) | 66.7 / 80.2 | 75.9 / 83.8 | 56.8 / 75.1 | 45 |
-| master op-amp phase margin, differential / common mode (deg) | 65.6 / 61.1 | 75.0 / 67.3 | 56.5 / 51.9 | 45 |
-| start-up settling, en low / en tied high (us) | 4.51 / 5.01 | 6.31 / 6.81 | 4.01 / 4.51 | 20 |
+| master op-amp phase margin, differential / common mode (deg) | 64.8 / 58.6 | 74.1 / 65.3 | 55.8 / 49.0 | 45 |
+| start-up settling, worst of en low and en tied high (us) | 5.01 | 5.26 | 4.64 | 20 |
+| start-up settling at sf / fs, en tied high (us) | | | 4.01 / 5.64 | 20 |
+| power-on reset, rising trip over -40, 27 and 105 C (V) | 0.749 to 0.782 | 0.819 to 0.840 | 0.673 to 0.727 | 0.5 to 1.0 (project row) |
+| power-on reset, falling trip (V) | 0.665 to 0.719 | 0.732 to 0.781 | 0.606 to 0.657 | 0.5 (project row) |
+| power-on reset, hysteresis (mV) | 63 to 84 | 59 to 87 | 67 to 80 | 30 (project row) |
+| power-on reset, pulse after 0.5 V on a 2 us ramp (us) | 2.55 to 3.09 | 3.58 to 4.35 | 1.98 to 2.39 | 1.3 (project row) |
 | four-unit branch, lowest / highest ratio over 0.35 to 0.60 V | 3.9992 / 4.0002 | 3.9986 / 3.9999 | 4.0014 / 4.0027 | 3.92 to 4.08 (project rows) |
 | latch: shortest phi-high from full overdrive (ns) | 13.09 | 18.53 | 11.61 | 8 (project row) |
 | latch: duty cycle at vctrl = 0.02 V | 0.105 | 0.148 | 0.093 | 0.05 (project row) |
-| width of phi at the loaded switches, rise / fall (ns) | 64.67, 0.33 / 0.28 | stopped | 43.59, 0.25 / 0.24 | no row |
-| disable: supply less the largest MOS terminal pair (mV) | | | -161.0 | 0 |
+| width of phi at the loaded switches, rise / fall (ns) | 64.65, 0.31 / 0.27 | 94.85, 0.42 / 0.39 | 43.64, 0.23 / 0.23 | no row |
+| disable: supply less the largest MOS terminal pair (mV) | | | -60.62 | 0 |
 
-The same run ended in SIGNOFF OPEN for the project and SIGNOFF PASS for the master's configuration,
-which gave the balance figures. At slow, code 13, the extracted master balances at 0.804 and the
-tuning loop locks at 0.802.
+The power-on reset's trips at sf and fs lie inside those of the three corners: 0.715 to 0.811 V
+rising and 0.634 to 0.750 V falling. The run ended in SIGNOFF FAIL for one row: `ready_supply`,
+new in that commit, gave no value at tt, fast and sf, because the logic's supply bridge then read
+the supply as good only from three quarters of the corner's supply (0.90 V at tt), above the reset's
+release, so the registers came up unknown. The bridge now reads it as good from 0.5 V, where the
+kit's flops hold a state, and the ramp bench gives ready at the supplies in the datasheet. In the
+same run the Q row also ran at fast, code 3, the lowest code that the trim gives a fast part (4.044,
+and 4.085 from the earlier window; f0 98.74 kHz, gain -0.108 dB). That check is now `make
+quality-trim`, out of CI (CI time, below). The master's configuration did not run after the
+failure. Its last run, at aa8050e, gave SIGNOFF PASS with the balance at 0.48960, 0.51460 and
+0.54783 at tt, codes 3, 8 and 13.
 
-The whole-circuit run at slow stopped with "timestep too small" at 1.26 us, at a clock edge as phi
-rises, so the tone and Q rows stand in `signoff/pending` with the tt and fast figures. In the run
-of commit 01ccf40 the same deck at slow, with the earlier latch and master, ran its 20 us and gave
--0.327 dB, f0 = 101.00 kHz and Q = 3.98. The disable margin is out of reach for gates with fast
-edges at the fast corner, as the failure notes show with three recorded attempts, and stays listed.
+### Step control
 
-The four planted faults were caught in that run: the latch's blanking capacitor drawn at 2u x 2u
-instead of 8u x 8u by the `latch_blanking` row, the filter unit's phi switch drawn at half its length
-by `f0_before_trim` (the model reads up to 111 kHz at mid code, because the drawn master keeps its
-own switches), the synchroniser cleared by the power-on reset alone by the reset test (4 unknown
-outputs), and the master's trim row one unit short by LVS. The start-up bench with the logic's power-on reset held inactive fails as it must
-(`doc/records/startup_dead_por.txt`).
+No bench sets `xtrtol`, so ngspice keeps the trtol of 1 that it sets whenever XSPICE devices are
+present, and no bench holds a maximum step. `xtrtol=7` let the step grow through the SR latch's
+regenerative edges, where Newton diverged to hundreds of volts and runs stopped with "timestep too
+small" (failure notes). Every transistor run of the table ran through, the whole circuit at slow
+included. The whole-circuit, tuning-loop, start-up and disable transients use KLU.
 
-The whole-circuit gain comes from a fit of the band-pass biquad itself (f0, Q and peak gain, with
-the initial state linear) to means over whole clock periods, from the time the duty cycle stays
-within 0.2% of its final value to the end of the 20 us run. On the tt run of the table the gain
-moves with the window's start as follows:
+### Q and gain from a known excitation
 
-| fit from (us) | gain (dB) | f0 (kHz) | Q | residual (mV rms) |
-|---|---|---|---|---|
-| 0.5 | -0.491 | 101.87 | 6.24 | 0.753 |
-| 1.0 | -0.421 | 102.06 | 4.74 | 0.384 |
-| 2.0 | -0.377 | 102.22 | 3.97 | 0.061 |
-| 3.0 | -0.374 | 102.22 | 3.96 | 0.043 |
-| 3.5 (the bench's start, D within 0.2%) | -0.376 | 102.23 | 3.92 | 0.031 |
-| 4.0 | -0.375 | 102.23 | 3.94 | 0.025 |
-| 6.0 | -0.372 | 102.24 | 3.90 | 0.011 |
+The whole-circuit bench presets the loop near lock with the filter at rest and starts the 100 kHz
+tone at 7 us, after the loop has locked at every corner (slow locks last, at 6.0 us). The bench fits
+the band-pass biquad, with a small delay for the switched filter's excess phase, to means over
+whole clock periods from the tone's start to the end of the 20 us run. The response from rest then
+follows from f0, Q and the peak gain, and its decay pins Q. The Q of a window ending 4 us earlier
+(`q_early`) is the bench's spread. It agrees within 0.3% at tt and 0.05% at slow, and within 0.8%
+at fast (1.0% at code 3). The fit's delay is 3.9, 1.6 and 7.5 ns at tt, slow and fast. Q rises a
+little as D falls, from 4.040 at fast, code 8 (D = 0.348) to 4.044 at code 3 (D = 0.331).
 
-A window that starts before the loop has settled reads the last of the settling as response,
-which the residual shows. Q is pinned only by the filter's natural response, which decays in about
-15 us, so the bench also prints the Q of a window ending 4 us earlier (`q_early`, 3.81 at tt) as
-its spread.
+### Disabled state
+
+With en low, `sb_hold` holds each integrator's virtual grounds and outputs at vss, and a minimum PMOS
+holds the latch's qb_s1 at vdd. The disable bench runs the whole circuit at fast from near lock, holds
+en low for 10 us until every node has settled (0.02 mV of drift over the last 0.5 us) and restarts
+it. Its best figure is -60.62 mV, so `disable_clamp` stays in `signoff/pending`. The worst pair is
+the latch's q while it runs (1.381 V). With en low the worst is the kit buffer that drives ready
+(1.369 V), and the worst that lasts 1 ns is in the latch (1.356 V). Three recorded design attempts on
+the drawn master took its own worst pair from -162.75 to -6.93 mV (failure notes, "Terminal pairs
+above the supply at fast").
 
 Every model row is met at every corner, and so are the logic's rows (0 failures in the Verilator
 bench, 0 unknown outputs in the reset test, a routed flow with no violation and 123.6 ns of setup
-and 0.127 ns of hold slack). The agreement of the model's own loop with the extracted master is
-not met and stands in `signoff/pending` with the stretch row of f0 after trim, which slow sample 1
-misses at 101.09 kHz. The agreement figures are from `signoff sim` at the last commit, whose model
-decks keep 1 TOhm shunts in their transients; the sign-off run of e2b379f gave 1.41% at slow and
-2.35% at fast with the 1 GOhm of the track bench in every model deck. The tuning-loop,
-whole-circuit, start-up, disable and noise benches run with a held maximum step, because the kit's
-PSP has no voltage limiting and a comparator trip without a breakpoint stopped some runs with
-"timestep too small". That lowers the odds of a stop and does not remove them, as the slow-corner
-run above shows; `doc/failures.rst` has the cause and the evidence.
+and 0.127 ns of hold slack). The agreement of the model's own loop with the extracted master is not
+met and stands in `signoff/pending`. The planted faults were caught: the latch's blanking capacitor
+drawn at 2u x 2u by `latch_blanking`, the filter unit's phi switch at half its length by
+`f0_nominal` (failure notes, "Model blind to a slip in the filter's unit"), and the synchroniser
+cleared by the power-on reset alone by the reset test. The start-up bench with the logic's power-on
+reset held inactive fails as it must (`doc/records/startup_dead_por.txt`).
 
 ## Block parameters
 
-Four short benches give parameters that the real-number model takes, each at its corner and
-mismatch sample: `opamp` (.op, .ac and a .dc sweep inside the DC servo loop), `comp` (3 us of ramp
-and comparator), `track` (operating points and a 1 kHz .ac) and `cref` (a 1 MHz .ac at every trim
-code). `track` holds phi high and sets the master's levels where they sit at lock, with current
-sources that make up the load of the Cref halves and of D. The figures below are from the same
-sign-off run of commit e2b379f, with 10 mismatch samples at tt. `cref` and `track` include the
-master, so they ran on its extracted layout.
+Four short benches give parameters that the real-number model takes: `opamp` (.op, .ac and a .dc
+sweep inside the DC servo loop), `comp` (3 us of ramp and comparator), `track` (operating points
+and a 1 kHz .ac) and `cref` (a 1 MHz .ac at every trim code). Each takes its bias current from
+`sb_bias` and its common-mode references from the corner's own divider, so the op-amp's reference
+is 6/16 of the supply (0.405 V at slow, 0.495 V at fast). `track` holds phi high and sets the
+master's levels where they sit at lock, with current sources that make up the load of the Cref
+halves and of D. The figures below are from the same run of 68f5ef4, with 10 mismatch samples at
+tt. `cref` and `track` include the master, so they ran on its extracted layout.
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
-| op-amp DC gain (dB) | 66.4 | 72.1 | 60.7 | 60 |
-| op-amp GBW in the integrator loop (MHz) | 26.7 | 31.5 | 23.8 | 20 |
-| op-amp offset, 3 sigma over 10 samples (mV) | 3.24 | | | 5 at tt |
-| op-amp gain at +-0.25 V output against zero output (dB) | +0.05 | +0.19 | -0.07 | no row |
-| comparator delay, worst over vctrl 0.10 to 0.35 V (ns) | 4.44 | 4.90 | 4.09 | 5 |
-| ramp slope (mV/ns) | 3.44 | 3.12 | 3.82 | no row |
+| op-amp DC gain (dB) | 66.6 | 71.8 | 61.4 | 60 |
+| op-amp GBW in the integrator loop (MHz) | 29.2 | 32.9 | 26.7 | 20 |
+| op-amp offset, 3 sigma over 10 samples (mV) | 2.39 | | | 5 at tt |
+| op-amp gain at +-0.25 V output against zero output (dB) | +0.02 | +0.22 | -0.07 | no row |
+| comparator delay, worst over vctrl 0.10 to 0.35 V (ns) | 4.30 | 4.92 | 3.86 | 5 |
+| ramp slope (mV/ns) | 3.67 | 3.09 | 4.31 | no row |
 | master pair over one filter unit | 2.0180 | 2.0189 | 2.0296 | 1.995 to 2.005 |
-| unit ratio, sigma/mean over 10 samples (%) | 1.10 | | | 0.5 at tt |
+| unit ratio, sigma/mean over 10 samples (%) | 0.66 | | | 0.5 at tt |
 | switch share of the unit, incremental (%) | 17.6 | 12.1 | 29.3 | 15 to 20 at tt |
 | virtual grounds A / B / master (V) | 0.245 / 0.256 / 0.251 | 0.223 / 0.229 / 0.213 | 0.265 / 0.281 / 0.291 | |
 | virtual-ground spread (mV) | 11.2 | 15.9 | 26.3 | 5 |
@@ -185,7 +194,9 @@ The `model` bench builds the model's parameters at its corner and mismatch sampl
 decks, run through the corner's header and netlist: `track`, `cref` (every code), `opamp`, `comp`,
 two fixed-duty transients of every filter branch with its capacitors and series resistor
 (`benches/model/units.sp`), and the extracted master's balance at mid code from two fixed-duty
-transients beside the model's own lock (`benches/model/balance.sp`). The master's branch
+transients beside the model's own lock (`benches/model/balance.sp`). `track` and `comp` run once
+a corner without mismatch, which moves none of the figures that the model keeps from them, and the
+corner's other samples take their outputs from `build/model/shared`. The master's branch
 conductance is then scaled so that the model locks where the extracted master balances. The same
 parameters are made again at 27 C and 1.2 V with the corner's process and the sample's mismatch
 (the comparator's figures are kept from the corner). The model gives the tester's phase at 100 kHz
@@ -194,7 +205,8 @@ model at the corner gives f0 at mid code and with that code (phase zero, by the 
 the gain at 100 kHz and the THD at 0.5 Vppd out.
 
 The trim procedure takes tan(phase) = Q (f0/f - f/f0) with the Q of the whole-circuit run on
-transistors at tt, 3.924, and the design's 1.0% of mid-code Cref a code. `agree` runs the model's own
+transistors at tt, 3.924 (the fit of an earlier release; the fit from rest gives 3.951), and the
+design's 1.0% of mid-code Cref a code. `agree` runs the model's own
 loop, unscaled, against the extracted master's balance at mid code.
 
 The model against the transistors at tt, mid code, no mismatch:
@@ -208,9 +220,9 @@ The model against the transistors at tt, mid code, no mismatch:
 The model's f0 follows the extracted master by construction of the scaling, so the table shows how
 well the filter side agrees. `doc/records/model_response.txt`, `model_code.txt` and `model_thd.txt`
 hold the model's frequency response at each corner, f0 and D at all 16 codes, and THD against the
-output swing. The model's own loop, unscaled, locks 1.73% (tt), 1.55% (slow) and 2.44% (fast) below
-the extracted master, so the `duty_agreement` row stands in `signoff/pending`: the model takes the
-op-amp bench's 26.7 MHz loop crossing for the master's integrator, which crosses at 19.1 MHz on the
+output swing. The model's own loop, unscaled, locks 1.85% (tt), 1.54% (slow) and 2.81% (fast) below
+the extracted master in `make test` at 68f5ef4, so the `duty_agreement` row stands in
+`signoff/pending`: the model takes the op-amp bench's loop crossing (29.2 MHz at tt) for the master's integrator, which crosses at 19.1 MHz on the
 drawn master (`stability`), and the track bench's schematic copies of the unit for the master's
 branch.
 
@@ -259,7 +271,9 @@ block's shortest bench, the bias block, the tuning loop, the whole circuit at mi
 the disable bench at four crossing corners (ss at 105 C and 1.08 V, ff at 105 C and 1.08 V, ss
 against fast passives, ff against slow passives) and at sf and fs at both temperature ends, and
 writes `doc/records/crossings.txt`, failures included.
-`make model` builds the real-number model, `make model-params` writes `model/typical.params` from
+`make quality-trim` runs the whole circuit at fast, code 3, the lowest code that the
+trim gives a fast part, where the project's Q row judges it, and writes
+`doc/records/quality_trim.txt`. `make model` builds the real-number model, `make model-params` writes `model/typical.params` from
 the model bench at tt for the logic's bench, `make model-records` writes the model's sweeps to
 `doc/records/model_*.txt` with their plots, `make f0-tt` records the centre frequency on
 transistors at tt (`doc/records/f0_tt.txt`), and `make trim-plot` draws f0 over the mismatch
@@ -284,34 +298,51 @@ cell and planted fault that is not built yet, stands in `signoff/pending` with i
 ## CI time
 
 CI must stay within 180 core-minutes with faults and build, so that a 2-core machine finishes
-inside the 120-minute limit. The sign-off run of commit e2b379f took 75.6 minutes on 8 cores and
-343 core-minutes (user and system time of the whole process tree, `/usr/bin/time -v`), both
-configurations with their faults, so `ci_budget` stands in `signoff/pending`. The table gives each
-bench's runs; the minutes of the transistor benches are those of the sign-off run of a493fa4,
-whose circuits and benches are the same, and the minutes of the new benches are the span of each
-run's folder in the run of e2b379f, with up to eight runs at once.
+inside the 120-minute limit, and within 60 minutes on 8 cores. `make test` at commit 68f5ef4 took
+68.6 minutes on 8 cores and 434 core-minutes (user and system time of the whole process tree,
+`/usr/bin/time -v`) for the project's configuration and its faults, so `ci_budget` stands in
+`signoff/pending`. The sign-off tool starts the runs in the order of the rows, so the whole circuit
+started 22 minutes in, after the model bench's 30 samples and the tuning loop's 12 runs, and Q at
+fast, code 3, started last, at 38 minutes. Since that run, Q at code 3 is `make quality-trim`, out
+of CI, `track` and `comp` run once a corner in the model bench, and both configurations run at once.
+
+The table gives each bench's runs and the minutes of one run in that `make test`, from the times of
+the files in its run folder, with up to eight runs at once.
 
 | bench | runs | minutes a run |
 |---|---|---|
-| build (netlists, Icarus, Yosys, Verilator, the master's GDS) and pytest | 1 | under 2 |
-| whole | 3 | 19.1 at tt, 19.8 at fast (slow stopped at 1.6) |
-| master | 12 (three corners, codes 3, 8 and 13, and code 8 again for settling) | 5.8 to 6.4 |
-| startup (two transients a run) | 3 | 16.8 to 17.8 |
-| noise (short locked run, then .noise) | 3 | 3.9 to 4.0 |
-| clamp (disable and restart, fast only) | 1 | 8.3 |
-| supply | 1 | 3.4 |
-| latch, stability, branch, opamp, comp, track and cref | 3 to 13 each | 0.1 to 1.7 |
-| model (10 samples at each corner) | 30 | 1.2 to 3.2, 66 in all |
-| agree | 3 | 1.8 to 2.0 |
-| logic, logic_reset, flow | 1 each | 0.2, under 0.1, 1.1 |
-| planted faults: model (30 samples), latch (3 corners), logic | 34 | 71 for the model fault in all |
-| master's configuration (DRC, LVS, extraction, balance at 9 points, layout fault) | 1 | about 2 on 8 cores |
+| build (netlists, Icarus, Yosys, Verilator, the master's GDS) and pytest | 1 | 1.5 |
+| whole | 3 (4 with Q at fast, code 3) | 32.8 at tt, 33.9 at slow, 30.8 at fast (27.2 at code 3) |
+| master | 12 (three corners, codes 3, 8 and 13, and code 8 again for settling) | 6.1 to 6.9 |
+| startup | 5: two transients a run at tt, slow and fast, one at sf and fs | 20.1 to 21.8; 11.2 and 9.8 |
+| clamp (disable and restart, fast only) | 1 | 11.8 |
+| supply | 1 | 6.9 |
+| noise (D from the balance deck, then .noise) | 3 | 1.1 to 1.5 |
+| model (10 samples at each corner, and the nominal run at fast) | 31 | 1 at tt, up to 5.3 at slow and fast, 106 in all |
+| agree | 3 | 2.2 to 2.6 |
+| bias (three temperatures a corner), slow_ramp | 15, 5 | under 0.1, up to 1.2 |
+| latch, stability, branch, opamp, comp, track and cref | 3 to 13 each | 0.3 to 1.0 |
+| logic, logic_reset, flow | 1 each | 0.2, under 0.1, 1.0 |
+| planted faults: latch (3 corners), model (the nominal run at fast), logic | 5 | 2.9 for all three |
+| master's configuration (DRC, LVS, extraction, balance at 9 points, layout fault) | 1 | about 2 on 8 cores, not run at 68f5ef4 |
 
-The model bench costs about 1.2 minutes a sample at tt and 2 to 3 at slow and fast, against the
-plan's half minute: each sample runs the block decks twice (at the corner and at the trim
-conditions), and the extracted master's balance at each, which takes about 27 s a run. Its planted
-fault repeats all 30 samples. The transistor benches of the extracted master take about twice the
-plan's minutes, as before.
+Time points and minutes of the long benches before and after the step control of this release,
+each run alone on the machine unless the row says otherwise:
+
+| bench | before (xtrtol 7, held step) | after (trtol 1, no held step, KLU) |
+|---|---|---|
+| whole at tt | 83,782 points, 14.8 CPU minutes (0.5 ns held, 20 us) | 121,867 points, 19.5 CPU minutes; 143,385 points and 32.8 minutes in `make test` with the tone from rest at 7 us |
+| master at tt, code 8 | 47,210 points, 5.0 CPU minutes (0.25 ns held, 8 us) | 46,551 points, 5.7 CPU minutes over 8 us without KLU; 46,039 points and 6.6 minutes in `make test` over 7 us with KLU |
+| startup at tt, two transients | 41.7k points each, 14.2 CPU minutes in all (0.5 ns held, 12 us) | 61.0k each over 12 us; 50.1k each and 21.8 minutes in `make test` over 10.5 us |
+| noise at tt | a locked loop of 16,448 points, 4.5 minutes while a sign-off run held the other cores | no loop transient: D from the balance deck, 1.1 minutes in `make test` |
+| clamp at fast | 40,114 points over 10 us, 8.3 minutes in the sign-off run of e2b379f | 63,324 points over 17 us, 11.8 minutes in `make test` |
+
+The before figures come from runs at commit 0305bbd. On the whole circuit at tt we measured what
+else would shorten it without changing its result. KLU took the tuning loop from 5.7 CPU minutes
+over 8 us to 4.3 over 7 us, about 13% a microsecond.
+Without the held step the whole circuit ran through at every corner. Dropping the extracted
+master's couplings under 0.1 fF (395 of its 746 capacitors) saved 2% of the whole circuit's CPU time
+and moved f0 by 0.05%, so the extraction keeps them.
 
 ## Packages
 
