@@ -168,16 +168,16 @@ crossings: all
 	      | grep -v '^signoff '; done; } > doc/records/crossings.txt || true
 	cat doc/records/crossings.txt
 
-# The configurations run at once, because the master's own checks use few cores for a few minutes.
-# Each one's output follows in turn once both have ended.
+# The tests and the configurations run at once, because the tests and the master's own checks use
+# few cores for a few minutes. Each one's output follows in turn once all have ended.
 test: all
-	$(PYTHON) -m pytest -q tests
 	@mkdir -p build/test
-	@for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+	@{ $(PYTHON) -m pytest -q tests > build/test/pytest.log 2>&1; echo $$? > build/test/pytest.status; } & \
+	for config in $(CONFIGS); do name=$$(basename $$config .toml); \
 	  { signoff run $$config > build/test/$$name.log 2>&1; echo $$? > build/test/$$name.status; } & done; wait; \
-	status=0; for config in $(CONFIGS); do name=$$(basename $$config .toml); \
-	  echo "signoff run $$config"; cat build/test/$$name.log; \
-	  [ "$$(cat build/test/$$name.status 2>/dev/null)" = 0 ] || status=1; done; exit $$status
+	status=0; for name in pytest $(notdir $(CONFIGS:.toml=)); do \
+	  case $$name in pytest) echo "$(PYTHON) -m pytest -q tests";; *) echo "signoff run signoff/$$name.toml";; esac; \
+	  cat build/test/$$name.log; [ "$$(cat build/test/$$name.status 2>/dev/null)" = 0 ] || status=1; done; exit $$status
 
 clean:
 	rm -rf build

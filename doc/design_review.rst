@@ -294,7 +294,7 @@ the drawn array, which the model work that follows takes up; until then each sta
      - false pass or fail of the Q row
      - The filter starts at rest and the tone at 7 us, after lock, and the biquad fit carries a
        delay for the switched filter's excess phase. The Q of a window ending 4 us earlier agrees
-       within 0.3% at tt, 0.05% at slow and 0.8% at fast, and by 1.0% at fast, code 3
+       within 0.3% at tt, 0.05% at slow and 0.8% at fast, and differs by 1.01% at fast, code 3
        (``make test`` at 68f5ef4). At fast the fit's delay is largest (7.5 ns), where a pure
        delay describes the sampling least well.
      - ``whole`` prints ``q``, ``q_early`` and ``delay_ns``; ``tests/test_tone.py``, with a run from

@@ -51,6 +51,8 @@ rt1 t1 trim1 1k
 rt2 t2 trim2 1k
 rt3 t3 trim3 1k
 
+.options klu
+
 .control
 * Passes 0.01 either side of the model's estimate; the drift is linear in the duty cycle to well
 * under 1% over that span. A balance outside the pair gets a third pass there, since a drawn

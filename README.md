@@ -115,8 +115,9 @@ the band-pass biquad, with a small delay for the switched filter's excess phase,
 whole clock periods from the tone's start to the end of the 20 us run. The response from rest then
 follows from f0, Q and the peak gain, and its decay pins Q. The Q of a window ending 4 us earlier
 (`q_early`) is the bench's spread. It agrees within 0.3% at tt and 0.05% at slow, and within 0.8%
-at fast (1.0% at code 3). The fit's delay is 3.9, 1.6 and 7.5 ns at tt, slow and fast. Q rises a
-little as D falls, from 4.040 at fast, code 8 (D = 0.348) to 4.044 at code 3 (D = 0.331).
+at fast. At fast, code 3, it is 1.01% off, just outside 1%. The fit's delay is 3.9, 1.6 and 7.5 ns
+at tt, slow and fast, and a pure delay describes the sampling least well where it is largest. Q
+rises a little as D falls, from 4.040 at fast, code 8 (D = 0.348) to 4.044 at code 3 (D = 0.331).
 
 ### Disabled state
 
@@ -261,7 +262,7 @@ includes the master simulates its extracted netlist (capacitance only).
 ## Use
 
     make sim     # the whole circuit at typical: 20 us with a 100 kHz tone, prints its figures
-    make test    # measurement tests, then signoff run on every configuration in signoff/
+    make test    # measurement tests and signoff run on every configuration in signoff/, at once
 
 `make bench BENCH=master CORNER=slow` runs one bench at one corner through `signoff sim`, and
 `make f0` prints the centre frequency, Q and gain of the biquad fitted to the whole-circuit run at
