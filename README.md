@@ -102,9 +102,11 @@ failure. Its last run, at aa8050e, gave SIGNOFF PASS with the balance at 0.48960
 ### Step control
 
 No bench sets `xtrtol`, so ngspice keeps the trtol of 1 that it sets whenever XSPICE devices are
-present, and no bench holds a maximum step. `xtrtol=7` let the step grow through the SR latch's
-regenerative edges, where Newton diverged to hundreds of volts and runs stopped with "timestep too
-small" (failure notes). Every transistor run of the table ran through, the whole circuit at slow
+present. The long transients (whole circuit, tuning loop, start-up, disable) hold no maximum step.
+The short decks that read edges or fixed-duty charge (balance, units, supply, comp, latch, the
+slow ramp) keep theirs. `xtrtol=7` let the step grow through the SR latch's regenerative edges,
+where Newton diverged to hundreds of volts and runs stopped with "timestep too small" (failure
+notes). Every transistor run of the table ran through, the whole circuit at slow
 included. The whole-circuit, tuning-loop, start-up and disable transients use KLU.
 
 ### Q and gain from a known excitation
