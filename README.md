@@ -308,6 +308,10 @@ inside the 120-minute limit, and within 60 minutes on 8 cores. `make test` at co
 started 22 minutes in, after the model bench's 30 samples and the tuning loop's 12 runs, and Q at
 fast, code 3, started last, at 38 minutes. Since that run, Q at code 3 is `make quality-trim`, out
 of CI, `track` and `comp` run once a corner in the model bench, and both configurations run at once.
+`.ci/run` on a clean clone of 2bafcf6 then took 76.1 minutes and 502 core-minutes (SIGNOFF OPEN for
+the project, SIGNOFF PASS for the master). The master's configuration beside the project's took
+cores from the model bench, so the whole circuit started 28 minutes in, and the configurations
+should run in turn again.
 
 The table gives each bench's runs and the minutes of one run in that `make test`, from the times of
 the files in its run folder, with up to eight runs at once.
