@@ -168,16 +168,11 @@ crossings: all
 	      | grep -v '^signoff '; done; } > doc/records/crossings.txt || true
 	cat doc/records/crossings.txt
 
-# The tests and the configurations run at once, because the tests and the master's own checks use
-# few cores for a few minutes. Each one's output follows in turn once all have ended.
+# The tests, then each configuration in turn: run at once, the master's configuration delayed the
+# project's whole-circuit runs.
 test: all
-	@mkdir -p build/test
-	@{ $(PYTHON) -m pytest -q tests > build/test/pytest.log 2>&1; echo $$? > build/test/pytest.status; } & \
-	for config in $(CONFIGS); do name=$$(basename $$config .toml); \
-	  { signoff run $$config > build/test/$$name.log 2>&1; echo $$? > build/test/$$name.status; } & done; wait; \
-	status=0; for name in pytest $(notdir $(CONFIGS:.toml=)); do \
-	  case $$name in pytest) echo "$(PYTHON) -m pytest -q tests";; *) echo "signoff run signoff/$$name.toml";; esac; \
-	  cat build/test/$$name.log; [ "$$(cat build/test/$$name.status 2>/dev/null)" = 0 ] || status=1; done; exit $$status
+	$(PYTHON) -m pytest -q tests
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 clean:
 	rm -rf build

@@ -21,10 +21,12 @@ module sb_filter_model #(
   real values[string];
   string names[$] = '{
       "fclk", "g_in_p", "g_in_n", "g_q_p", "g_q_n", "g_2_p", "g_2_n", "g_3_p", "g_3_n",
-      "g_ba_p", "g_ba_n", "g_bb_p", "g_bb_n", "t_edge", "lin_unit", "lin_four", "far_level",
+      "g_ba_p", "g_ba_n", "g_bb_p", "g_bb_n", "t_edge", "lin_unit", "lin_four", "curve_unit",
+      "curve_four", "far_level",
       "c_a_p", "c_a_n", "c_b_p", "c_b_n", "r_lead", "r_source", "in_cm",
       "a0", "gbw", "curve2", "curve3", "offset", "out_cm",
-      "g_master", "level_hi", "level_lo", "c_int", "t_ref", "master_cm",
+      "g_master", "gbw_master", "offset_master", "level_hi", "level_lo", "c_int", "t_ref",
+      "p2_hold", "p2_delay", "master_cm",
       "ramp_slope", "comp_delay", "blanking",
       "cref_0", "cref_1", "cref_2", "cref_3", "cref_4", "cref_5", "cref_6", "cref_7",
       "cref_8", "cref_9", "cref_10", "cref_11", "cref_12", "cref_13", "cref_14", "cref_15"
@@ -67,9 +69,11 @@ module sb_filter_model #(
     return v / values["a0"] + values["curve2"] * v * v + values["curve3"] * v * v * v;
   endfunction
 
-  // A unit's conductance follows the voltage at its far end.
-  function automatic real conductance(input real g, input real linearity, input real far_end);
-    return g * (1.0 + linearity * (far_end - values["far_level"]));
+  // A unit's conductance follows the voltage at its far end, as fitted over five far-end levels.
+  function automatic real conductance(input real g, input real linearity, input real curvature, input real far_end);
+    real x;
+    x = far_end - values["far_level"];
+    return g * (1.0 + linearity * x + curvature * x * x);
   endfunction
 
   // STATES
@@ -78,7 +82,9 @@ module sb_filter_model #(
   real out_a, out_b;        // op-amp output differences
   real cap_m_p, cap_m_n;    // master integrator, no series resistor
   real out_m;               // mo_p - vctrl
-  real reference_charge;    // charge of the last reference transfer still to land
+  real half_a, half_b;      // Cref halves: ca from lev_hi onto vgm_n, cb from lev_lo onto vgm_p
+  real p2_close, p2_open;   // p2 holds the halves on the virtual grounds between these times
+  real wm;
   real ground_a_p, ground_a_n;  // last virtual grounds of integrator A, the input legs' dump level
   real now;
   real rise_time, fall_time, last_rise, last_fall;
@@ -89,6 +95,7 @@ module sb_filter_model #(
     period = 1.0 / values["fclk"];
     dt = period / StepsPerPeriod;
     wt = 2.0 * 3.141592653589793 * values["gbw"];
+    wm = 2.0 * 3.141592653589793 * values["gbw_master"];
     for (int k = 0; k < 16; k++) cref[k] = value_of($sformatf("cref_%0d", k));
     now = 0.0;
     ground_a_p = 0.25;
@@ -117,7 +124,10 @@ module sb_filter_model #(
     out_m = 0.0;
     cap_m_p = values["master_cm"] - ground;
     cap_m_n = values["master_cm"] - ground;
-    reference_charge = 0.0;
+    half_a = ground;
+    half_b = ground;
+    p2_close = -1.0;
+    p2_open = -1.0;
   endtask
 
   // Share of this step in which the phi switches conduct: phi high, less the time its edges take.
@@ -131,6 +141,15 @@ module sb_filter_model #(
     return (to > from) ? (to - from) / dt : 0.0;
   endfunction
 
+  // Time in this step during which p2 holds the Cref halves on the virtual grounds.
+  function automatic real p2_time(input real start);
+    real from, to;
+    if (p2_close < 0.0) return 0.0;
+    from = (p2_close > start) ? p2_close : start;
+    to = (p2_open > p2_close && p2_open < start + dt) ? p2_open : start + dt;
+    return (to > from) ? to - from : 0.0;
+  endfunction
+
   // STEP
   always @(posedge step) begin
     real share, rz, rs, out_cm;
@@ -138,7 +157,8 @@ module sb_filter_model #(
     real gin_p, gin_n, gq_p, gq_n, g2_p, g2_n, g3_p, g3_n, gba_p, gba_n, gbb_p, gbb_n;
     real vga_p, vga_n, vgb_p, vgb_n, sum_g, sum_i;
     real step_a_p, step_a_n, step_b_p, step_b_n;
-    real vctrl_now, mo_p, vgm_p, vgm_n, gm, landed, ramp_end, cross_time;
+    real vctrl_now, mo_p, vgm_p, vgm_n, gm, ramp_end, cross_time;
+    real transfer, into_n, into_p;
 
     // CLOCK EDGE: SET
     if (clk && !clk_before) begin
@@ -149,6 +169,7 @@ module sb_filter_model #(
         crossed = 1'b0;
         last_rise = now;
         phi = 1'b1;
+        if (p2_close >= 0.0) p2_open = now + values["p2_hold"];
       end
     end
     clk_before = clk;
@@ -172,14 +193,14 @@ module sb_filter_model #(
     in_n = (src_n + rs * values["g_in_n"] * ground_a_n) / (1.0 + rs * values["g_in_n"]);
 
     // BRANCH CONDUCTANCES WHILE PHI CONDUCTS
-    gin_p = share * conductance(values["g_in_p"], values["lin_four"], in_p);
-    gin_n = share * conductance(values["g_in_n"], values["lin_four"], in_n);
-    gq_p = share * conductance(values["g_q_p"], values["lin_four"], outp);
-    gq_n = share * conductance(values["g_q_n"], values["lin_four"], outn);
-    g2_p = share * conductance(values["g_2_p"], values["lin_unit"], lp_p);
-    g2_n = share * conductance(values["g_2_n"], values["lin_unit"], lp_n);
-    g3_p = share * conductance(values["g_3_p"], values["lin_unit"], outp);
-    g3_n = share * conductance(values["g_3_n"], values["lin_unit"], outn);
+    gin_p = share * conductance(values["g_in_p"], values["lin_four"], values["curve_four"], in_p);
+    gin_n = share * conductance(values["g_in_n"], values["lin_four"], values["curve_four"], in_n);
+    gq_p = share * conductance(values["g_q_p"], values["lin_four"], values["curve_four"], outp);
+    gq_n = share * conductance(values["g_q_n"], values["lin_four"], values["curve_four"], outn);
+    g2_p = share * conductance(values["g_2_p"], values["lin_unit"], values["curve_unit"], lp_p);
+    g2_n = share * conductance(values["g_2_n"], values["lin_unit"], values["curve_unit"], lp_n);
+    g3_p = share * conductance(values["g_3_p"], values["lin_unit"], values["curve_unit"], outp);
+    g3_n = share * conductance(values["g_3_n"], values["lin_unit"], values["curve_unit"], outn);
     gba_p = share * values["g_ba_p"];
     gba_n = share * values["g_ba_n"];
     gbb_p = share * values["g_bb_p"];
@@ -230,11 +251,17 @@ module sb_filter_model #(
       vgm_p = vctrl_now - cap_m_p;
       vgm_n = mo_p - cap_m_n;
       gm = share * values["g_master"] / 2.0;
-      landed = reference_charge * (1.0 - $exp(-dt / values["t_ref"]));
-      reference_charge -= landed;
-      cap_m_p -= (gm * (values["level_hi"] - vgm_p) * dt - landed) / values["c_int"];
-      cap_m_n -= (gm * (values["level_lo"] - vgm_n) * dt + landed) / values["c_int"];
-      out_m += dt * wt * (vgm_p - vgm_n + values["offset"] - held_input(out_m));
+      // Each half carries C_half (level - ground) with the ground it sees when p2 opens, so the
+      // R branch's move of the grounds during p2's hold counts.
+      transfer = 1.0 - $exp(-p2_time(now) / values["t_ref"]);
+      into_n = cref[code] / 2.0 * (half_a - vgm_n) * transfer;
+      into_p = cref[code] / 2.0 * (half_b - vgm_p) * transfer;
+      half_a -= into_n / (cref[code] / 2.0);
+      half_b -= into_p / (cref[code] / 2.0);
+      if (p2_open >= p2_close && p2_open < now + dt) p2_close = -1.0;
+      cap_m_p -= (gm * (values["level_hi"] - vgm_p) * dt + into_p) / values["c_int"];
+      cap_m_n -= (gm * (values["level_lo"] - vgm_n) * dt + into_n) / values["c_int"];
+      out_m += dt * wm * (vgm_p - vgm_n + values["offset_master"] - held_input(out_m));
       vctrl_now = values["master_cm"] - out_m / 2.0;
 
       // COMPARATOR AND LATCH
@@ -252,7 +279,11 @@ module sb_filter_model #(
       if (phi && crossed && fall_time > 0.0 && now + dt >= fall_time) begin
         phi = 1'b0;
         last_fall = fall_time;
-        reference_charge += cref[code] * (values["level_hi"] - values["level_lo"]) / 4.0;
+        // p1 has charged the halves to the levels by the time p2 closes
+        half_a = values["level_hi"];
+        half_b = values["level_lo"];
+        p2_close = fall_time + values["p2_delay"];
+        p2_open = -1.0;
       end
     end
 

@@ -5,6 +5,8 @@ import re
 import subprocess
 from pathlib import Path
 
+import numpy
+
 from sandbar import command, spectrum
 from sandbar.waveform import MeasureError
 
@@ -91,24 +93,25 @@ def nominal_header(text):
 def run_shared_deck(folder, name, source, root, header, netlist, store, settings=(), overrides=None, append=""):
     """run_deck without mismatch, once for every sample of a corner.
 
-    The output is kept in store under a hash of everything the deck reads, so the next sample with the
-    same corner, netlist and settings takes it from there. Two samples that start together both run it,
-    and the second write replaces the first with the same text."""
+    The output is kept in store under a hash of the deck as it runs, with every file it includes
+    pulled in, so the next sample with the same corner, netlist and settings takes it from there.
+    Two samples that start together both run it, and the second write replaces the first with the
+    same text."""
     header_path, netlist_path = Path(header), Path(netlist)
     if not header_path.is_file():
         raise MeasureError(f"cannot read the corner's header {header}")
     if not netlist_path.is_file():
         raise MeasureError(f"cannot read the netlist {netlist}")
-    nominal = nominal_header(header_path.read_text())
-    key = hashlib.sha256("\0".join([
-        nominal, Path(source).read_text() if Path(source).is_file() else "", netlist_path.read_text(),
-        repr(list(settings)), repr(sorted((overrides or {}).items())), append]).encode()).hexdigest()
+    nominal_path = Path(folder) / f"{name}_header.spice"
+    nominal_path.write_text(nominal_header(header_path.read_text()))
+    resolved = Path(folder) / f"{name}_resolved.sp"
+    resolved.write_text(deck(source, root, nominal_path, netlist, settings, overrides, append))
+    key = hashlib.sha256(command.netlist_text(resolved, root).replace(str(folder), "").encode()).hexdigest()
+    resolved.unlink()
     kept = Path(store) / f"{key}.out"
     (Path(folder) / f"{name}.shared").write_text(f"{kept}\n")
     if kept.is_file():
         return kept.read_text()
-    nominal_path = Path(folder) / f"{name}_header.spice"
-    nominal_path.write_text(nominal)
     output = run_deck(folder, name, source, root, nominal_path, netlist, settings, overrides, append)
     kept.parent.mkdir(parents=True, exist_ok=True)
     partial = kept.with_suffix(f".{os.getpid()}")
@@ -209,6 +212,25 @@ def branch_conductances(text, far_level, ground_a, ground_b):
         if branch in REFERENCE_BRANCHES:
             edges.append(low - currents[(low, branch)] / slope)
     result["edge_share"] = sum(edges) / len(edges)
+    return result
+
+
+def branch_curvature(text, far_level):
+    """Slope and curvature of the unit's and the four-unit branch's conductance against their far
+    end, relative to its value there: G(v) = G(far) (1 + lin x + curve x^2) with x = v - far,
+    fitted over the five levels of the units deck."""
+    rows = tagged(text, "model_curve", 3)
+    if len(rows) != 5:
+        raise MeasureError(f"the branch curvature needs five far-end levels, found {len(rows)}")
+    levels = [number(row[0], "level") - far_level for row in rows]
+    result = {}
+    for column, kind in ((1, "unit"), (2, "four")):
+        values = [number(row[column], f"conductance of the {kind}") for row in rows]
+        if min(values) <= 0:
+            raise MeasureError(f"the {kind} branch conducts {min(values):g} S")
+        curve, lin, base = numpy.polyfit(levels, values, 2)
+        result[f"lin_{kind}"] = lin / base
+        result[f"curve_{kind}"] = curve / base
     return result
 
 

@@ -16,19 +16,12 @@ THD_WINDOW = 100e-6
 OUTPUT_SWING = 0.25  # 0.5 Vppd at the output
 LOCK_SETTLE = 15e-6  # three times the loop's settling from its preset
 LOCK_WINDOW = 5e-6
-BALANCE = {}  # the model's own lock and the extracted master's balance, by label
-SHARED = ROOT / "build/model/shared"  # track and comp outputs, kept for the corner's other samples
+SHARED = ROOT / "build/model/shared"  # figures that mismatch does not move, kept for the corner's other samples
 
 # BENCH CONDITIONS
-# The source and common modes of the whole-circuit bench. The master's common-mode reference, the
-# reference transfer's time constant and the latch's blanking place vctrl, the kick and the
-# shortest phi, never the locked duty cycle, so they are the design's values.
+# The source resistance and input common mode of the whole-circuit bench.
 SOURCE_OHM = 5e3
 INPUT_CM = 0.45
-FAR_LEVEL = 0.45
-MASTER_CM = 0.22
-REFERENCE_TAU = 9e-9
-BLANKING = 10e-9
 FCLK = 8e6
 COMP_LEVELS = ("10", "15", "20", "30", "35")  # vctrl levels of the comp bench's delays, in cV
 
@@ -59,10 +52,10 @@ def run_deck(name, source, settings, overrides=None, append=""):
         fail(error)
 
 
-def run_shared(name, source, settings):
+def run_shared(name, source, settings, overrides=None):
     """A block deck whose figures mismatch does not move, run once for every sample of the corner."""
     try:
-        return model.run_shared_deck(FOLDER, name, ROOT / source, ROOT, HEADER, NETLIST, SHARED, settings)
+        return model.run_shared_deck(FOLDER, name, ROOT / source, ROOT, HEADER, NETLIST, SHARED, settings, overrides)
     except MeasureError as error:
         fail(error)
 
@@ -74,46 +67,67 @@ CREF_CODES = "setplot const\nforeach k " + " ".join(str(k) for k in range(16)) +
 end"""
 
 
-def block_parameters(label, settings, comparator=None, drawn_master=False):
-    """The model's parameters at one set of conditions, from the block benches, and the
-    comparator's figures, which a second set of conditions can take as they are.
-
-    With drawn_master, the master's branch conductance is scaled so that the model's loop locks
-    where the extracted master balances at mid code: the track bench takes that conductance from
-    schematic copies of the unit, which carry none of the drawn master's parasitics."""
+def corner_figures(label, settings, comparator=None):
+    """The figures that mismatch does not move, once a corner: the levels and grounds at lock, and,
+    unless given, the comparator and the latch's blanking."""
     try:
-        # Track and comp run once a corner without mismatch. Mismatch moves neither the levels nor the
-        # comparator's figures, and with the drawn master the balance below sets the master's branch.
         track = model.figures(run_shared(f"{label}_track", "benches/track.sp", settings),
-                              ["master_us", "level_hi_v", "level_lo_v", "vg_a_v", "vg_b_v", "duty_estimate"])
+                              ["level_hi_v", "level_lo_v", "vg_a_v", "vg_b_v", "duty_estimate"])
+        if comparator is not None:
+            return track, *comparator
+        comp_names = ["ramp_slope_mv_ns"] + [f"delay_at_0p{level}_ns" for level in COMP_LEVELS]
+        comp = model.figures(run_shared(f"{label}_comp", "benches/comp.sp", settings), comp_names)
+        latch = model.figures(run_shared(f"{label}_latch", "benches/latch.sp", settings), ["latch_min_high_ns"])
+    except MeasureError as error:
+        fail(f"{label}: {error}")
+    return track, comp, latch
+
+
+def block_parameters(label, settings, comparator=None):
+    """The model's parameters at one set of conditions, from the block benches, and the comparator's
+    and latch's figures, which a second set of conditions can take as they are because they place
+    vctrl and the shortest phi, never the locked duty cycle.
+
+    The master's pair, its integrator and p2's timing come from the extracted master itself, and
+    the model locks where its own charge balance puts it."""
+    track, comp, latch = corner_figures(label, settings, comparator)
+    try:
+        # PER SAMPLE
         cref_text = run_deck(f"{label}_cref", "benches/cref.sp", settings, append=CREF_CODES)
         crefs = model.named_values(cref_text, "model_cref")
         opamp = model.figures(run_deck(f"{label}_opamp", "benches/opamp.sp", settings),
                               ["opamp_dc_gain_db", "opamp_gbw_mhz", "opamp_offset_mv", "opamp_out_cm_v",
                                "opamp_error_pos_uv", "opamp_error_neg_uv"])
-        comp_names = ["ramp_slope_mv_ns"] + [f"delay_at_0p{level}_ns" for level in COMP_LEVELS]
-        comp = comparator or model.figures(run_shared(f"{label}_comp", "benches/comp.sp", settings), comp_names)
+        far = opamp["opamp_out_cm_v"]
         units_text = run_deck(f"{label}_units", "benches/model/units.sp", settings,
-                              {"vg_a": track["vg_a_v"], "vg_b": track["vg_b_v"], "far": FAR_LEVEL,
+                              {"vg_a": track["vg_a_v"], "vg_b": track["vg_b_v"], "far": far,
                                "cint_w": CINT_W * 1e-6, "cint_l": CINT_L * 1e-6})
         units = model.named_values(units_text, "model_param")
-        branches = model.branch_conductances(units_text, FAR_LEVEL, track["vg_a_v"], track["vg_b_v"])
+        branches = model.branch_conductances(units_text, far, track["vg_a_v"], track["vg_b_v"])
+        curves = model.branch_curvature(units_text, far)
+        pair = model.named_values(run_deck(f"{label}_master_branch", "benches/model/master_branch.sp", settings,
+                                           {"cint": units["c_int"]}), "model_master")
+
+        # ONCE A CORNER
+        timing = model.named_values(run_shared(f"{label}_master_timing", "benches/model/master_timing.sp", settings,
+                                               {"duty": track["duty_estimate"]}), "model_master")
     except MeasureError as error:
         fail(f"{label}: {error}")
 
     period = 1 / FCLK
     slope = comp["ramp_slope_mv_ns"] * 1e6
     delays = [(float(level) / 100, comp[f"delay_at_0p{level}_ns"] * 1e-9) for level in COMP_LEVELS]
-    # vctrl at lock, where the delay is read: the ramp runs for D T less about the delay itself
-    lock_level = slope * (track["duty_estimate"] * period - 4.5e-9)
+    # vctrl at lock, where the delay is read: the ramp runs for D T less the delay itself
+    delay = model.interpolate(delays, slope * track["duty_estimate"] * period)
+    for _ in range(3):
+        delay = model.interpolate(delays, slope * (track["duty_estimate"] * period - delay))
     square, cube = model.transfer_curve(opamp["opamp_error_pos_uv"], opamp["opamp_error_neg_uv"])
     values = {
         "fclk": FCLK,
         **{name: value for name, value in branches.items() if name.startswith("g_")},
         "t_edge": branches["edge_share"] * period,
-        "lin_unit": units["lin_unit"],
-        "lin_four": units["lin_four"],
-        "far_level": FAR_LEVEL,
+        **curves,
+        "far_level": far,
         "c_a_p": units["c_a_p"],
         "c_a_n": units["c_a_n"],
         "c_b_p": units["c_b_p"],
@@ -126,16 +140,21 @@ def block_parameters(label, settings, comparator=None, drawn_master=False):
         "curve2": square,
         "curve3": cube,
         "offset": opamp["opamp_offset_mv"] * 1e-3,
-        "out_cm": opamp["opamp_out_cm_v"],
-        "g_master": track["master_us"] * 1e-6,
+        "out_cm": far,
+        "g_master": pair["g_master"],
+        "gbw_master": pair["gbw_master"],
+        # the model's op-amp holds its input at offset less the held input, so the held error's sign turns
+        "offset_master": -pair["offset_master"],
         "level_hi": track["level_hi_v"],
         "level_lo": track["level_lo_v"],
         "c_int": units["c_int"],
-        "t_ref": REFERENCE_TAU,
-        "master_cm": MASTER_CM,
+        "t_ref": timing["t_ref"],
+        "p2_hold": timing["p2_hold"],
+        "p2_delay": timing["p2_delay"],
+        "master_cm": timing["master_cm"],
         "ramp_slope": slope,
-        "comp_delay": model.interpolate(delays, lock_level),
-        "blanking": BLANKING,
+        "comp_delay": delay,
+        "blanking": latch["latch_min_high_ns"] * 1e-9,
     }
     for k in range(16):
         if str(k) not in crefs:
@@ -146,17 +165,7 @@ def block_parameters(label, settings, comparator=None, drawn_master=False):
         model.write_parameters(path, values)
     except MeasureError as error:
         fail(f"{label}: {error}")
-    if drawn_master:
-        _, estimate = run_model(f"{label}_lock", path, MID_CODE, TONE, 0.0, LOCK_SETTLE, LOCK_WINDOW)
-        text = run_deck(f"{label}_balance", "benches/model/balance.sp", settings, {"code": MID_CODE, "estimate": estimate})
-        try:
-            balance = model.number(model.tagged(text, "model_balance", 1)[-1][0], "balance")
-            values["g_master"] *= estimate / balance
-            model.write_parameters(path, values)
-        except MeasureError as error:
-            fail(f"{label}: {error}")
-        BALANCE[label] = (estimate, balance)
-    return path, comp
+    return path, (comp, latch)
 
 
 def run_model(label, parameters, code, frequency, amplitude, settle=SETTLE, window=WINDOW):

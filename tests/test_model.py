@@ -264,3 +264,54 @@ def test_shared_deck_takes_a_kept_output(tmp_path):
     other.write_text(plain.replace("seed=3", "seed=7"))
     assert model.run_shared_deck(second, "track", deck, tmp_path, other, netlist, store) == "master_us = 1.5\n"
     assert not (second / "track.sp").exists()
+
+
+def test_shared_deck_reruns_when_an_included_file_changes(tmp_path):
+    source = tmp_path / "source.spice"
+    source.write_text("r2 a 0 2k\n")
+    deck = tmp_path / "deck.sp"
+    deck.write_text(f"title\n.include {source}\n.control\nop\necho done\n.endc\n.end\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("r1 a 0 1k\nv1 a 0 1\n")
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.temp 27\n.param vdd=1.2\n")
+    store = tmp_path / "store"
+    first, second = tmp_path / "first", tmp_path / "second"
+    first.mkdir()
+    second.mkdir()
+    model.run_shared_deck(first, "track", deck, tmp_path, header, netlist, store)
+    source.write_text("r2 a 0 3k\n")
+    model.run_shared_deck(second, "track", deck, tmp_path, header, netlist, store)
+    assert (first / "track.shared").read_text() != (second / "track.shared").read_text()
+    assert (second / "track.sp").exists()
+
+
+def curve_lines(far=0.45, lin=-0.03, curve=0.2, base=1e-5, count=5):
+    lines = []
+    for k in range(count):
+        x = 0.075 * (k - 2)
+        lines.append(f"model_curve {far + x:.4f} {base * (1 + lin * x + curve * x * x):.9e} "
+                     f"{base / 4 * (1 + 2 * lin * x - curve * x * x):.9e}")
+    return "\n".join(lines)
+
+
+def test_branch_curvature_known_answer():
+    result = model.branch_curvature(curve_lines(), 0.45)
+    assert result["lin_unit"] == pytest.approx(-0.03, rel=1e-4)
+    assert result["curve_unit"] == pytest.approx(0.2, rel=1e-4)
+    assert result["lin_four"] == pytest.approx(-0.06, rel=1e-4)
+    assert result["curve_four"] == pytest.approx(-0.2, rel=1e-4)
+
+
+def test_branch_curvature_is_taken_about_the_far_level():
+    result = model.branch_curvature(curve_lines(far=0.50), 0.45)
+    assert result["lin_unit"] != pytest.approx(-0.03, rel=1e-2)
+
+
+def test_branch_curvature_needs_five_levels_and_numbers():
+    with pytest.raises(MeasureError):
+        model.branch_curvature(curve_lines(count=4), 0.45)
+    with pytest.raises(MeasureError):
+        model.branch_curvature(curve_lines() + "\nmodel_curve 0.5 x 1e-6", 0.45)
+    with pytest.raises(MeasureError):
+        model.branch_curvature("", 0.45)

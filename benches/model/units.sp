@@ -4,6 +4,7 @@
 .param vg_a=0.25
 .param vg_b=0.25
 .param far=0.45
+.csparam far={far}
 .param cint_w=54.1u
 .param cint_l=54.1u
 
@@ -87,13 +88,21 @@ set omega = $&omega
 op
 let r_lead = -0.1/i(vlead)
 echo "model_param r_lead $&r_lead"
-dc vsweep 0.35 0.55 0.1
+* Five far-end levels over 0.15 V either side of the output common mode, a little beyond the
+* 0.125 V peak a leg at 0.5 Vppd out; the model fits them.
+let lowest = far - 0.15
+let highest = far + 0.151
+dc vsweep $&lowest $&highest 0.075
 let g1 = i(vg_lin_1)/(v(sweep) - v(g_lin_1))
 let g4 = i(vg_lin_4)/(v(sweep) - v(g_lin_4))
-let lin_1 = (g1[2] - g1[0])/(0.2*g1[1])
-let lin_4 = (g4[2] - g4[0])/(0.2*g4[1])
-echo "model_param lin_unit $&lin_1"
-echo "model_param lin_four $&lin_4"
+let k = 0
+while k < 5
+  let level = v(sweep)[k]
+  let one = g1[k]
+  let four = g4[k]
+  echo "model_curve $&level $&one $&four"
+  let k = k + 1
+end
 
 * CAPACITORS
 ac lin 1 1meg 1meg
