@@ -13,11 +13,11 @@ try:
     # PARAMETERS AT THE CORNER AND AT THE TRIM CONDITIONS
     # The comparator's delay and ramp place vctrl, not the locked duty cycle, so the trim
     # conditions take them from the corner.
-    corner_parameters, comparator = run.block_parameters("corner", [], drawn_master=True)
+    corner_parameters, comparator = run.block_parameters("corner", [])
     if run.at_trim_conditions():
         trim_parameters = corner_parameters
     else:
-        trim_parameters, _ = run.block_parameters("trim", run.TRIM_SETTINGS, comparator, drawn_master=True)
+        trim_parameters, _ = run.block_parameters("trim", run.TRIM_SETTINGS, comparator)
 
     # TRIM
     # The tester's one measurement: the phase at 100 kHz, mid code, 27 C and 1.2 V.
@@ -47,5 +47,3 @@ print(f"gain_db = {gain_db:.4f}")
 print(f"thd_db = {thd_db:.2f}")
 print(f"thd_output_vppd = {2 * amplitude:.4f}")
 print(f"duty = {duty:.5f}")
-print(f"duty_model_mid = {run.BALANCE['corner'][0]:.5f}")
-print(f"duty_master_mid = {run.BALANCE['corner'][1]:.5f}")
