@@ -10,7 +10,6 @@ from sandbar.waveform import MeasureError  # noqa: E402
 
 FLOW_HOME = Path("/opt/orfs/flow")
 CONFIG = ROOT / "flow/sb_ctrl/config.mk"
-TIMING = ROOT / "flow/sb_ctrl/corner_timing.tcl"
 STAGE = "ihp-sg13g2/sb_ctrl/base"
 CORNERS = ("slow", "fast")
 
@@ -39,19 +38,13 @@ try:
 
     # SYNTHESIS TO ROUTED LAYOUT
     command.run_logged(make + ["finish"], folder / "flow.log", env=env)
-    command.run_logged(make + ["vars"], folder / "vars.log", env=env)
     violations = flow.route_violations(read(work / "logs" / STAGE / "5_2_route.json"))
 
-    # TIMING AT EACH CORNER
-    reports = {}
-    for corner in CORNERS:
-        report = folder / f"timing_{corner}.rpt"
-        corner_env = dict(env, FLOW_HOME=str(FLOW_HOME), TIMING_VARS=str(work / "objects" / STAGE / "vars.tcl"),
-                          TIMING_CORNER=corner, TIMING_REPORT=str(report))
-        command.run_logged(["openroad", "-exit", "-no_init", "-no_splash", "-threads", "1", str(TIMING)],
-            folder / f"timing_{corner}.log", env=corner_env)
-        reports[corner] = read(report)
-    setup, hold = flow.worst_slacks(reports)
+    # TIMING
+    # The flow's final report times the routed layout at both corners under the derate of its SDC. Its text
+    # names the corners, and its metrics give the worst slacks, which the text rounds to 10 ps.
+    flow.timed_corners(read(work / "reports" / STAGE / "6_finish.rpt"), CORNERS)
+    setup, hold = flow.final_slacks(read(work / "logs" / STAGE / "6_report.json"))
 except (MeasureError, OSError) as error:
     fail(error)
 

@@ -33,28 +33,59 @@ def test_route_metrics_without_counts_fail(text):
         flow.route_violations(text)
 
 
-def test_corner_slacks_read_setup_then_hold():
-    assert flow.corner_slacks(case("flow_timing_slow.rpt")) == (123.6166, 0.3014)
-    assert flow.corner_slacks(case("flow_timing_fast.rpt")) == (124.4284, -0.0512)
+def test_final_slacks_read_setup_then_hold():
+    assert flow.final_slacks(case("flow_final.json")) == (123.658, 0.125827)
+
+
+@pytest.mark.parametrize("name", ["flow_final_no_hold.json", "flow_final_garbled.json"])
+def test_final_metrics_missing_or_garbled_fail(name):
+    with pytest.raises(MeasureError):
+        flow.final_slacks(case(name))
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "[]",
+    '{"finish__timing__setup__ws": 123.658, "finish__timing__hold__ws": "0.125827"}',
+    '{"finish__timing__setup__ws": 123.658, "finish__timing__hold__ws": NaN}',
+    '{"finish__timing__setup__ws": true, "finish__timing__hold__ws": 0.125827}',
+    '{"finish__timing__setup__ws": 123.658, "finish__timing__hold__ws": null}',
+])
+def test_final_metrics_without_slacks_fail(text):
+    with pytest.raises(MeasureError):
+        flow.final_slacks(text)
 
 
 @pytest.mark.parametrize("order", [("slow", "fast"), ("fast", "slow")])
-def test_worst_slacks_take_the_worst_corner_of_each(order):
-    reports = {corner: case(f"flow_timing_{corner}.rpt") for corner in order}
-    assert flow.worst_slacks(reports) == (123.6166, -0.0512)
+def test_report_with_both_corners_passes(order):
+    flow.timed_corners(case("flow_report.rpt"), order)
 
 
-@pytest.mark.parametrize("name", ["flow_timing_no_hold.rpt", "flow_timing_garbled.rpt"])
-def test_timing_report_missing_or_garbled_fails(name):
-    with pytest.raises(MeasureError, match="fast"):
-        flow.worst_slacks({"slow": case("flow_timing_slow.rpt"), "fast": case(name)})
+def test_report_of_typical_alone_fails():
+    with pytest.raises(MeasureError, match="corners"):
+        flow.timed_corners(case("flow_report_typical.rpt"), ("slow", "fast"))
 
 
-def test_timing_report_with_a_slack_twice_fails():
-    with pytest.raises(MeasureError):
-        flow.corner_slacks(case("flow_timing_slow.rpt") + "worst slack min 0.2000\n")
+def test_report_of_one_corner_fails():
+    with pytest.raises(MeasureError, match="corners"):
+        flow.timed_corners(case("flow_report.rpt"), ("slow", "fast", "typical"))
+    text = case("flow_report.rpt").replace("Corner: fast", "Corner: slow")
+    with pytest.raises(MeasureError, match="corners"):
+        flow.timed_corners(text, ("slow", "fast"))
 
 
-def test_no_corner_fails():
-    with pytest.raises(MeasureError):
-        flow.worst_slacks({})
+def test_report_without_power_section_fails():
+    text = case("flow_report.rpt").replace("finish report_power", "finish report_design_area")
+    with pytest.raises(MeasureError, match="no section"):
+        flow.timed_corners(text, ("slow", "fast"))
+
+
+def test_garbled_report_fails():
+    with pytest.raises(MeasureError, match="cannot read"):
+        flow.timed_corners(case("flow_report_garbled.rpt"), ("slow", "fast"))
+
+
+def test_report_with_a_section_twice_fails():
+    text = case("flow_report.rpt")
+    with pytest.raises(MeasureError, match="twice"):
+        flow.timed_corners(text + text, ("slow", "fast"))

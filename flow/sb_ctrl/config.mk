@@ -34,5 +34,5 @@ export PRE_DETAIL_ROUTE_TCL = $(FLOW_DIR)/fill_before_route.tcl
 # The platform's decap cells are left out of the fill.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
-# The platform quotes this list, and the quotes break the vars.tcl that the corner timing sources.
-export REMOVE_CELLS_FOR_LEC = bondpad_70* sg13g2*
+# REPORT
+export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/clocked_registers.tcl

@@ -4,6 +4,12 @@ current_design sb_ctrl
 create_clock -name clk -period 125 [get_ports clk]
 set_input_transition 1.0 [all_inputs]
 
+# DERATE
+# 5% on cell and net delays, early and late. The flow writes these into every stage's SDC, so its
+# repair and its final report both work under them.
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
 # ASYNCHRONOUS INPUTS
 # en and por have no relation to clk. por clears every register asynchronously and en reaches the
 # counter only through the two-flop synchroniser, so no path from either port is timed.
