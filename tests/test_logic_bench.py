@@ -1,3 +1,7 @@
+import os
+import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -5,7 +9,10 @@ import pytest
 from sandbar import logic
 from sandbar.waveform import MeasureError
 
+ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
+BENCH_FILES = ["benches/logic.py", "benches/logic/kit_cells.vlt", "benches/logic/sb_ctrl_model_tb.sv",
+               "rtl/sb_ctrl.sv", "model/sb_filter_model.sv", "model/typical.params"]
 
 
 def case(name):
@@ -61,3 +68,23 @@ def test_failures_that_disagree_with_the_listed_ones_fail():
 def test_impossible_counts_fail(line):
     with pytest.raises(MeasureError):
         logic.model_bench_summary(line + "\n")
+
+
+# PLANTED BUG
+def test_run_half_a_period_early_fails_the_bench(tmp_path):
+    for name in BENCH_FILES:
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / name, tmp_path / name)
+    shutil.copytree(ROOT / "sandbar", tmp_path / "sandbar", ignore=shutil.ignore_patterns("__pycache__"))
+    patch = ROOT / "tests/logic/run_on_falling_edge.patch"
+    subprocess.run(["patch", "-s", "-p1", "-i", str(patch)], cwd=tmp_path, check=True)
+
+    run = tmp_path / "run"
+    done = subprocess.run([sys.executable, "benches/logic.py"], cwd=tmp_path, capture_output=True, text=True,
+                          env=dict(os.environ, SIGNOFF_DIR=str(run)))
+    assert done.returncode == 0, done.stderr
+    text = (run / "run.log").read_text()
+    summary = logic.model_bench_summary(text)
+    failures = [line for line in text.splitlines() if line.startswith("FAIL ")]
+    assert summary.failures == len(failures) == 5
+    assert all("run rose 7.50 periods after bias_on, expected 8" in line for line in failures)

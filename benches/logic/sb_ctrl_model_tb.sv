@@ -87,12 +87,29 @@ module sb_ctrl_model_tb;
     check(dut.count == 8'd0, {cause, " leaves the count standing"});
   endtask
 
-  // PHI WHILE RUN IS LOW
-  // The model reads run at each step, so phi is judged against the run it saw there.
-  logic run_seen;
-  always @(posedge step) run_seen <= run;
+  // OUTPUT RISES
+  // The outputs are sampled at every model step, 250 times a period, so run and ready are timed from
+  // bias_on even where they move between clock edges.
+  realtime bias_rise_ps;
+  logic bias_before, run_before, ready_before;
+  initial begin
+    bias_rise_ps = 0.0;
+    {bias_before, run_before, ready_before} = 3'b000;
+  end
+
+  task automatic check_rise(input string name, input string earlier_name, input logic earlier,
+                            input int periods);
+    real periods_seen = ($realtime - bias_rise_ps) / PeriodPs;
+    check(earlier, {name, " rose with ", earlier_name, " low"});
+    check(periods_seen > periods - 0.25 && periods_seen < periods + 0.25,
+          $sformatf("%s rose %0.2f periods after bias_on, expected %0d", name, periods_seen, periods));
+  endtask
+
   always @(negedge step) begin
-    if (!run_seen && phi) check(1'b0, "phi high while the model sees run low");
+    if (bias_on && !bias_before) bias_rise_ps = $realtime;
+    if (run && !run_before) check_rise("run", "bias_on", bias_on, RunPeriods);
+    if (ready && !ready_before) check_rise("ready", "run", run, ReadyPeriods);
+    {bias_before, run_before, ready_before} = {bias_on, run, ready};
   end
 
   // CLOCK GATE AFTER READY

@@ -283,12 +283,16 @@ transistors at tt (`doc/records/f0_tt.txt`), and `make trim-plot` draws f0 over 
 samples from a sign-off run's values table.
 `make flow` takes sb_ctrl through the kit's OpenROAD flow to a routed layout in `build/flow`
 and prints its routing violations and its worst setup and hold slack over the slow and fast
-corners, each timed alone with a 5% derate. The sign-off bench `flow` runs the same script.
+corners. The 5% derate, early and late, is in the flow's own SDC, so the flow repairs under it,
+and the slacks are those of the flow's final report. The flow stops if a register has no clock.
+The sign-off bench `flow` runs the same script.
 `make logic-bench` runs sb_ctrl, with the kit's clock gate cell, around the real-number model in
 Verilator on the typical parameters and prints the number of failed checks. It checks the
-synchroniser, run 8 and ready 150 periods after bias_on, the clear by en and by a power-on reset
-pulse in the middle of a count, the restart from zero, phi held low while run is low, and the loop's
-lock within 1% by 20 us after en. The sign-off bench `logic` runs the same script.
+synchroniser, run 8 and ready 150 periods after bias_on (at clock edges, and at every model step
+so that an output that moves between edges is caught), the clear by en and by a power-on reset
+pulse in the middle of a count, the restart from zero, and the loop's lock within 1% by 20 us
+after en. A test applies `tests/logic/run_on_falling_edge.patch` to a copy, which sets run half a
+period early, and the bench must fail there. The sign-off bench `logic` runs the same script.
 
 ## Sign-off
 
