@@ -318,8 +318,12 @@ the drawn array, which the model work that follows takes up; until then each sta
      - The flow's slacks come from an own timing script, and one check of the logic bench cannot
        fail.
      - an own check beside the flow
-     - Not built yet: the model work that follows.
-     - ``flow``, ``logic``
+     - The 5% derate, early and late, is in the flow's SDC, so the flow repairs under it, and the
+       slacks come from the flow's final report: ``make flow`` at 97136c1 gives 0 violations,
+       123.658 ns of setup and 0.126 ns of hold slack. The phi check gives way to one that times run
+       and ready from bias_on at every model step, and a planted bug that sets run half a period early
+       fails it alone.
+     - ``flow``, ``logic``; ``tests/test_logic_bench.py``
    * - R22
      - CI took 343 core-minutes and 75.6 minutes on 8 cores.
      - blocks landing
