@@ -9,7 +9,7 @@ XSCHEM := xschem -n -s -q -x --rcfile $(KIT)/libs.tech/xschem/xschemrc --tcl 'se
 XSCHEM_LVS := xschem -n -s -q -x --rcfile $(KIT)/libs.tech/xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory; set lvs_ignore 1'
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: quality-trim all netlists logic logic-bench model model-params model-records trim-plot flow sim f0 f0-tt bench record-dead-por crossings test clean
+.PHONY: quality-trim all netlists logic logic-bench model model-params model-records trim-table trim-plot flow sim f0 f0-tt bench record-dead-por crossings test clean
 
 all: netlists logic model build/netlist/leaves.spice build/netlist/sb_master_lvs.spice build/gds/sb_master.gds
 
@@ -124,6 +124,12 @@ model-records: all
 	for corner in tt slow fast; do \
 	  signoff sim signoff/sandbar.toml model --corner $$corner --samples 0 --out build/records/model_$$corner > build/records/model_$$corner.log 2>&1 || exit 1; done
 	$(PYTHON) benches/model_records.py build/records doc/records doc/plots "on $$(date -u +%F) at commit $$(git rev-parse --short HEAD)"
+
+# The trim procedure's code table: f0 at each code at tt, taken from the record of make model-records.
+# Run make model-records first whenever the model or the reference changes.
+trim-table:
+	$(PYTHON) benches/trim_table.py doc/records/model_code.txt sandbar/trim_table.txt "on $$(date -u +%F) at commit $$(git rev-parse --short HEAD)"
+	cat sandbar/trim_table.txt
 
 # f0 over the mismatch samples before and after trim, from a sign-off run's values table.
 SIGNOFF_RUN ?= build/signoff/sandbar

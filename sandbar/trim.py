@@ -3,12 +3,17 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from sandbar.waveform import MeasureError
 
 ASSUMED_Q = 3.924  # Q of the biquad fitted to the whole-circuit run on transistors at tt (sandbar-biquad, Results)
 CONDITIONS = {"frequency_hz": (100e3, 1.0), "temp_c": (27.0, 0.5), "vdd_v": (1.2, 0.005)}  # value, tolerance
 KEYS = ("phase_deg", *CONDITIONS)
 ASSIGNMENT = re.compile(r"\s*(\w+)\s*=\s*(\S+)\s*")
+MID_CODE = 8
+CODES = 16
+TABLE = Path(__file__).with_name("trim_table.txt")
 
 
 def frequency_ratio(phase_deg, q):
@@ -38,6 +43,28 @@ def code_for(phase_deg, q=ASSUMED_Q, mid=8, step=0.01, codes=16):
     # f0(code) = f0(mid) (1 + step (code - mid)) is linear in code, so rounding gives the nearest f0
     exact = mid + (1 / ratio - 1) / step
     return int(min(max(math.floor(exact + 0.5), 0), codes - 1))
+
+
+def read_table(path=TABLE):
+    """f0 over f0 at mid code for each trim code, from the characterised code table."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no trim code table")
+    try:
+        rows = np.loadtxt(path, comments="#", ndmin=2)
+    except (OSError, UnicodeDecodeError, ValueError) as error:
+        raise MeasureError(f"{path}: cannot read the trim code table ({error})") from None
+    if rows.shape != (CODES, 2):
+        raise MeasureError(f"{path}: the trim code table holds {rows.shape[0]} rows of {rows.shape[1]} columns, "
+                           f"not {CODES} of code and f0")
+    codes, f0_hz = rows.T
+    if not np.array_equal(codes, np.arange(CODES)):
+        raise MeasureError(f"{path}: the trim code table does not list codes 0 to {CODES - 1} in order")
+    if not np.all(np.isfinite(f0_hz)) or not np.all(f0_hz > 0):
+        raise MeasureError(f"{path}: the trim code table has an f0 that is not a positive number")
+    if not np.all(np.diff(f0_hz) > 0):
+        raise MeasureError(f"{path}: f0 in the trim code table does not rise with the code")
+    return f0_hz / f0_hz[MID_CODE]
 
 
 def read_measurement(path):
