@@ -1,14 +1,18 @@
+import argparse
 import math
 import re
 import sys
+import warnings
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import brentq
 
 from sandbar.waveform import MeasureError
 
 ASSUMED_Q = 3.924  # Q of the biquad fitted to the whole-circuit run on transistors at tt (sandbar-biquad, Results)
-CONDITIONS = {"frequency_hz": (100e3, 1.0), "temp_c": (27.0, 0.5), "vdd_v": (1.2, 0.005)}  # value, tolerance
+TEST_HZ = 100e3
+CONDITIONS = {"frequency_hz": (TEST_HZ, 1.0), "temp_c": (27.0, 0.5), "vdd_v": (1.2, 0.005)}  # value, tolerance
 KEYS = ("phase_deg", *CONDITIONS)
 ASSIGNMENT = re.compile(r"\s*(\w+)\s*=\s*(\S+)\s*")
 MID_CODE = 8
@@ -27,22 +31,32 @@ def frequency_ratio(phase_deg, q):
     if not math.isfinite(q) or q <= 0:
         raise MeasureError(f"the assumed Q {q} is not positive")
 
-    # tan(phase) = Q (x - 1/x) with x = f0/f
+    # tan(phase) = Q (x - 1/x) with x = f0/f, whose root lies between 1/(1 + |slope|) and 1 + |slope|
     slope = math.tan(math.radians(phase_deg)) / q
-    return (slope + math.sqrt(slope * slope + 4)) / 2
+    if slope == 0:
+        return 1.0
+    bound = 1 + abs(slope)
+    return brentq(lambda x: x - 1 / x - slope, 1 / bound, bound, xtol=1e-15)
 
 
-def code_for(phase_deg, q=ASSUMED_Q, mid=8, step=0.01, codes=16):
-    """The trim code whose predicted f0 is nearest the test frequency, clamped to the code range."""
-    if not math.isfinite(step) or step <= 0:
-        raise MeasureError(f"the trim step {step} is not positive")
-    if int(codes) != codes or codes < 1 or int(mid) != mid or not 0 <= mid < codes:
-        raise MeasureError(f"the mid code {mid} is not one of {codes} codes")
-    ratio = frequency_ratio(phase_deg, q)
+def code_for(phase_deg, q=ASSUMED_Q, table=TABLE):
+    """The code of the table whose predicted f0 lies nearest the test frequency."""
+    ratios = read_table(table)
+    measured = frequency_ratio(phase_deg, q)
 
-    # f0(code) = f0(mid) (1 + step (code - mid)) is linear in code, so rounding gives the nearest f0
-    exact = mid + (1 / ratio - 1) / step
-    return int(min(max(math.floor(exact + 0.5), 0), codes - 1))
+    # TRIM RANGE
+    # Up to half the end step beyond either end the end code is still the nearest; further out no code trims the part.
+    lowest = ratios[0] - (ratios[1] - ratios[0]) / 2
+    highest = ratios[-1] + (ratios[-1] - ratios[-2]) / 2
+    needed = 1 / measured
+    if not lowest <= needed <= highest:
+        raise MeasureError(f"f0 at mid code reads {measured * TEST_HZ / 1e3:.2f} kHz ({100 * (measured - 1):+.2f}%), "
+                           f"outside the {TEST_HZ / highest / 1e3:.2f} to {TEST_HZ / lowest / 1e3:.2f} kHz "
+                           f"that the trim codes bring to {TEST_HZ / 1e3:g} kHz")
+
+    # NEAREST CODE
+    predicted = measured * TEST_HZ * ratios
+    return int(np.argmin(np.abs(predicted - TEST_HZ)))
 
 
 def read_table(path=TABLE):
@@ -50,8 +64,11 @@ def read_table(path=TABLE):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no trim code table")
+    # An empty table reads as no rows, which the shape check below reports.
     try:
-        rows = np.loadtxt(path, comments="#", ndmin=2)
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore", UserWarning)
+            rows = np.loadtxt(path, comments="#", ndmin=2)
     except (OSError, UnicodeDecodeError, ValueError) as error:
         raise MeasureError(f"{path}: cannot read the trim code table ({error})") from None
     if rows.shape != (CODES, 2):
@@ -107,11 +124,13 @@ def read_measurement(path):
 
 
 def main(arguments=None):
-    arguments = sys.argv[1:] if arguments is None else arguments
-    if len(arguments) != 1:
-        sys.exit("usage: python3 -m sandbar.trim FILE")
+    parser = argparse.ArgumentParser(prog="python3 -m sandbar.trim",
+                                     description="Trim code from the phase measured at mid code.")
+    parser.add_argument("measurement", metavar="FILE", help="the tester's measurement file")
+    parser.add_argument("--table", default=TABLE, help="the characterised code table (default: the delivered one)")
+    arguments = parser.parse_args(arguments)
     try:
-        code = code_for(read_measurement(arguments[0]))
+        code = code_for(read_measurement(arguments.measurement), table=arguments.table)
     except MeasureError as error:
         sys.exit(f"trim: {error}")
     print(f"code = {code}")
