@@ -44,9 +44,7 @@ Normal operation
 With en high, the logic turns the bias on at once, releases the loop after 8 clock periods and
 raises ready at 150. The loop settles within about 4 us of en at every corner. At test, the phase
 of the output against the input at 100 kHz is measured at mid code, 27 C and 1.2 V, and the
-delivered procedure (``python3 -m sandbar.trim FILE``) returns the code. The procedure takes
-tan(phase) = Q (f0/f - f/f0) with Q = 3.924, the Q measured on transistors, and 1.0% of mid-code
-Cref a code.
+delivered procedure (``python3 -m sandbar.trim FILE``) returns the code (Trim procedure, below).
 
 ready promises a locked tuning loop. The power-on reset holds the logic, and with it the loop, in
 reset until the supply passes its rising trip, 0.673 to 0.840 V over the five corners at -40, 27 and
@@ -80,6 +78,33 @@ too slowly for the bench at the slow corner (0.92 and 0.94 V), and ngspice found
 at sf and 0.85 V. The ramp columns come from ``signoff sim signoff/sandbar.toml slow_ramp`` at
 commit d3e6cdf, whose bias block and logic are those of this release. Its edges are read from
 0.5 V of supply up, above the 0.45 V from which the kit's flops hold a state.
+
+Trim procedure
+--------------
+
+The tester measures the phase of the differential output against the differential input at
+100 kHz, mid code, 27 C and 1.2 V, and writes it to a measurement file of one ``name = value`` a
+line, each name once (lines starting ``#`` are comments):
+
+============  ====  ======================================================================
+name          unit  value
+============  ====  ======================================================================
+phase_deg     deg   phase of the output against the input, positive when the output leads,
+                    as it does when 100 kHz lies below f0
+frequency_hz  Hz    test frequency, 100000 within 1
+temp_c        C     27 within 0.5
+vdd_v         V     1.2 within 0.005
+============  ====  ======================================================================
+
+``python3 -m sandbar.trim FILE`` solves tan(phase) = Q (f0/f - f/f0) for f0 at mid code with
+Q = 3.924, the Q measured on transistors. It predicts f0 at each code from the delivered code table,
+which holds f0 of the model at tt without mismatch at every code, and prints ``code = N`` for the
+code whose f0 lies nearest 100 kHz. The table's steps run 0.33 to 1.42% of mid-code f0 in a
+repeating pattern, so the step alone leaves up to 0.78% of error in f0 after trim (``make
+trim-table`` at 3eab4ae, from ``make model-records`` at a9baa74). A part whose f0 at mid code lies
+below 91.60 or above 110.50 kHz is beyond the trim. The procedure then prints a line starting
+``trim:`` and exits with status 1 instead of giving a code, as it does for a file with a missing,
+repeated or unknown name, a value that is not a number, or a condition out of its tolerance.
 
 Results
 -------

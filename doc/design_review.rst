@@ -312,8 +312,10 @@ the drawn array, which the model work that follows takes up; until then each sta
    * - R20
      - The trim assumes a uniform 1% step and gives an end code for a part outside its range.
      - degrades the after-trim row
-     - Not built yet: the model work that follows.
-     - model rows after trim; listed as ``stretch_f0_after_trim``
+     - The procedure inverts the phase with scipy, takes the code whose f0 from the code table
+       (``make trim-table``, the model at tt) lies nearest 100 kHz, and refuses a part more than
+       half the end step beyond the table. The model rows after trim have not run with it yet.
+     - ``tests/test_trim.py``; model rows after trim; listed as ``stretch_f0_after_trim``
    * - R21
      - The flow's slacks come from an own timing script, and one check of the logic bench cannot
        fail.

@@ -207,9 +207,9 @@ and mid code there, the delivered procedure (`sandbar/trim.py`) turns it into a 
 model at the corner gives f0 at mid code and with that code (phase zero, by the secant method),
 the gain at 100 kHz and the THD at 0.5 Vppd out.
 
-The trim procedure takes tan(phase) = Q (f0/f - f/f0) with the Q of the whole-circuit run on
-transistors at tt, 3.924 (the fit of an earlier release; the fit from rest gives 3.951), and the
-design's 1.0% of mid-code Cref a code. `agree` runs the model's own
+The trim procedure (Trim procedure, below) takes tan(phase) = Q (f0/f - f/f0) with the Q of the
+whole-circuit run on transistors at tt, 3.924 (the fit of an earlier release; the fit from rest
+gives 3.951), and the code table. `agree` runs the model's own
 loop, unscaled, against the extracted master's balance at mid code.
 
 The model against the transistors at tt, mid code, no mismatch:
@@ -228,6 +228,44 @@ the extracted master in `make test` at 68f5ef4, so the `duty_agreement` row stan
 `signoff/pending`: the model takes the op-amp bench's loop crossing (29.2 MHz at tt) for the master's integrator, which crosses at 19.1 MHz on the
 drawn master (`stability`), and the track bench's schematic copies of the unit for the master's
 branch.
+
+## Trim procedure
+
+At test we measure the phase of the output against the input at 100 kHz, mid code, 27 C and 1.2 V,
+write it to a measurement file and run `python3 -m sandbar.trim FILE`, which prints `code = N`.
+The procedure
+
+- solves tan(phase) = Q (f0/f - f/f0) for f0/f at mid code with scipy's `brentq`, with Q = 3.924,
+- predicts f0 at each code as that f0 times f0(code)/f0(mid code) from the code table, and takes the
+  code whose f0 lies nearest 100 kHz,
+- refuses a part whose needed correction lies beyond either end of the table by more than half the
+  end step. It then prints a line starting `trim:` and exits with status 1, never with code 0 or 15.
+  With the current table that is f0 at mid code below 91.60 or above 110.50 kHz.
+
+The measurement file holds one `name = value` a line, each name once, and lines starting `#` as
+comments:
+
+| name | unit | value |
+|---|---|---|
+| `phase_deg` | deg | phase of the differential output against the differential input, positive when the output leads, as it does when 100 kHz lies below f0 |
+| `frequency_hz` | Hz | test frequency, 100000 within 1 |
+| `temp_c` | C | 27 within 0.5 |
+| `vdd_v` | V | 1.2 within 0.005 |
+
+A missing or repeated name, any other line, a value that is not a finite number, a condition out
+of its tolerance or a phase outside -90 to 90 deg fails with status 1. A phase of 12.5 deg reads f0
+2.86% above 100 kHz at mid code and gives code 5.
+
+The code table `sandbar/trim_table.txt` lists code and f0 in Hz of the model at tt without
+mismatch, and the procedure reads it with numpy. `make trim-table` writes it from the tt section of
+the record of `make model-records`, so that target runs first whenever the model or the reference
+changes. A test fails while the table and the record disagree. A missing table, a line that is not
+two numbers, codes other than 0 to 15 in order, or an f0 that does not rise with the code fails.
+`--table FILE` takes another table.
+The current table (`make trim-table` at 3eab4ae, from `make model-records` at a9baa74) steps 0.33
+to 1.42% of mid-code f0 in a repeating pattern, so the nearest code leaves at most 0.78% in f0,
+at the high end of the range. The after-trim rows of Results come from the uniform 1.0% a code that
+the procedure took at 68f5ef4.
 
 ## Drawn master
 
@@ -278,7 +316,8 @@ writes `doc/records/crossings.txt`, failures included.
 trim gives a fast part, where the project's Q row judges it, and writes
 `doc/records/quality_trim.txt`. `make model` builds the real-number model, `make model-params` writes `model/typical.params` from
 the model bench at tt for the logic's bench, `make model-records` writes the model's sweeps to
-`doc/records/model_*.txt` with their plots, `make f0-tt` records the centre frequency on
+`doc/records/model_*.txt` with their plots, `make trim-table` writes the trim procedure's code table
+from them, `make f0-tt` records the centre frequency on
 transistors at tt (`doc/records/f0_tt.txt`), and `make trim-plot` draws f0 over the mismatch
 samples from a sign-off run's values table.
 `make flow` takes sb_ctrl through the kit's OpenROAD flow to a routed layout in `build/flow`
@@ -353,10 +392,9 @@ and moved f0 by 0.05%, so the extraction keeps them.
 
 ## Packages
 
-The measurement code and the trim procedure use numpy and pytest from PyPI; the procedure needs
-nothing from scipy. The plots of the model records and the datasheet use matplotlib, which only
-`make model-records` and `make trim-plot` import, outside CI. The EDA tools (ngspice with d_cosim,
-xschem, Yosys with read_slang, Icarus Verilog, Verilator 5, OpenROAD with the kit's stock flow in
+The measurement code uses numpy and pytest from PyPI, and the trim procedure numpy and scipy.
+The plots of the model records and the datasheet use matplotlib, which only `make model-records`
+and `make trim-plot` import, outside CI. The EDA tools (ngspice with d_cosim, xschem, Yosys with read_slang, Icarus Verilog, Verilator 5, OpenROAD with the kit's stock flow in
 `/opt/orfs/flow`) come with the machine; `.ci/run` installs Debian's packages of any that is
 missing and stops if OpenROAD or the flow is not there. The logic's bench needs a Verilator recent
 enough to take the kit's sequential UDP (5.046 here).
