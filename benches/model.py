@@ -28,7 +28,7 @@ try:
 
     # AT THE CORNER
     before, quality_before = run.centre("before", corner_parameters, run.MID_CODE, run.TONE)
-    after, _ = run.centre("after", corner_parameters, code, before * (1 + 0.01 * (code - run.MID_CODE)))
+    after, _ = run.centre("after", corner_parameters, code, before * trim.read_table()[code])
     gain_db, _, duty = run.response("gain", corner_parameters, code, run.TONE)
     (time, vin, vout), _ = run.run_model("thd", corner_parameters, code, run.TONE,
                                          run.OUTPUT_SWING / 10 ** (gain_db / 20), run.THD_SETTLE, run.THD_WINDOW)

@@ -60,13 +60,6 @@ def run_shared(name, source, settings, overrides=None):
         fail(error)
 
 
-# Each reference code's capacitance, from the loop that the cref bench already runs.
-CREF_CODES = "setplot const\nforeach k " + " ".join(str(k) for k in range(16)) + """
-  let one = cref[$k]
-  echo "model_cref $k $&one"
-end"""
-
-
 def corner_figures(label, settings, comparator=None):
     """The figures that mismatch does not move, once a corner: the levels and grounds at lock, and,
     unless given, the comparator and the latch's blanking."""
@@ -93,7 +86,7 @@ def block_parameters(label, settings, comparator=None):
     track, comp, latch = corner_figures(label, settings, comparator)
     try:
         # PER SAMPLE
-        cref_text = run_deck(f"{label}_cref", "benches/cref.sp", settings, append=CREF_CODES)
+        cref_text = run_deck(f"{label}_cref", "benches/model/cref_bits.sp", settings)
         crefs = model.named_values(cref_text, "model_cref")
         opamp = model.figures(run_deck(f"{label}_opamp", "benches/opamp.sp", settings),
                               ["opamp_dc_gain_db", "opamp_gbw_mhz", "opamp_offset_mv", "opamp_out_cm_v",
