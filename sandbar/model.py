@@ -94,7 +94,7 @@ def run_shared_deck(folder, name, source, root, header, netlist, store, settings
     """run_deck without mismatch, once for every sample of a corner.
 
     The output is kept in store under a hash of the deck as it runs, with every file it includes
-    pulled in, so the next sample with the same corner, netlist and settings takes it from there.
+    pulled in and comments left out, so the next sample with the same corner, netlist and settings takes it from there.
     Two samples that start together both run it, and the second write replaces the first with the
     same text."""
     header_path, netlist_path = Path(header), Path(netlist)
@@ -106,7 +106,9 @@ def run_shared_deck(folder, name, source, root, header, netlist, store, settings
     nominal_path.write_text(nominal_header(header_path.read_text()))
     resolved = Path(folder) / f"{name}_resolved.sp"
     resolved.write_text(deck(source, root, nominal_path, netlist, settings, overrides, append))
-    key = hashlib.sha256(command.netlist_text(resolved, root).replace(str(folder), "").encode()).hexdigest()
+    text = command.netlist_text(resolved, root).replace(str(folder), "")
+    text = "\n".join(line for line in text.splitlines() if not line.lstrip().startswith("*"))
+    key = hashlib.sha256(text.encode()).hexdigest()
     resolved.unlink()
     kept = Path(store) / f"{key}.out"
     (Path(folder) / f"{name}.shared").write_text(f"{kept}\n")
