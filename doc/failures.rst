@@ -533,6 +533,9 @@ conductance so that the model locks there. With the fault in, f0 at mid code now
 at tt and the `f0_before_trim` row catches it. The unscaled model is what `agree` compares with the
 extracted master, and its error stays listed.
 
+That scaling has since gone (next entry): the model takes the master's pair from the extracted
+master itself, so the fault no longer moves it.
+
 The fault's rerun of all 30 samples cost 71 core-minutes, so it now aims at ``f0_nominal``, one
 nominal model run at fast. On a copy with the fault, the nominal model bench reads 119.84 kHz at
 fast, 106.70 kHz at slow (inside the 7%), and stops at tt, where the track deck finds no operating
@@ -558,3 +561,28 @@ falls back to a transient op inside its control block, so a wrong state can no l
 model. In the sign-off run of e2b379f the tool still noted a transient fallback in the track bench
 at tt, nominal, in one pass of its level loop. Its figures equal those of the same deck in the agree
 bench, whose passes all converged (unit ratio 2.01796, upper level 0.4509 V).
+
+Model's lock below the master's
+-------------------------------
+
+Unscaled, the model's own loop locked 1.85%, 1.54% and 2.81% below the extracted master's balance
+at tt, slow and fast. The model landed a fixed cref dV/4 on each side once a period. On the
+extracted master p2 holds each Cref half on its virtual ground 12.5 ns into the next phi at tt, and
+by then the R pair has moved the virtual grounds by about 6 mV, so each half leaves with the charge
+C_half (level - ground) of that later ground. The model also took its master integrator from the
+filter op-amp's bench, its pair from schematic copies of the unit, the master's output common mode
+as 0.22 V against 0.309 V, and a reference time constant of 9 ns against 2.7 ns.
+
+Fix: the model carries each Cref half as a state. p1 charges it to its level, p2 closes 4.9 ns after
+phi falls and opens p2's hold after the next phi rises, and the half settles onto its virtual
+ground with the measured time constant in between. Two short decks on the extracted master give
+the rest. With phi held high, ``benches/model/master_branch.sp`` reads the pair's conductance from
+the integrator's ramp over the measured levels less the virtual grounds, and the integrator's
+unity-gain frequency and offset from the virtual grounds' difference before and during the ramp
+(25.7 uS and 28.4 MHz at tt, 3 s a run, so every sample runs it). At a fixed duty cycle,
+``benches/model/master_timing.sp`` reads p2's hold and delay, the transfer's time constant and the
+output common mode, once a corner at each set of conditions. The model is no longer scaled. It
+locks 0.365%, 0.234% and 0.155% from the extracted master at tt, slow and fast (``signoff sim`` of
+``agree`` at 9bb48f0), and with the planted fault its f0 at fast reads 120.93 kHz against 103.85
+kHz without it (``signoff sim`` of ``model`` at fast without mismatch, on 9bb48f0 and on a copy with
+the fault's patch).
