@@ -1,3 +1,4 @@
+import fcntl
 import hashlib
 import math
 import os
@@ -90,13 +91,14 @@ def nominal_header(text):
     return "\n".join(lines) + "\n"
 
 
-def run_shared_deck(folder, name, source, root, header, netlist, store, settings=(), overrides=None, append=""):
+def run_shared_deck(folder, name, source, root, header, netlist, store, settings=(), overrides=None, append="",
+                    wait=True):
     """run_deck without mismatch, once for every sample of a corner.
 
     The output is kept in store under a hash of the deck as it runs, with every file it includes
-    pulled in and comments left out, so the next sample with the same corner, netlist and settings takes it from there.
-    Two samples that start together both run it, and the second write replaces the first with the
-    same text."""
+    pulled in and comments left out, so the corner's other samples take it from there. A sample
+    holds a lock on the key while it runs the deck, and the others wait for its output; without
+    wait, a deck that another sample is running returns None at once."""
     header_path, netlist_path = Path(header), Path(netlist)
     if not header_path.is_file():
         raise MeasureError(f"cannot read the corner's header {header}")
@@ -112,13 +114,18 @@ def run_shared_deck(folder, name, source, root, header, netlist, store, settings
     resolved.unlink()
     kept = Path(store) / f"{key}.out"
     (Path(folder) / f"{name}.shared").write_text(f"{kept}\n")
-    if kept.is_file():
-        return kept.read_text()
-    output = run_deck(folder, name, source, root, nominal_path, netlist, settings, overrides, append)
     kept.parent.mkdir(parents=True, exist_ok=True)
-    partial = kept.with_suffix(f".{os.getpid()}")
-    partial.write_text(output)
-    os.replace(partial, kept)
+    with open(kept.with_suffix(".lock"), "w") as lock:
+        try:
+            fcntl.flock(lock, fcntl.LOCK_EX | (0 if wait else fcntl.LOCK_NB))
+        except BlockingIOError:
+            return None
+        if kept.is_file():
+            return kept.read_text()
+        output = run_deck(folder, name, source, root, nominal_path, netlist, settings, overrides, append)
+        partial = kept.with_suffix(f".{os.getpid()}")
+        partial.write_text(output)
+        os.replace(partial, kept)
     return output
 
 

@@ -52,25 +52,43 @@ def run_deck(name, source, settings, overrides=None, append=""):
         fail(error)
 
 
-def run_shared(name, source, settings, overrides=None):
-    """A block deck whose figures mismatch does not move, run once for every sample of the corner."""
+def run_shared(jobs, settings):
+    """Block decks whose figures mismatch does not move, each run once for every sample of the
+    corner, as {name: output} for jobs of (name, source, overrides).
+
+    Samples of a corner start together, so each takes the jobs in its own turn, runs those that no
+    other sample is running, and then waits for the rest."""
+    turn = int(os.environ.get("SIGNOFF_SEED", "0") or 0) % len(jobs)
+    order = jobs[turn:] + jobs[:turn]
+    outputs = {}
     try:
-        return model.run_shared_deck(FOLDER, name, ROOT / source, ROOT, HEADER, NETLIST, SHARED, settings, overrides)
+        for wait in (False, True):
+            for name, source, overrides in order:
+                if name not in outputs:
+                    output = model.run_shared_deck(FOLDER, name, ROOT / source, ROOT, HEADER, NETLIST, SHARED,
+                                                   settings, overrides, wait=wait)
+                    if output is not None:
+                        outputs[name] = output
     except MeasureError as error:
         fail(error)
+    return outputs
 
 
 def corner_figures(label, settings, comparator=None):
     """The figures that mismatch does not move, once a corner: the levels and grounds at lock, and,
     unless given, the comparator and the latch's blanking."""
+    jobs = [(f"{label}_track", "benches/track.sp", None)]
+    if comparator is None:
+        jobs += [(f"{label}_comp", "benches/comp.sp", None), (f"{label}_latch", "benches/latch.sp", None)]
+    outputs = run_shared(jobs, settings)
     try:
-        track = model.figures(run_shared(f"{label}_track", "benches/track.sp", settings),
+        track = model.figures(outputs[f"{label}_track"],
                               ["level_hi_v", "level_lo_v", "vg_a_v", "vg_b_v", "duty_estimate"])
         if comparator is not None:
             return track, *comparator
         comp_names = ["ramp_slope_mv_ns"] + [f"delay_at_0p{level}_ns" for level in COMP_LEVELS]
-        comp = model.figures(run_shared(f"{label}_comp", "benches/comp.sp", settings), comp_names)
-        latch = model.figures(run_shared(f"{label}_latch", "benches/latch.sp", settings), ["latch_min_high_ns"])
+        comp = model.figures(outputs[f"{label}_comp"], comp_names)
+        latch = model.figures(outputs[f"{label}_latch"], ["latch_min_high_ns"])
     except MeasureError as error:
         fail(f"{label}: {error}")
     return track, comp, latch
@@ -102,8 +120,9 @@ def block_parameters(label, settings, comparator=None):
                                            {"cint": units["c_int"]}), "model_master")
 
         # ONCE A CORNER
-        timing = model.named_values(run_shared(f"{label}_master_timing", "benches/model/master_timing.sp", settings,
-                                               {"duty": track["duty_estimate"]}), "model_master")
+        timing = model.named_values(run_shared([(f"{label}_master_timing", "benches/model/master_timing.sp",
+                                                  {"duty": track["duty_estimate"]})], settings)[f"{label}_master_timing"],
+                                    "model_master")
     except MeasureError as error:
         fail(f"{label}: {error}")
 

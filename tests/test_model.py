@@ -315,3 +315,25 @@ def test_branch_curvature_needs_five_levels_and_numbers():
         model.branch_curvature(curve_lines() + "\nmodel_curve 0.5 x 1e-6", 0.45)
     with pytest.raises(MeasureError):
         model.branch_curvature("", 0.45)
+
+
+def test_shared_deck_held_by_another_sample(tmp_path):
+    import fcntl
+
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.op\n.control\nop\necho done\n.endc\n.end\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("r1 a 0 1k\nv1 a 0 1\n")
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.temp 27\n.param vdd=1.2\n")
+    store = tmp_path / "store"
+    first, second = tmp_path / "first", tmp_path / "second"
+    first.mkdir()
+    second.mkdir()
+    assert "done" in model.run_shared_deck(first, "track", deck, tmp_path, header, netlist, store)
+    kept = Path((first / "track.shared").read_text().strip())
+    kept.unlink()
+    with open(kept.with_suffix(".lock"), "w") as other:
+        fcntl.flock(other, fcntl.LOCK_EX)
+        assert model.run_shared_deck(second, "track", deck, tmp_path, header, netlist, store, wait=False) is None
+    assert "done" in model.run_shared_deck(second, "track", deck, tmp_path, header, netlist, store, wait=False)
