@@ -247,8 +247,8 @@ Review of the built specification
 
 These findings came from the review of the built specification, which read the netlists, benches,
 model and documents side by side and reran short benches on scratch copies. R18 to R24 and R27 concern the model, the trim, the logic's flow and
-the drawn array, which the model work that follows takes up; until then each stays in
-``signoff/pending`` where a row misses, or is named here.
+the drawn array. Each row below gives its state and the run that shows it, and what is not built
+stays in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -302,13 +302,25 @@ the drawn array, which the model work that follows takes up; until then each sta
    * - R18
      - The model's own loop locks 1.6 to 2.5% below the extracted master, mostly from p2's hold.
      - misses the agreement row
-     - Not built yet: the model work that follows.
-     - ``agree``; listed as ``duty_agreement``
+     - Each Cref half is a state of the model: p1 charges it to its level and p2 lands it on its
+       virtual ground from 4.9 ns after phi falls until 12.5 ns after the next phi rises (tt), so
+       it carries C_half (level - ground) of the ground at p2's opening. p2's hold and delay, the
+       transfer's time constant and the master's output common mode come from the extracted master
+       at a fixed duty cycle, once a corner at both sets of conditions. The pair's conductance, the
+       master integrator's unity-gain frequency and its offset come from the extracted master with
+       phi held high, every sample. The scaling is gone, and the model locks 0.365%, 0.234% and
+       0.155% from the extracted master at tt, slow and fast (``signoff sim`` of ``agree`` at 9bb48f0).
+     - ``agree`` (row ``duty_agreement``); failure note "Model's lock below the master's"
    * - R19
      - The model's THD leaves out the branches' curvature.
      - overstates THD
-     - Not built yet: the model work that follows.
-     - the THD rows, which are met
+     - The units deck measures the unit's and the four-unit branch's conductance at five far-end
+       levels over 0.15 V either side of the op-amps' output common mode, and the model carries
+       the fitted slope and curvature. The model's THD at 0.5 Vppd now reads -103.3 dB at fast
+       without mismatch and -98.9 to -103.8 dB over three fast samples (``signoff sim`` of
+       ``model`` at 9bb48f0 and 470117a). The op-amp's distortion at frequency is not modelled yet
+       (listed as ``opamp_distortion``).
+     - the THD rows; ``tests/test_model.py``
    * - R20
      - The trim assumes a uniform 1% step and gives an end code for a part outside its range.
      - degrades the after-trim row
@@ -337,13 +349,16 @@ the drawn array, which the model work that follows takes up; until then each sta
    * - R23
      - f0 sits 2.2% high at tt and mid code.
      - degrades margin
-     - Not built yet: the redrawn array of the model work that follows.
+     - Not built yet: the array is not redrawn (listed as ``trim_array_redraw``).
      - ``f0_before_trim``
    * - R24
      - Without the scaling of the master's branch, the model would miss the filter unit's planted
        slip.
      - blocks landing of R18
-     - The scaling stays until the model takes the master's branch from the extracted master.
+     - The model takes the master's pair from the extracted master, which the fault's schematic
+       patch does not reach. With the fault, f0 at fast reads 120.93 kHz against 103.85 kHz
+       without it, outside ``f0_nominal``'s 107 kHz (``signoff sim`` of ``model`` at fast on
+       9bb48f0 and on a copy with the patch).
      - fault ``half_unit_switch`` on ``f0_nominal``
    * - R25
      - Step control and the skewed corners would take CI to about 110 minutes on 8 cores.
@@ -367,7 +382,8 @@ the drawn array, which the model work that follows takes up; until then each sta
    * - R27
      - Shared switches and tabs make the trim steps 0.33 to 1.42%.
      - degrades margin
-     - Not built yet: the redrawn array of the model work that follows.
+     - Not built yet: the array is not redrawn (listed as ``trim_array_redraw``). The trim now
+       takes its code from the code table, so the uneven steps leave at most half the local step.
      - listed as ``trim_step_low`` and ``trim_step_high``
    * - R28
      - A met row could be parked as pending.
