@@ -278,7 +278,7 @@ def write_parameters(path, values):
 def run_model(binary, folder, label, parameters, code, frequency, amplitude, settle, window):
     """One run of the built model in folder: its samples (time, vin, vout) once a clock period
     after settle, and the duty cycle of its last period. Its output goes to label.log."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     samples = folder / f"{label}.dat"
     done = subprocess.run(
         [str(binary), f"+params={Path(parameters).resolve()}", f"+code={code}", f"+frequency={frequency:.9g}",
