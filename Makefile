@@ -1,7 +1,21 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
-export PDK := ihp-sg13g2
 KIT := $(PDK_ROOT)/ihp-sg13g2
+
+# KIT CHECK
+# The environment's PDK, which this machine sets to another kit, gives way to ihp-sg13g2 here.
+# One given to make, or kept by make -e, stops every goal that needs the kit.
+export PDK := ihp-sg13g2
+NO_KIT_GOALS := clean trim-table trim-plot
+ifneq ($(filter-out $(NO_KIT_GOALS),$(or $(MAKECMDGOALS),all)),)
+ifneq ($(PDK),ihp-sg13g2)
+$(error PDK=$(PDK): this design is drawn in ihp-sg13g2 only, taken from $(KIT))
+endif
+ifeq ($(wildcard $(KIT)/.),)
+$(error PDK_ROOT=$(PDK_ROOT) : no ihp-sg13g2 kit at $(KIT))
+endif
+endif
+
 PYTHON ?= python3
 LEAVES := sb_opamp sb_sru sb_sru4 sb_hold sb_master sb_ramp sb_comp sb_dclatch sb_bias
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
@@ -9,7 +23,7 @@ XSCHEM := xschem -n -s -q -x --rcfile $(KIT)/libs.tech/xschem/xschemrc --tcl 'se
 XSCHEM_LVS := xschem -n -s -q -x --rcfile $(KIT)/libs.tech/xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory; set lvs_ignore 1'
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: quality-trim all netlists logic logic-bench model model-params model-records trim-table trim-plot flow sim f0 f0-tt bench record-dead-por crossings test clean
+.PHONY: quick quality-trim all netlists logic logic-bench model model-params model-records trim-table trim-plot flow sim f0 f0-tt bench record-dead-por crossings test clean
 
 all: netlists logic model build/netlist/leaves.spice build/netlist/sb_master_lvs.spice build/gds/sb_master.gds
 
@@ -174,6 +188,22 @@ crossings: all
 	      | grep -v '^signoff '; done; } > doc/records/crossings.txt || true
 	cat doc/records/crossings.txt
 
+# QUICK CHECK
+# The tests and the short block benches at tt without mismatch, to show that the tools and the kit
+# work here. It signs nothing off, and the pending rows of track and cref print as missed.
+QUICK_BENCHES := opamp comp cref track branch latch bias
+quick: all
+	$(PYTHON) -m pytest -q tests
+	@mkdir -p build/quick
+	for bench in $(QUICK_BENCHES); do \
+	  status=0; signoff sim signoff/sandbar.toml $$bench --corner tt --samples 0 -j 1 --out build/quick/$$bench > build/quick/$$bench.log 2>&1 || status=$$?; \
+	  cat build/quick/$$bench.log; \
+	  [ $$status -eq 0 ] || { echo "quick: signoff sim $$bench exited with $$status"; exit 1; }; \
+	  ! grep -q 'not measured' build/quick/$$bench.log || { echo "quick: $$bench gave no value for a row"; exit 1; }; \
+	done
+
+# SIGN-OFF
+# make test is the full sign-off, about 75 minutes on 8 cores.
 # The tests, then each configuration in turn: run at once, the master's configuration delayed the
 # project's whole-circuit runs.
 test: all
