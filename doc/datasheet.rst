@@ -191,7 +191,7 @@ specification's.
      - -0.386
      - -0.321
      - -0.426
-     - -1.5 to 1.5
+     - -1.5 to 1.5 at tt, -3 to 3 at slow and fast
      - schematic with the extracted master
    * - f0 and Q of the same fit
      - 102.25 kHz, 3.951
@@ -623,18 +623,20 @@ Plots
 .. figure:: plots/model_response.png
 
    Frequency response of the model at mid code at the three corners, no mismatch
-   (``make model-records``, doc/records/model_response.txt).
+   (``make model-records`` at a9baa74, doc/records/model_response.txt).
 
 .. figure:: plots/model_duty_code.png
 
    Locked duty cycle of the model against the trim code at slow and fast
-   (``make model-records``, doc/records/model_code.txt). The shaded band is 0.3 to 0.85.
+   (``make model-records`` at a9baa74, doc/records/model_code.txt). The shaded band is 0.3 to 0.85.
 
 .. figure:: plots/model_f0_trim.png
 
-   f0 of the model over its mismatch samples at mid code and after trim, from the sign-off run of
-   e2b379f (``make trim-plot``). The shaded band is the 2% of the after-trim row.
+   f0 of the model over its mismatch samples at mid code and after trim, drawn by
+   ``make trim-plot`` from the values of ``make test`` at e2b379f (``.ci/run`` on a clean clone),
+   an earlier run than that of Results. The shaded band is the 2% of the after-trim row.
 
 .. figure:: plots/sb_master_layout.png
 
-   The drawn tuning master (``layout/sb_master.tcl``).
+   The drawn tuning master (``make doc/plots/sb_master_layout.png`` at aa8050e, from
+   ``layout/sb_master.tcl``).

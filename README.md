@@ -52,7 +52,7 @@ control logic event-driven in Icarus.
 | gain at 100 kHz after trim, model (dB) | -0.45 to -0.34 | -0.46 to -0.35 | -0.33 to -0.24 | -1.5 to 1.5 |
 | THD at 0.5 Vppd out, model (dB) | -125.4 to -103.0 | -120.2 to -102.7 | -108.0 to -98.0 | -55 (stretch -70) |
 | model's own lock below the master's balance (%) | 1.85 | 1.54 | 2.81 | 1 |
-| tone gain at 100 kHz, whole circuit (dB) | -0.386 | -0.321 | -0.426 | -1.5 to 1.5 at tt, -3 to 3 at every corner |
+| tone gain at 100 kHz, whole circuit (dB) | -0.386 | -0.321 | -0.426 | -1.5 to 1.5 at tt, -3 to 3 at slow and fast |
 | Q from the same fit | 3.951 | 3.920 | 4.040 | 3.8 to 4.2 (project row) |
 | loop settling from en to within 1% (us) | 3.81 | 3.44 | 3.94 | 20 |
 | output noise, 10 kHz to 1 MHz (uV rms) | 140.3 | 118.8 | 168.0 | 200 |
