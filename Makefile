@@ -192,15 +192,17 @@ crossings: all
 # The tests and the short block benches at tt without mismatch, to show that the tools and the kit
 # work here. It signs nothing off, and the pending rows of track and cref print as missed.
 QUICK_BENCHES := opamp comp cref track branch latch bias
+# A missed row is printed and does not stop the target; a bench that gives no value does.
 quick: all
 	$(PYTHON) -m pytest -q tests
 	@mkdir -p build/quick
 	for bench in $(QUICK_BENCHES); do \
 	  status=0; signoff sim signoff/sandbar.toml $$bench --corner tt --samples 0 -j 1 --out build/quick/$$bench > build/quick/$$bench.log 2>&1 || status=$$?; \
 	  cat build/quick/$$bench.log; \
-	  [ $$status -eq 0 ] || { echo "quick: signoff sim $$bench exited with $$status"; exit 1; }; \
 	  ! grep -q 'not measured' build/quick/$$bench.log || { echo "quick: $$bench gave no value for a row"; exit 1; }; \
+	  [ $$status -eq 0 ] || grep -q 'missed' build/quick/$$bench.log || { echo "quick: signoff sim $$bench exited with $$status"; exit 1; }; \
 	done
+	@echo "quick: every bench ran; a missed row above stands in signoff/pending or is a fault"
 
 # SIGN-OFF
 # make test is the full sign-off, about 75 minutes on 8 cores.
