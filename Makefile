@@ -202,7 +202,7 @@ quick: all
 	  ! grep -q 'not measured' build/quick/$$bench.log || { echo "quick: $$bench gave no value for a row"; exit 1; }; \
 	  [ $$status -eq 0 ] || grep -q 'missed' build/quick/$$bench.log || { echo "quick: signoff sim $$bench exited with $$status"; exit 1; }; \
 	done
-	@echo "quick: every bench ran; a missed row above stands in signoff/pending or is a fault"
+	@echo "quick: every bench ran; compare each missed row above with signoff/pending"
 
 # SIGN-OFF
 # make test is the full sign-off, about 75 minutes on 8 cores.
