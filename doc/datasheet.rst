@@ -476,10 +476,6 @@ Unmet rows
 
 These rows are not met and stand in the project's pending list with their best figures:
 
-- The model's own loop locks 1.54 to 2.81% below the extracted master's balance, against 1%. Its
-  master integrator takes the op-amp bench's loop crossing, while the drawn master's loop crosses
-  at 19.1 MHz. The model bench scales the master's branch to the measured balance, so the model's
-  f0 follows the drawn master.
 - Block parameters: the master pair over one filter unit (2.018 to 2.030 against 2 +-0.25%), the
   virtual-ground spread (11.2 to 26.3 mV against 5 mV), the unit ratio's spread (0.66% against
   0.5%) and the trim steps (0.26 to 1.46% against 0.8 to 1.2%).
@@ -494,30 +490,44 @@ loop, built by Verilator (``make model``) and run from ``model/sb_model_run.sv``
 clock period. Each integrator side has its capacitor's voltage as a state, and each op-amp its
 output difference, which follows the input difference at its loop crossing and holds, at DC, the
 input that its transfer curve (gain, square and cube terms) needs. Every branch conducts its own
-measured on-conductance while phi conducts, less the time its edges take, with a linear dependence
-on its far end. The input legs see the 5 kOhm source in both phases. The master is the same
+measured on-conductance while phi conducts, less the time its edges take, with the slope and
+curvature fitted to its far end over five levels. The input legs see the 5 kOhm source in both phases. The master is the same
 integrator without series resistors, with its two units against the two reference halves, the
 ramp, the comparator's delay and the latch's blanking, so that phi ends where the ramp crosses
 vctrl.
 
 The ``model`` bench builds the model's parameters at its corner and mismatch sample from the block
-decks, run through the corner's header and netlist: ``track``, ``cref`` (every code), ``opamp``,
-``comp``, two fixed-duty transients of every filter branch with its capacitors and series resistor
-(``benches/model/units.sp``), and the extracted master's balance at mid code from two fixed-duty
-transients beside the model's own lock (``benches/model/balance.sp``). ``track`` and ``comp`` run
-once a corner without mismatch, which moves none of the figures that the model keeps from them,
-and the corner's other samples take their outputs from ``build/model/shared``. The master's branch
-conductance is then scaled so that the model locks where the extracted master balances. The same
-parameters are made again at 27 C and 1.2 V with the corner's process and the sample's mismatch
-(the comparator's figures are kept from the corner). The model gives the tester's phase at
-100 kHz and mid code there, the delivered procedure (``sandbar/trim.py``) turns it into a code, and
-the model at the corner gives f0 at mid code and with that code (phase zero, by the secant
-method), the gain at 100 kHz and the THD at 0.5 Vppd out.
+decks, run through the corner's header and netlist. Per sample, where mismatch moves the figures:
+
+- ``benches/model/cref_bits.sp``, each half of Cref at code 0 and with each trim bit alone, whose
+  sum gives every code;
+- ``opamp``, the filter op-amp's gain, loop crossing, offset, output common mode and transfer
+  curve;
+- ``benches/model/units.sp``, every filter branch at two fixed duty cycles with its far end at
+  the op-amps' output common mode, the unit and the four-unit branch at five far-end levels, and
+  the capacitors and series resistor;
+- ``benches/model/master_branch.sp``, the extracted master with phi held high: its pair's
+  conductance from the integrator's ramp, and the integrator's unity-gain frequency and offset.
+
+Once a corner, without mismatch: ``track`` (the levels and virtual grounds at lock), ``comp`` (the
+ramp and the comparator's delay), ``latch`` (the blanking) and ``benches/model/master_timing.sp``
+(p2's hold and delay, the reference transfer's time constant and the master's output common mode,
+on the extracted master at a fixed duty cycle). The corner's samples share these under a lock in
+``build/model/shared``. The same parameters are made again at 27 C and 1.2 V with the corner's
+process and the sample's mismatch (the comparator's and latch's figures are kept from the corner).
+The model gives the tester's phase at 100 kHz and mid code there, the delivered procedure
+(``sandbar/trim.py``) turns it into a code, and the model at the corner gives f0 at mid code and
+with that code (phase zero, by the secant method), the gain at 100 kHz and the THD at 0.5 Vppd out.
+
+The model predicts the master and is never scaled to it. Each Cref half is a state: p1 charges it
+to its level, and p2 lands it on its virtual ground from its delay after phi falls until its hold
+after the next phi rises, so the half carries C_half (level - ground) of the ground at p2's
+opening, which the R pair has by then moved by about 6 mV.
 
 The trim procedure takes tan(phase) = Q (f0/f - f/f0) with the Q of the whole-circuit run on
 transistors at tt, 3.924 (the fit of an earlier release; the fit from rest gives 3.951), and the
-code table. ``agree`` runs the model's own loop, unscaled, against the extracted master's balance
-at mid code.
+code table. ``agree`` runs the model's own loop against the extracted master's balance at mid
+code: 0.365%, 0.234% and 0.155% apart at tt, slow and fast (``signoff sim`` of ``agree`` at 9bb48f0).
 
 The model against the transistors at tt, mid code, no mismatch:
 
@@ -530,14 +540,8 @@ Q                           3.961                                   3.924
 gain at 100 kHz (dB)        -0.509                                  -0.376
 ==========================  ======================================  ==============================
 
-The model's f0 follows the extracted master by construction of the scaling, so the table shows how
-well the filter side agrees. ``doc/records/model_response.txt``, ``model_code.txt`` and
-``model_thd.txt`` hold the model's frequency response at each corner, f0 and D at all 16 codes, and
-THD against the output swing. The model's own loop, unscaled, locks 1.85% (tt), 1.54% (slow) and
-2.81% (fast) below the extracted master in ``make test`` at 68f5ef4, so the ``duty_agreement`` row
-stands in the pending list. The model takes the op-amp bench's loop crossing (29.2 MHz at tt) for
-the master's integrator, which crosses at 19.1 MHz on the drawn master (``stability``), and the
-track bench's schematic copies of the unit for the master's branch.
+``doc/records/model_response.txt``, ``model_code.txt`` and ``model_thd.txt`` hold the model's
+frequency response at each corner, f0 and D at all 16 codes, and THD against the output swing.
 
 Drawn master
 ------------
