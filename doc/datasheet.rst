@@ -533,12 +533,17 @@ The model against the transistors at tt, mid code, no mismatch:
 
 ==========================  ======================================  ==============================
 figure                      model (``make model-records`` at        transistors (``make f0-tt`` at
-                            a9baa74)                                975a179)
+                            d833a57)                                975a179)
 ==========================  ======================================  ==============================
-f0 (kHz)                    102.24                                  102.23
-Q                           3.961                                   3.924
-gain at 100 kHz (dB)        -0.509                                  -0.376
+f0 (kHz)                    102.01                                  102.23
+Q                           3.939                                   3.924
+gain at 100 kHz (dB)        -0.521                                  -0.376
+THD at 0.5 Vppd (dB)        -124.7                                  see ``doc/records/thd_tt.txt``
 ==========================  ======================================  ==============================
+
+The model's THD at tt comes from the branches' curvature and the op-amps' DC transfer curve alone.
+The op-amp's distortion at 300 kHz, where its loop gain is about 27 dB lower than at DC, is not in
+the model yet, so the model reads below the transistor record there.
 
 ``doc/records/model_response.txt``, ``model_code.txt`` and ``model_thd.txt`` hold the model's
 frequency response at each corner, f0 and D at all 16 codes, and THD against the output swing.
