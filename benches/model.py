@@ -19,15 +19,24 @@ try:
     else:
         trim_parameters, _ = run.block_parameters("trim", run.TRIM_SETTINGS, comparator)
 
+    # BEFORE TRIM
+    before, quality_before = run.centre("before", corner_parameters, run.MID_CODE, run.TONE)
+
     # TRIM
-    # The tester's one measurement: the phase at 100 kHz, mid code, 27 C and 1.2 V.
+    # The tester's one measurement: the phase at 100 kHz, mid code, 27 C and 1.2 V. A part that the
+    # procedure refuses prints its figures before trim and none after, so the rows after trim fail.
     _, trim_phase, _ = run.response("trim_phase", trim_parameters, run.MID_CODE, run.TONE)
     measurement = run.FOLDER / "trim_measurement.txt"
     measurement.write_text(f"phase_deg = {trim_phase:.6f}\nfrequency_hz = {run.TONE:.0f}\ntemp_c = 27\nvdd_v = 1.2\n")
-    code = trim.code_for(trim.read_measurement(measurement))
+    try:
+        code = trim.code_for(trim.read_measurement(measurement))
+    except MeasureError as refusal:
+        print(f"f0_before_trim_khz = {before / 1e3:.4f}")
+        print(f"q_before_trim = {quality_before:.4f}")
+        print(f"trim refused the part: {refusal}")
+        sys.exit(0)
 
-    # AT THE CORNER
-    before, quality_before = run.centre("before", corner_parameters, run.MID_CODE, run.TONE)
+    # AFTER TRIM
     after, _ = run.centre("after", corner_parameters, code, before * trim.read_table()[code])
     gain_db, _, duty = run.response("gain", corner_parameters, code, run.TONE)
     (time, vin, vout), _ = run.run_model("thd", corner_parameters, code, run.TONE,
