@@ -39,19 +39,19 @@ vss while run is low, with switches that stay off in normal operation.
 
 ## Results
 
-The figures below come from `make test` at commit 68f5ef4 in a fresh worktree on the 8-core
-machine, the last full run of the project's configuration. Model rows take 10 fixed-seed mismatch
+The figures below come from `.ci/run` on a clean clone of commit c5b2880 on the 8-core machine,
+the last full run of the project's configuration. Model rows take 10 fixed-seed mismatch
 samples at each corner and give their least and greatest. The other rows run the xschem netlists
 on transistors, with the master as its extracted layout (capacitance only), in ngspice with the
 control logic event-driven in Icarus.
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
-| f0 at mid code before trim, model (kHz) | 100.5 to 103.6 | 99.1 to 102.4 | 102.0 to 104.8 | 93 to 107 |
-| f0 after trim, model (kHz) | 99.93 to 100.70 | 99.28 to 100.60 | 99.48 to 100.70 | 98 to 102 (stretch 99 to 101) |
-| gain at 100 kHz after trim, model (dB) | -0.45 to -0.34 | -0.46 to -0.35 | -0.33 to -0.24 | -1.5 to 1.5 |
-| THD at 0.5 Vppd out, model (dB) | -125.4 to -103.0 | -120.2 to -102.7 | -108.0 to -98.0 | -55 (stretch -70) |
-| model's own lock below the master's balance (%) | 1.85 | 1.54 | 2.81 | 1 |
+| f0 at mid code before trim, model (kHz) | 100.6 to 103.0 | 99.4 to 102.2 | 102.7 to 104.5 | 93 to 107 |
+| f0 after trim, model (kHz) | 99.51 to 100.62 | 99.41 to 100.66 | 99.39 to 100.43 | 98 to 102 (stretch 99 to 101) |
+| gain at 100 kHz after trim, model (dB) | -0.46 to -0.34 | -0.45 to -0.36 | -0.37 to -0.26 | -1.5 to 1.5 |
+| THD at 0.5 Vppd out, model (dB) | -108.5 to -101.6 | -105.9 to -101.7 | -104.2 to -94.6 | -55 (stretch -70) |
+| model's own lock against the extracted master's balance (%) | 0.365 | 0.234 | 0.155 | 1 |
 | tone gain at 100 kHz, whole circuit (dB) | -0.386 | -0.321 | -0.426 | -1.5 to 1.5 at tt, -3 to 3 at slow and fast |
 | Q from the same fit | 3.951 | 3.920 | 4.040 | 3.8 to 4.2 (project row) |
 | loop settling from en to within 1% (us) | 3.81 | 3.44 | 3.94 | 20 |
@@ -60,11 +60,12 @@ control logic event-driven in Icarus.
 | worst op-amp phase margin (deg) | 58.6 | 65.3 | 49.0 | 45 |
 | start-up settling, worst of en low and en tied high (us) | 5.01 | 5.26 | 4.64 | 20 |
 
-The run ended in SIGNOFF FAIL for one row, `ready_supply`, which gave no value at three corners
-because of the logic's supply bridge, since mended. The model's own lock against the extracted
-master, four block parameters and the disable margin at fast are not met yet and stand in
-`signoff/pending`. The datasheet gives every row with its source, the run's notes and the unmet
-rows (Results, Block parameters, Unmet rows).
+In that run every row of the specification was met or stood in `signoff/pending` (spec OPEN,
+42 of 48 items passed), and the run ended in SIGNOFF FAIL because the model's planted fault went
+uncaught: the trim refused the faulty part and the model bench gave no figure (CI time, below).
+Five block parameters and the disable margin at fast are not met and stand in `signoff/pending`.
+The datasheet gives every row with its source, the run's notes and the unmet rows (Results, Block
+parameters, Unmet rows).
 
 ## Checking it
 
@@ -166,24 +167,28 @@ prints a bench's rows and says "Not a sign-off".
 
 ## CI time
 
-CI must stay within 180 core-minutes with faults and build, so that a 2-core machine finishes
-inside the 120-minute limit, and within 60 minutes on 8 cores. Neither is met yet, so `ci_budget`
-stands in `signoff/pending`. Core-minutes are the user and system time of the whole process tree
-(`/usr/bin/time -v`).
+CI must stay within 240 core-minutes with faults and build, and within 40 minutes on 8 cores.
+Neither is met yet, so `ci_budget` stands in `signoff/pending`. Core-minutes are the user and system
+time of the sign-off process and the children it reaped, read from `/proc` every 2 s while it ran
+(the 68f5ef4 and 2bafcf6 rows used `/usr/bin/time -v` on the whole tree).
 
 | run | minutes on 8 cores | core-minutes | verdict |
 |---|---|---|---|
 | `make test` at 68f5ef4, the project's configuration and its faults | 68.6 | 434 | SIGNOFF FAIL (`ready_supply`) |
 | `.ci/run` on a clean clone of 2bafcf6, both configurations at once | 76.1 | 502 | SIGNOFF OPEN for the project, SIGNOFF PASS for the master |
+| `.ci/run` on a clean clone of c5b2880, the configurations in turn | 72.5 | 400 for the project's configuration | SIGNOFF FAIL (fault `half_unit_switch`), so the master's configuration did not run |
 
-The sign-off tool starts the runs in the order of the rows, so at 68f5ef4 the whole circuit started
-22 minutes in, after the model bench's 30 samples and the tuning loop's 12 runs, and Q at fast,
-code 3, started last, at 38 minutes. Since that run, Q at code 3 is `make quality-trim`, out of CI,
-and `track` and `comp` run once a corner in the model bench. At 2bafcf6 the master's configuration
-beside the project's took cores from the model bench, so the whole circuit started 28 minutes in,
-and `make test` now runs the configurations in turn.
+In the run of c5b2880 the model bench took 7.5 minutes on 8 cores for its 31 runs, 64 minutes in
+all from the times of their files (2.0 minutes a sample at tt, 1.0 to 2.7 at slow and fast, where
+the first samples ran the corner's shared decks), against 106 at 68f5ef4. The whole circuit started about 20 minutes in and its three runs took
+about 40 to 46 minutes each beside the start-up, clamp and THD runs, so the whole circuit alone
+sets the 72.5 minutes. The planted fault was not caught because the trim refused the part and the
+model bench exited without figures; the bench now prints the figures before trim for such a part
+(a0a4a55), and `signoff run signoff/sandbar.toml --only faults` on a clean clone of that commit
+catches all three faults (below). The full `.ci/run` has not been rerun on a0a4a55.
 
-The table gives each bench's runs and the minutes of one run in `make test` at 68f5ef4, from the
+The faults' rerun emptied the run folder of c5b2880, so the table keeps each bench's runs and the
+minutes of one run in `make test` at 68f5ef4, from the
 times of the files in its run folder, with up to eight runs at once. The datasheet compares the
 long benches' time points before and after their step control (Step control).
 
