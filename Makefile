@@ -119,7 +119,7 @@ f0-tt: all
 	cat doc/records/f0_tt.txt
 
 # THD on transistors at tt, 0.5 Vppd out, from a 70 us whole-circuit run whose harmonics are fitted
-# over the last 40 us together with the filter's own decaying response. It runs about an hour on
+# over the last 40 us together with the filter's own decaying response. It runs about two hours on
 # one core and no row reads it, so CI leaves it out.
 thd-tt: all
 	@mkdir -p doc/records

@@ -229,6 +229,13 @@ the extracted master in `make test` at 68f5ef4, so the `duty_agreement` row stan
 drawn master (`stability`), and the track bench's schematic copies of the unit for the master's
 branch.
 
+On transistors at tt, mid code and 0.5006 Vppd out, THD is -102.74 dB and almost all of it is H3
+(-102.74 dB; H2 -134.1, H4 -138.5, H5 -142.1 dB) (`make thd-tt` at c4e37bc,
+`doc/records/thd_tt.txt`). The model gives -130.22 dB there without mismatch (`make model-records`
+at a9baa74). The run lasts 70 us with the tone from rest at 7 us, and the harmonics are fitted over
+the last 40 us together with the filter's own decaying response, still 39 mV at the window's start,
+which a fit of the harmonics alone reads as distortion.
+
 ## Drawn master
 
 `sb_master` is drawn by `layout/sb_master.tcl`, a Magic script that places the kit's device
@@ -279,7 +286,8 @@ trim gives a fast part, where the project's Q row judges it, and writes
 `doc/records/quality_trim.txt`. `make model` builds the real-number model, `make model-params` writes `model/typical.params` from
 the model bench at tt for the logic's bench, `make model-records` writes the model's sweeps to
 `doc/records/model_*.txt` with their plots, `make f0-tt` records the centre frequency on
-transistors at tt (`doc/records/f0_tt.txt`), and `make trim-plot` draws f0 over the mismatch
+transistors at tt (`doc/records/f0_tt.txt`), `make thd-tt` records THD on transistors at tt
+(`doc/records/thd_tt.txt`, about two hours on one core), and `make trim-plot` draws f0 over the mismatch
 samples from a sign-off run's values table.
 `make flow` takes sb_ctrl through the kit's OpenROAD flow to a routed layout in `build/flow`
 and prints its routing violations and its worst setup and hold slack over the slow and fast
