@@ -538,8 +538,14 @@ figure                      model (``make model-records`` at        transistors 
 f0 (kHz)                    102.01                                  102.23
 Q                           3.939                                   3.924
 gain at 100 kHz (dB)        -0.521                                  -0.376
-THD at 0.5 Vppd (dB)        -124.7                                  see ``doc/records/thd_tt.txt``
+THD at 0.5 Vppd (dB)        -124.7                                  -102.74 (``make thd-tt`` at c4e37bc)
 ==========================  ======================================  ==============================
+
+On transistors at tt, mid code and 0.5006 Vppd out, THD is -102.74 dB and almost all of it is H3
+(H2 -134.1, H4 -138.5, H5 -142.1 dB, ``doc/records/thd_tt.txt``). The run lasts 70 us with the
+tone from rest at 7 us, and the harmonics are fitted over the last 40 us together with the filter's
+own decaying response, still 39 mV at the window's start, which a fit of the harmonics alone reads
+as distortion (-41 dB over the same window).
 
 The model's THD at tt comes from the branches' curvature and the op-amps' DC transfer curve alone.
 The op-amp's distortion at 300 kHz, where its loop gain is about 27 dB lower than at DC, is not in

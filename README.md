@@ -118,6 +118,7 @@ given to it as anything else. xschem needs a `.xschem` folder in HOME, which the
 | `make bench BENCH=master CORNER=slow` | one bench at one corner through `signoff sim` |
 | `make f0` | centre frequency, Q and gain of the biquad fitted to the whole-circuit run at tt |
 | `make f0-tt` | records the centre frequency on transistors at tt (`doc/records/f0_tt.txt`) |
+| `make thd-tt` | records THD on transistors at tt and 0.5 Vppd out, harmonics fitted with the filter's decaying response (`doc/records/thd_tt.txt`, about two hours on one core) |
 | `make model` | builds the real-number model |
 | `make model-params` | writes `model/typical.params` from the model bench at tt, for the logic's bench |
 | `make model-records` | writes the model's sweeps to `doc/records/model_*.txt` with their plots |
