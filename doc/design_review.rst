@@ -318,9 +318,13 @@ stays in ``signoff/pending``.
        levels over 0.15 V either side of the op-amps' output common mode, and the model carries
        the fitted slope and curvature. The model's THD at 0.5 Vppd now reads -103.3 dB at fast
        without mismatch and -98.9 to -103.8 dB over three fast samples (``signoff sim`` of
-       ``model`` at 9bb48f0 and 470117a). The op-amp's distortion at frequency is not modelled yet
-       (listed as ``opamp_distortion``).
-     - the THD rows; ``tests/test_model.py``
+       ``model`` at 9bb48f0 and 470117a), and -101.6 to -108.5 dB over the tt samples in
+       ``.ci/run`` at c5b2880. On transistors at tt ``make thd-tt`` at c4e37bc gives -102.74 dB,
+       almost all H3, from harmonics fitted together with the filter's decaying response. The
+       op-amp's distortion at frequency is not modelled yet (listed as ``opamp_distortion``), and
+       the model reads -124.7 dB at tt without mismatch.
+     - the THD rows; ``tests/test_model.py``; ``doc/records/thd_tt.txt`` and
+       ``tests/test_harmonics.py``
    * - R20
      - The trim assumes a uniform 1% step and gives an end code for a part outside its range.
      - degrades the after-trim row
@@ -343,8 +347,12 @@ stays in ``signoff/pending``.
      - blocks landing
      - The model's planted fault aims at one nominal run (``f0_nominal``), the noise bench takes D
        from the balance deck, the en-low start-up deck runs at the three main corners only, and the
-       tuning loop runs 7 us. The model bench runs track and comp once a corner without mismatch,
-       and the corner's other samples take their outputs.
+       tuning loop runs 7 us. Per sample the model bench runs only what mismatch moves (Cref from
+       its four bits, the op-amp, the filter's units and the extracted master's pair with phi held
+       high), and once a corner under a lock what it does not (track, comp, latch, p2's timing).
+       The per-sample balance runs are gone. The model bench took 7.5 minutes on 8 cores in
+       ``.ci/run`` at c5b2880, but CI took 72.5 minutes and 400 core-minutes, set by the whole
+       circuit. Listed as ``ci_budget``.
      - the README's CI table
    * - R23
      - f0 sits 2.2% high at tt and mid code.
