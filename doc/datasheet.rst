@@ -139,8 +139,9 @@ table.
 Results
 -------
 
-Unless a row names another run, every figure below comes from ``make test`` at commit 68f5ef4 in a
-fresh worktree on the 8-core machine, the last full run of the project's configuration. The source
+Unless a row names another run, every figure below comes from ``.ci/run`` on a clean clone of
+commit c5b2880 on the 8-core machine, the last full run of the project's configuration. Its
+transistor figures equal those of ``make test`` at 68f5ef4, since no circuit has changed between them. The source
 column says what was simulated: the real-number model, the xschem netlists on transistors with the
 master as its extracted layout (capacitance only), or the logic. The transistor benches run ngspice
 with ``method=gear reltol=1e-4 rshunt=1e12``, KLU on the long transients and the control logic
@@ -158,33 +159,33 @@ specification's.
      - limit
      - source
    * - f0 at mid code, before trim (kHz)
-     - 100.5 to 103.6
-     - 99.1 to 102.4
-     - 102.0 to 104.8
+     - 100.6 to 103.0
+     - 99.4 to 102.2
+     - 102.7 to 104.5
      - 93 to 107
      - model, 10 samples a corner
    * - f0 after trim (kHz)
-     - 99.93 to 100.70
-     - 99.28 to 100.60
-     - 99.48 to 100.70
+     - 99.51 to 100.62
+     - 99.41 to 100.66
+     - 99.39 to 100.43
      - 98 to 102 (stretch 99 to 101)
      - model, 10 samples a corner
    * - gain at 100 kHz after trim (dB)
-     - -0.45 to -0.34
-     - -0.46 to -0.35
-     - -0.33 to -0.24
+     - -0.46 to -0.34
+     - -0.45 to -0.36
+     - -0.37 to -0.26
      - -1.5 to 1.5
      - model, 10 samples a corner
    * - THD at 0.5 Vppd out, 100 kHz (dB)
-     - -125.4 to -103.0
-     - -120.2 to -102.7
-     - -108.0 to -98.0
+     - -108.5 to -101.6
+     - -105.9 to -101.7
+     - -104.2 to -94.6
      - -55 (stretch -70)
      - model, 10 samples a corner
-   * - model's own lock below the master's balance (%)
-     - 1.85
-     - 1.54
-     - 2.81
+   * - model's own lock against the extracted master's balance (%)
+     - 0.365
+     - 0.234
+     - 0.155
      - 1
      - model against the extracted master
    * - gain of a 100 kHz tone, whole circuit (dB)
