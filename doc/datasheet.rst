@@ -140,8 +140,9 @@ Results
 -------
 
 Unless a row names another run, every figure below comes from ``.ci/run`` on a clean clone of
-commit c5b2880 on the 8-core machine, the last full run of the project's configuration. Its
-transistor figures equal those of ``make test`` at 68f5ef4, since no circuit has changed between them. The source
+commit c5b2880 on the 8-core machine, the last full run of the project's configuration. There the
+tone, Q, noise, loop settling and start-up figures on transistors equal those of ``make test`` at
+68f5ef4 to the digits shown. The source
 column says what was simulated: the real-number model, the xschem netlists on transistors with the
 master as its extracted layout (capacitance only), or the logic. The transistor benches run ngspice
 with ``method=gear reltol=1e-4 rshunt=1e12``, KLU on the long transients and the control logic
