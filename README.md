@@ -185,8 +185,11 @@ the first samples ran the corner's shared decks), against 106 at 68f5ef4. The wh
 about 40 to 46 minutes each beside the start-up, clamp and THD runs, so the whole circuit alone
 sets the 72.5 minutes. The planted fault was not caught because the trim refused the part and the
 model bench exited without figures; the bench now prints the figures before trim for such a part
-(a0a4a55), and `signoff run signoff/sandbar.toml --only faults` on a clean clone of that commit
-catches all three faults (below). The full `.ci/run` has not been rerun on a0a4a55.
+(a0a4a55). On a clean clone of that commit `signoff run signoff/sandbar.toml --only faults` ran each
+planted fault's row, and each failed there: `f0_nominal` 120.93 kHz at fast, `latch_blanking`
+3.854 ns at fast and `logic_reset` 4. We stopped that run before its verdict, because it then
+reran the whole specification at two jobs as its clean reference. The master's configuration on
+the same clone ends SIGNOFF PASS. The full `.ci/run` has not been rerun on a0a4a55.
 
 The faults' rerun emptied the run folder of c5b2880, so the table keeps each bench's runs and the
 minutes of one run in `make test` at 68f5ef4, from the
