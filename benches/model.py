@@ -21,6 +21,8 @@ try:
 
     # BEFORE TRIM
     before, quality_before = run.centre("before", corner_parameters, run.MID_CODE, run.TONE)
+    print(f"f0_before_trim_khz = {before / 1e3:.4f}")
+    print(f"q_before_trim = {quality_before:.4f}")
 
     # TRIM
     # The tester's one measurement: the phase at 100 kHz, mid code, 27 C and 1.2 V. A part that the
@@ -31,8 +33,6 @@ try:
     try:
         code = trim.code_for(trim.read_measurement(measurement))
     except MeasureError as refusal:
-        print(f"f0_before_trim_khz = {before / 1e3:.4f}")
-        print(f"q_before_trim = {quality_before:.4f}")
         print(f"trim refused the part: {refusal}")
         sys.exit(0)
 
@@ -48,8 +48,6 @@ try:
 except MeasureError as error:
     sys.exit(f"model: {error}")
 
-print(f"f0_before_trim_khz = {before / 1e3:.4f}")
-print(f"q_before_trim = {quality_before:.4f}")
 print(f"trim_code = {code}")
 print(f"f0_after_trim_khz = {after / 1e3:.4f}")
 print(f"gain_db = {gain_db:.4f}")

@@ -130,8 +130,8 @@ def block_parameters(label, settings, comparator=None):
     slope = comp["ramp_slope_mv_ns"] * 1e6
     delays = [(float(level) / 100, comp[f"delay_at_0p{level}_ns"] * 1e-9) for level in COMP_LEVELS]
     # vctrl at lock, where the delay is read: the ramp runs for D T less the delay itself
-    delay = model.interpolate(delays, slope * track["duty_estimate"] * period)
-    for _ in range(3):
+    delay = 0.0
+    for _ in range(4):
         delay = model.interpolate(delays, slope * (track["duty_estimate"] * period - delay))
     square, cube = model.transfer_curve(opamp["opamp_error_pos_uv"], opamp["opamp_error_neg_uv"])
     values = {

@@ -245,18 +245,24 @@ def test_shared_deck_missing_header_fails(tmp_path):
         model.run_shared_deck(tmp_path, "track", deck, tmp_path, tmp_path / "none.spice", netlist, tmp_path / "store")
 
 
-def test_shared_deck_takes_a_kept_output(tmp_path):
+def shared_setup(tmp_path, deck_text="title\n.op\n.control\nop\necho done\n.endc\n.end\n",
+                 header_text="* tt\n.temp 27\n.param vdd=1.2\n"):
+    """A deck, netlist, header, store and two sample folders for the shared-deck cases."""
     deck = tmp_path / "deck.sp"
-    deck.write_text("title\n.op\n.control\nop\necho done\n.endc\n.end\n")
+    deck.write_text(deck_text)
     netlist = tmp_path / "cells.spice"
     netlist.write_text("r1 a 0 1k\nv1 a 0 1\n")
-    plain = "* tt sample 3\n.option seed=3 reltol=1e-4\n.temp 27\n.param vdd=1.2\n"
     header = tmp_path / "header.spice"
-    header.write_text(plain)
-    store = tmp_path / "store"
+    header.write_text(header_text)
     first, second = tmp_path / "first", tmp_path / "second"
     first.mkdir()
     second.mkdir()
+    return deck, netlist, header, tmp_path / "store", first, second
+
+
+def test_shared_deck_takes_a_kept_output(tmp_path):
+    plain = "* tt sample 3\n.option seed=3 reltol=1e-4\n.temp 27\n.param vdd=1.2\n"
+    deck, netlist, header, store, first, second = shared_setup(tmp_path, header_text=plain)
     assert "done" in model.run_shared_deck(first, "track", deck, tmp_path, header, netlist, store)
     kept = Path((first / "track.shared").read_text().strip())
     kept.write_text("master_us = 1.5\n")
@@ -269,16 +275,8 @@ def test_shared_deck_takes_a_kept_output(tmp_path):
 def test_shared_deck_reruns_when_an_included_file_changes(tmp_path):
     source = tmp_path / "source.spice"
     source.write_text("r2 a 0 2k\n")
-    deck = tmp_path / "deck.sp"
-    deck.write_text(f"title\n.include {source}\n.control\nop\necho done\n.endc\n.end\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("r1 a 0 1k\nv1 a 0 1\n")
-    header = tmp_path / "header.spice"
-    header.write_text("* tt\n.temp 27\n.param vdd=1.2\n")
-    store = tmp_path / "store"
-    first, second = tmp_path / "first", tmp_path / "second"
-    first.mkdir()
-    second.mkdir()
+    deck, netlist, header, store, first, second = shared_setup(
+        tmp_path, f"title\n.include {source}\n.control\nop\necho done\n.endc\n.end\n")
     model.run_shared_deck(first, "track", deck, tmp_path, header, netlist, store)
     source.write_text("r2 a 0 3k\n")
     model.run_shared_deck(second, "track", deck, tmp_path, header, netlist, store)
@@ -320,16 +318,7 @@ def test_branch_curvature_needs_five_levels_and_numbers():
 def test_shared_deck_held_by_another_sample(tmp_path):
     import fcntl
 
-    deck = tmp_path / "deck.sp"
-    deck.write_text("title\n.op\n.control\nop\necho done\n.endc\n.end\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("r1 a 0 1k\nv1 a 0 1\n")
-    header = tmp_path / "header.spice"
-    header.write_text("* tt\n.temp 27\n.param vdd=1.2\n")
-    store = tmp_path / "store"
-    first, second = tmp_path / "first", tmp_path / "second"
-    first.mkdir()
-    second.mkdir()
+    deck, netlist, header, store, first, second = shared_setup(tmp_path)
     assert "done" in model.run_shared_deck(first, "track", deck, tmp_path, header, netlist, store)
     kept = Path((first / "track.shared").read_text().strip())
     kept.unlink()
