@@ -43,7 +43,7 @@ rsn sn inn 5k
 * The logic starts running (the deck gives its model +running), the loop near lock, and the filter
 * at rest.
 .ic v(xdut.vctrl)=0.248 v(xdut.xloop.xmaster.mo_p)=0.376
-.ic v(xdut.xloop.xmaster.vgm_p)=0.242 v(xdut.xloop.xmaster.vgm_n)=0.242
+.ic v(xdut.xloop.xmaster.vgm_p)=0.305 v(xdut.xloop.xmaster.vgm_n)=0.305
 .ic v(outp)=0.45 v(outn)=0.45 v(xdut.xfilter.lp_p)=0.45 v(xdut.xfilter.lp_n)=0.45
 .ic v(xdut.xfilter.vga_p)=0.245 v(xdut.xfilter.vga_n)=0.245 v(xdut.xfilter.dump_a)=0.245
 .ic v(xdut.xfilter.vgb_p)=0.257 v(xdut.xfilter.vgb_n)=0.257 v(xdut.xfilter.dump_b)=0.257

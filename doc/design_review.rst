@@ -405,3 +405,8 @@ stays in ``signoff/pending``.
        spread made the difference. Q is also judged at code 3 at fast, the lowest code that the trim
        gives there, where D is least: 4.044 in ``make test`` at 68f5ef4.
      - row ``quality`` at every corner; ``make quality-trim`` at fast, code 3, outside CI
+   * - R30
+     - With the code held from 27 C and 1.2 V, f0 fell 1.6% at 105 C and 1.08 V, to 97.7 kHz.
+     - misses the after-trim row
+     - The master's ground lifted 50 mV, to the filter switches' channel potential.
+     - row ``f0_after_trim_hot_low``

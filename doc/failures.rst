@@ -586,3 +586,50 @@ locks 0.365%, 0.234% and 0.155% from the extracted master at tt, slow and fast (
 ``agree`` at 9bb48f0), and with the planted fault its f0 at fast reads 120.93 kHz against 103.85
 kHz without it (``signoff sim`` of ``model`` at fast without mismatch, on 9bb48f0 and on a copy with
 the fault's patch).
+
+f0 after trim fell at 105 C and 1.08 V
+--------------------------------------
+
+With its code held from the trim at 27 C and 1.2 V, f0 fell by 1.61% on a slow die and by 1.37% on
+a fast die at 105 C and 1.08 V, against at most 0.25% towards the three sign-off corners. A slow
+part one code below the nominal die's then read 97.68 kHz, and the nominal fast die 97.95 kHz,
+against the 98 kHz of the after-trim row. These figures came from the filter on transistors, driven
+by the tuning loop's phases at that condition and code. The after-trim row is judged on the model at
+the three sign-off corners, where f0 at a held code hardly moves, so no row saw it.
+
+Cause: a filter unit carries the DC current from the output common mode (0.45 V) into its virtual
+ground (0.25 V), so its switch's channel sits above the ground by the switch's share of 0.2 V. That
+is about 35 mV at tt and 50 to 60 mV at 105 C and 1.08 V, where the switch is 28 to 34% of the unit.
+The master's two units swing 0.2 V either side of their ground and carry no mean current, so their
+switches conduct with the overdrive of the ground itself. As the overdrive falls, a filter switch
+loses more conductance than the master's, and the loop balances at a duty cycle too low for the
+filter.
+
+We tried three changes to the master, judged first by the drift of the balance duty cycle times the
+filter unit's conductance (schematic master, ``balance`` and ``track``), from 27 C and 1.2 V to
+105 C and 1.08 V on the slow and fast dies. Before any change this estimate gave -0.81% and -0.82%:
+
+- Units run on one side of the ground, like the filter's, with levels at 0.45 V +-0.2 V and 1.6
+  units of bleeders to vss to hold the ground. The upper level at 0.67 V is beyond what the 1u/0.13u
+  NMOS reference switches pass at ss and -40 C, and the master balanced 21% low there.
+- The same with levels at 0.45 V +-0.1 V and 0.8 units of bleeders: +0.24% and +0.44% at 105 C and
+  1.08 V, but -0.74% and +1.17% at the slow and fast corners.
+- Both levels lifted, with the ground at their mean: -0.39% and -0.45% for 20 mV, -0.18% and -0.26%
+  for 31 mV, +0.27% and +0.14% for 50 mV, which moved the sign-off corners by at most 0.38%.
+
+Fix: the divider is ratioed 37.25u, 26.95u and 5.48u, which lifts both levels, and the master's
+virtual ground with them, by about 50 mV (0.305 V at tt against 0.245 and 0.256 V in the filter's
+two integrators). The whole circuit on transistors, schematic master, mid code, now moves f0 by
+-0.54% (slow die) and -0.65% (fast die) from 27 C and 1.2 V to 105 C and 1.08 V, and by -0.13% and
++0.06% to the slow and fast corners. The estimate leaves out the filter's op-amps and edges, and at
+105 C and 1.08 V the whole circuit drifts about 0.8% lower than it.
+
+The model did not show the fault either. A project row (``f0_after_trim_hot_low``) now runs the
+after-trim row on the model at 105 C and 1.08 V with each corner's process and passives. Before the
+fix its lowest sample read 98.24 kHz at slow, because the model's own loop locked 1.125% above the
+extracted master at fast there (``agree``) and its filter read f0 over D 0.85% above the whole
+circuit at slow there. After the fix the row reads 99.39 to 101.93 kHz over the three processes, and the
+model's own loop locks within 0.87% of the extracted master at 105 C and 1.08 V (``signoff sim`` of
+``model`` and ``agree`` there). Its samples spread further after trim than the trim's steps at these
+conditions, about 2.5% against 1.25% at the sign-off corners, so the drift there differs from
+sample to sample by about 0.6% either way.

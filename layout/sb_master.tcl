@@ -271,7 +271,7 @@ lappend rows [list vdd vdd $masterP]
 
 # level divider, switched-unit resistors and op-amp resistors, upper head first
 lappend rows [list "" "" {
-    {rhigh r1 1 40.15 vdd lev_hi} {rhigh r2 1 26.95 lev_hi lev_lo} {rhigh r3 1 2.58 lev_lo vss}
+    {rhigh r1 1 37.25 vdd lev_hi} {rhigh r2 1 26.95 lev_hi lev_lo} {rhigh r3 1 5.48 lev_lo vss}
     {rhigh u1_r1 1 43.5 lev_hi u1_x} {rhigh u2_r1 1 43.5 lev_lo u2_x}
     {rppd xa_rzp 0.5 4.5 xa_o1p xa_zp} {rppd xa_rzn 0.5 4.5 xa_o1n xa_zn}
     {rhigh xa_rsp 0.5 120 mo_p xa_cms} {rhigh xa_rsn 0.5 120 vctrl xa_cms}

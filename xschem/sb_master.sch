@@ -16,18 +16,18 @@ C {iopin.sym} -400 -160 0 0 {name=p9 lab=ibias}
 C {opin.sym} -400 -130 0 0 {name=p10 lab=vctrl}
 C {iopin.sym} -400 -100 0 0 {name=p11 lab=vdd}
 C {iopin.sym} -400 -70 0 0 {name=p12 lab=vss}
-C {sg13g2_pr/rhigh.sym} 0 0 0 0 {name=R1 w=1u l=40.15u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 0 0 0 0 {name=R1 w=1u l=37.25u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=lev_hi}
 T {top of the level divider: 12.6 uA, of which the branches draw 2.6 uA} 40 -60 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 300 0 0 0 {name=R2 w=1u l=26.95u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -30 0 0 {name=l3 lab=lev_hi}
 C {lab_pin.sym} 300 30 0 0 {name=l4 lab=lev_lo}
-T {0.4 V between the levels: dV = 0.2 V on each side of VG} 340 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 600 0 0 0 {name=R3 w=1u l=2.58u model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {0.4 V between the levels: dV = 0.2 V on each side of the master's VG} 340 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 600 0 0 0 {name=R3 w=1u l=5.48u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -30 0 0 {name=l5 lab=lev_lo}
 C {lab_pin.sym} 600 30 0 0 {name=l6 lab=vss}
-T {lev_lo at 0.05 V, so the mean of the levels is the filter's VG} 640 -60 0 0 0.15 0.15 {}
+T {lev_lo at 0.1 V lifts the mean of the levels, the master's VG, about 50 mV above the filter's VG. A filter unit carries DC current from the output common mode, so its switch's channel sits that far above its VG, and the master's pair, which carries no mean current, conducts like two filter units only there} 640 -60 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MD1 w=50u l=40u ng=5 model=sg13_lv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 920 -30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 880 0 0 0 {name=l8 lab=lev_hi}
