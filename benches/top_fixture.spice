@@ -42,8 +42,10 @@ rsn sn inn 5k
 * PRESET STATES
 * The logic starts running (the deck gives its model +running), the loop near lock, and the filter
 * at rest.
+* The master's grounds start at about their lock value at slow, 0.26 V, and below it at tt and fast.
+* Preset at 0.305 V, the tt value, phi stayed low for 15 us at slow.
 .ic v(xdut.vctrl)=0.248 v(xdut.xloop.xmaster.mo_p)=0.376
-.ic v(xdut.xloop.xmaster.vgm_p)=0.305 v(xdut.xloop.xmaster.vgm_n)=0.305
+.ic v(xdut.xloop.xmaster.vgm_p)=0.26 v(xdut.xloop.xmaster.vgm_n)=0.26
 .ic v(outp)=0.45 v(outn)=0.45 v(xdut.xfilter.lp_p)=0.45 v(xdut.xfilter.lp_n)=0.45
 .ic v(xdut.xfilter.vga_p)=0.245 v(xdut.xfilter.vga_n)=0.245 v(xdut.xfilter.dump_a)=0.245
 .ic v(xdut.xfilter.vgb_p)=0.257 v(xdut.xfilter.vgb_n)=0.257 v(xdut.xfilter.dump_b)=0.257
