@@ -140,9 +140,7 @@ Results
 -------
 
 Unless a row names another run, every figure below comes from ``.ci/run`` on a clean clone of
-commit c5b2880 on the 8-core machine, the last full run of the project's configuration. There the
-tone, Q, noise, loop settling and start-up figures on transistors equal those of ``make test`` at
-68f5ef4 to the digits shown. The source
+commit b9a686f on the 8-core machine. The source
 column says what was simulated: the real-number model, the xschem netlists on transistors with the
 master as its extracted layout (capacitance only), or the logic. The transistor benches run ngspice
 with ``method=gear reltol=1e-4 rshunt=1e12``, KLU on the long transients and the control logic
@@ -160,51 +158,57 @@ specification's.
      - limit
      - source
    * - f0 at mid code, before trim (kHz)
-     - 100.6 to 103.0
-     - 99.4 to 102.2
-     - 102.7 to 104.5
+     - 102.4 to 104.9
+     - 101.0 to 103.9
+     - 104.7 to 106.6
      - 93 to 107
      - model, 10 samples a corner
    * - f0 after trim (kHz)
-     - 99.51 to 100.62
-     - 99.41 to 100.66
-     - 99.39 to 100.43
+     - 99.34 to 100.66
+     - 99.51 to 100.61
+     - 99.81 to 101.11
      - 98 to 102 (stretch 99 to 101)
      - model, 10 samples a corner
+   * - f0 after trim at 105 C and 1.08 V (kHz)
+     - 99.46 to 101.67
+     - 99.39 to 101.93
+     - 99.74 to 101.70
+     - 98 to 102 (project row)
+     - model, 10 samples a corner, each corner's process and passives
    * - gain at 100 kHz after trim (dB)
-     - -0.46 to -0.34
-     - -0.45 to -0.36
-     - -0.37 to -0.26
+     - -0.44 to -0.34
+     - -0.46 to -0.36
+     - -0.39 to -0.30
      - -1.5 to 1.5
      - model, 10 samples a corner
    * - THD at 0.5 Vppd out, 100 kHz (dB)
-     - -108.5 to -101.6
-     - -105.9 to -101.7
-     - -104.2 to -94.6
+     - -105.9 to -101.8
+     - -106.0 to -101.7
+     - -103.2 to -92.5
      - -55 (stretch -70)
      - model, 10 samples a corner
    * - model's own lock against the extracted master's balance (%)
-     - 0.365
-     - 0.234
-     - 0.155
+     - 0.419
+     - 0.291
+     - 0.001
      - 1
      - model against the extracted master
    * - gain of a 100 kHz tone, whole circuit (dB)
-     - -0.386
-     - -0.321
-     - -0.426
+     - -0.611
+     - -0.434
+     - -0.855
      - -1.5 to 1.5 at tt, -3 to 3 at slow and fast
      - schematic with the extracted master
    * - f0 and Q of the same fit
-     - 102.25 kHz, 3.951
-     - 100.89 kHz, 3.920
-     - 103.68 kHz, 4.040
+     - 103.77 kHz, 3.951
+     - 102.28 kHz, 3.920
+     - 105.64 kHz, 4.039
      - Q 3.8 to 4.2 (project row)
      - schematic with the extracted master
    * - Q from a window ending 4 us earlier
-     - 3.962
+     - 3.960
      - 3.922
-     - 4.073
+     - 4.068
      - no row
      - schematic with the extracted master
    * - Q at code 3, the trim's lowest code at fast
@@ -214,19 +218,19 @@ specification's.
      - 3.8 to 4.2 (project row)
      - schematic with the extracted master
    * - locked D, code 3 / 8 / 13
-     - 0.491 / 0.516 / 0.549
-     - 0.718 / 0.754 / 0.800
-     - 0.331 / 0.348 / 0.370
+     - 0.498 / 0.523 / 0.557
+     - 0.728 / 0.764 / 0.810
+     - 0.338 / 0.354 / 0.377
      - 0.30 to 0.85
      - schematic with the extracted master
    * - loop settling from en to within 1% (us)
-     - 3.81
+     - 3.94
      - 3.44
      - 3.94
      - 20
      - schematic with the extracted master
    * - output noise, 10 kHz to 1 MHz (uV rms)
-     - 140.3
+     - 140.4
      - 118.8
      - 168.0
      - 200
@@ -292,9 +296,9 @@ specification's.
      - 0.05 (project row)
      - schematic
    * - width of phi at the loaded switches, rise / fall (ns)
-     - 64.65, 0.31 / 0.27
-     - 94.85, 0.42 / 0.39
-     - 43.64, 0.23 / 0.23
+     - 65.61, 0.31 / 0.27
+     - 96.15, 0.42 / 0.38
+     - 44.46, 0.23 / 0.23
      - no row
      - schematic with the extracted master
    * - disable, supply less the largest MOS terminal pair (mV)
@@ -316,7 +320,7 @@ specification's.
      - 0
      - logic, Icarus
    * - routed flow: violations, setup / hold slack (ns)
-     - 0, 123.6 / 0.127
+     - 0, 123.7 / 0.126
      -
      -
      - 0, 0 / 0
@@ -328,19 +332,15 @@ excitation, below). Noise is a ``.noise`` estimate with each switched unit as R_
 switch, because ngspice has no periodic noise analysis. The power-on reset's trips at sf and fs lie
 inside those of the three corners: 0.715 to 0.811 V rising and 0.634 to 0.750 V falling.
 
-The run ended in SIGNOFF FAIL for one row. ``ready_supply``, new in that commit, gave no value at
-tt, fast and sf, because the logic's supply bridge then read the supply as good only from three
-quarters of the corner's supply (0.90 V at tt), above the reset's release, so the registers came up
-unknown. The bridge now reads it as good from 0.5 V, where the kit's flops hold a state, and the
-ramp bench gives ready at the supplies of Normal operation. In the same run the Q row also ran at
-fast, code 3 (4.044, and 4.085 from the earlier window, f0 98.74 kHz, gain -0.108 dB). That check
-is now ``make quality-trim``, out of CI. The master's configuration did not run after the failure.
-Its last run, at aa8050e, gave SIGNOFF PASS with the balance at 0.48960, 0.51460 and 0.54783 at tt,
-codes 3, 8 and 13.
+The run ended in SIGNOFF OPEN for the project's configuration: 43 of 49 items passed, and the six
+that did not stand in the pending list (Unmet rows). The master's configuration ended SIGNOFF PASS
+with DRC, LVS, its planted layout fault and the balance at 0.49706, 0.52244 and 0.55614 at tt,
+codes 3, 8 and 13 (0.72840 to 0.81420 at slow, 0.33614 to 0.37614 at fast).
 
-Every model row is met at every corner, and so are the logic's rows (0 failures in the Verilator
-bench, 0 unknown outputs in the reset test, a routed flow with no violation and 123.6 ns of setup
-and 0.127 ns of hold slack). The planted faults were caught: the latch's blanking capacitor
+Every model row is met at every corner but the 1% stretch after trim, which one fast sample misses
+at 101.11 kHz, and so are the logic's rows (0 failures in the Verilator
+bench, 0 unknown outputs in the reset test, a routed flow with no violation and 123.7 ns of setup
+and 0.126 ns of hold slack). The planted faults were caught: the latch's blanking capacitor
 drawn at 2u x 2u by ``latch_blanking``, the filter unit's phi switch at half its length by
 ``f0_nominal`` (failure notes, "Model blind to a slip in the filter's unit"), and the synchroniser
 cleared by the power-on reset alone by the reset test. The start-up bench with the logic's
@@ -351,15 +351,15 @@ Q and gain from a known excitation
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The whole-circuit bench presets the loop near lock with the filter at rest and starts the 100 kHz
-tone at 7 us, after the loop has locked at every corner (slow locks last, at 6.0 us). The bench
+tone at 7 us, after the loop has locked at every corner (slow locks last, at 6.4 us). The bench
 fits the band-pass biquad, with a small delay for the switched filter's excess phase, to means over
 whole clock periods from the tone's start to the end of the 20 us run. The response from rest then
 follows from f0, Q and the peak gain, and its decay pins Q. The Q of a window ending 4 us earlier
 (``q_early``) is the bench's spread. It agrees within 0.3% at tt and 0.05% at slow, and within
-0.8% at fast. At fast, code 3, it is 1.01% off, just outside 1%. The fit's delay is 3.9, 1.6 and
-7.5 ns at tt, slow and fast, and a pure delay describes the sampling least well where it is
-largest. Q rises a little as D falls, from 4.040 at fast, code 8 (D = 0.348) to 4.044 at code 3
-(D = 0.331).
+0.8% at fast. The fit's delay is 3.8, 1.8 and 7.5 ns at tt, slow and fast, and a pure delay
+describes the sampling least well where it is largest. With the master's earlier levels Q rose a
+little as D fell, from 4.040 at fast, code 8 (D = 0.348) to 4.044 at code 3 (D = 0.331), and
+q_early at fast, code 3 was 1.01% off (``make quality-trim`` at 8158487).
 
 Block parameters
 ----------------
@@ -371,7 +371,8 @@ from ``sb_bias`` and its common-mode references from the corner's own divider, s
 reference is 6/16 of the supply (0.405 V at slow, 0.495 V at fast). ``track`` holds phi high and
 sets the master's levels where they sit at lock, with current sources that make up the load of the
 Cref halves and of D. The figures below are from the same run of 68f5ef4, with 10 mismatch samples
-at tt. ``cref`` and ``track`` include the master, so they ran on its extracted layout.
+at tt, except the master pair, the virtual grounds, their spread and D, which come from ``signoff
+sim`` of ``track`` at c22672c, where the master's levels changed. ``cref`` and ``track`` include the master, so they ran on its extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -412,9 +413,9 @@ at tt. ``cref`` and ``track`` include the master, so they ran on its extracted l
      - 4.31
      - no row
    * - master pair over one filter unit
-     - 2.0180
-     - 2.0189
-     - 2.0296
+     - 1.9872
+     - 1.9895
+     - 1.9890
      - 1.995 to 2.005
    * - unit ratio, sigma/mean over 10 samples (%)
      - 0.66
@@ -427,19 +428,19 @@ at tt. ``cref`` and ``track`` include the master, so they ran on its extracted l
      - 29.3
      - 15 to 20 at tt
    * - virtual grounds A / B / master (V)
-     - 0.245 / 0.256 / 0.251
-     - 0.223 / 0.229 / 0.213
-     - 0.265 / 0.281 / 0.291
+     - 0.245 / 0.256 / 0.306
+     - 0.223 / 0.229 / 0.263
+     - 0.265 / 0.281 / 0.350
      -
    * - virtual-ground spread (mV)
-     - 11.2
-     - 15.9
-     - 26.3
+     - 60.9
+     - 40.1
+     - 85.1
      - 5
    * - D at code 8 from the charge balance
-     - 0.497
-     - 0.737
-     - 0.328
+     - 0.504
+     - 0.747
+     - 0.334
      - no row
    * - Cref at mid code over C
      - 0.16010
@@ -465,10 +466,14 @@ at tt. ``cref`` and ``track`` include the master, so they ran on its extracted l
 The unit ratio, the virtual-ground spread, the unit ratio's spread and the trim steps are not met
 and stand in the pending list. The trim steps are monotonic at every corner. On the extracted
 master each trim bit carries its switch and 2.4 to 7.2 fF of tab wiring beside its binary weight of
-units, which widens the spread of the steps against the schematic (0.41 to 1.27% at tt). The master
-pair conducts more than twice a filter unit because its units carry 0.2 V each way from their
-virtual ground, while the filter's unit is taken at its operating point, and Ron is not linear over
-that step. At fast the comparator output no longer falls between ramps with vctrl at 0.02 V
+units, which widens the spread of the steps against the schematic (0.41 to 1.27% at tt). The master's
+levels put its virtual ground about 50 mV above the filter's on purpose. A filter unit carries DC
+current from the output common mode into its ground, so its switch's channel sits above that ground
+by the switch's share of 0.2 V, about 35 mV at tt and 50 to 60 mV at 105 C and 1.08 V. The master's
+pair carries no mean current, and at the higher ground its switches lose conductance with
+temperature and supply as the filter's do. The bench's unit copies at the master's ground read the
+pair 0.6% below two units, a ratio that the trim takes up and that moves 0.15% over the three
+corners (failure notes, "f0 after trim fell at 105 C and 1.08 V"). At fast the comparator output no longer falls between ramps with vctrl at 0.02 V
 (``low_level_trips`` is 0), so its input range does not reach 0 V there. No lock point needs that
 level, since codes 3 to 13 lock between about 0.1 and 0.35 V at every corner.
 
@@ -477,9 +482,9 @@ Unmet rows
 
 These rows are not met and stand in the project's pending list with their best figures:
 
-- Block parameters: the master pair over one filter unit (2.018 to 2.030 against 2 +-0.25%), the
-  virtual-ground spread (11.2 to 26.3 mV against 5 mV), the unit ratio's spread (0.66% against
-  0.5%) and the trim steps (0.26 to 1.46% against 0.8 to 1.2%).
+- Block parameters: the master pair over one filter unit (1.987 to 1.990 against 2 +-0.25%), the
+  virtual-ground spread (40.1 to 85.1 mV against 5 mV, the master's ground lifted on purpose), the
+  unit ratio's spread (0.64% against 0.5%) and the trim steps (0.26 to 1.45% against 0.8 to 1.2%).
 - The disable overstress margin at fast (-60.62 mV against 0). The latch's q overshoots the supply
   at each reset while the loop runs.
 

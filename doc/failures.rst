@@ -621,15 +621,19 @@ Fix: the divider is ratioed 37.25u, 26.95u and 5.48u, which lifts both levels, a
 virtual ground with them, by about 50 mV (0.305 V at tt against 0.245 and 0.256 V in the filter's
 two integrators). The whole circuit on transistors, schematic master, mid code, now moves f0 by
 -0.54% (slow die) and -0.65% (fast die) from 27 C and 1.2 V to 105 C and 1.08 V, and by -0.13% and
-+0.06% to the slow and fast corners. The estimate leaves out the filter's op-amps and edges, and at
-105 C and 1.08 V the whole circuit drifts about 0.8% lower than it.
++0.06% to the slow and fast corners. With the extracted master it moves -0.56% on both dies at
+105 C and 1.08 V (102.56 to 101.99 kHz slow, 105.32 to 104.73 kHz fast). The estimate leaves out
+the filter's op-amps and edges, and at 105 C and 1.08 V the whole circuit drifts about 0.8% lower
+than it. The pair now conducts 1.5% less at every corner, so f0 at mid code sits 1.5% higher before
+trim (103.77 kHz on the whole circuit at tt against 102.25 kHz, ``.ci/run`` at b9a686f and at
+c5b2880), which the trim takes up.
 
 The model did not show the fault either. A project row (``f0_after_trim_hot_low``) now runs the
 after-trim row on the model at 105 C and 1.08 V with each corner's process and passives. Before the
 fix its lowest sample read 98.24 kHz at slow, because the model's own loop locked 1.125% above the
 extracted master at fast there (``agree``) and its filter read f0 over D 0.85% above the whole
-circuit at slow there. After the fix the row reads 99.39 to 101.93 kHz over the three processes, and the
-model's own loop locks within 0.87% of the extracted master at 105 C and 1.08 V (``signoff sim`` of
-``model`` and ``agree`` there). Its samples spread further after trim than the trim's steps at these
+circuit at slow there. After the fix the row reads 99.39 to 101.93 kHz over the three processes,
+and the model's own loop locks within 0.87% of the extracted master at 105 C and 1.08 V
+(``signoff sim`` of ``model`` and ``agree`` there). Its samples spread further after trim than the trim's steps at these
 conditions, about 2.5% against 1.25% at the sign-off corners, so the drift there differs from
 sample to sample by about 0.6% either way.

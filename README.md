@@ -39,33 +39,33 @@ vss while run is low, with switches that stay off in normal operation.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit c5b2880 on the 8-core machine,
-the last full run of the project's configuration. Model rows take 10 fixed-seed mismatch
-samples at each corner and give their least and greatest. The other rows run the xschem netlists
-on transistors, with the master as its extracted layout (capacitance only), in ngspice with the
-control logic event-driven in Icarus.
+The figures below come from `.ci/run` on a clean clone of commit b9a686f on the 8-core machine.
+Model rows take 10 fixed-seed mismatch samples at each corner and give their least and greatest.
+The other rows run the xschem netlists on transistors, with the master as its extracted layout
+(capacitance only), in ngspice with the control logic event-driven in Icarus.
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
-| f0 at mid code before trim, model (kHz) | 100.6 to 103.0 | 99.4 to 102.2 | 102.7 to 104.5 | 93 to 107 |
-| f0 after trim, model (kHz) | 99.51 to 100.62 | 99.41 to 100.66 | 99.39 to 100.43 | 98 to 102 (stretch 99 to 101) |
-| gain at 100 kHz after trim, model (dB) | -0.46 to -0.34 | -0.45 to -0.36 | -0.37 to -0.26 | -1.5 to 1.5 |
-| THD at 0.5 Vppd out, model (dB) | -108.5 to -101.6 | -105.9 to -101.7 | -104.2 to -94.6 | -55 (stretch -70) |
-| model's own lock against the extracted master's balance (%) | 0.365 | 0.234 | 0.155 | 1 |
-| tone gain at 100 kHz, whole circuit (dB) | -0.386 | -0.321 | -0.426 | -1.5 to 1.5 at tt, -3 to 3 at slow and fast |
-| Q from the same fit | 3.951 | 3.920 | 4.040 | 3.8 to 4.2 (project row) |
-| loop settling from en to within 1% (us) | 3.81 | 3.44 | 3.94 | 20 |
-| output noise, 10 kHz to 1 MHz (uV rms) | 140.3 | 118.8 | 168.0 | 200 |
+| f0 at mid code before trim, model (kHz) | 102.4 to 104.9 | 101.0 to 103.9 | 104.7 to 106.6 | 93 to 107 |
+| f0 after trim, model (kHz) | 99.34 to 100.66 | 99.51 to 100.61 | 99.81 to 101.11 | 98 to 102 (stretch 99 to 101) |
+| f0 after trim at 105 C and 1.08 V, model (kHz) | 99.46 to 101.67 | 99.39 to 101.93 | 99.74 to 101.70 | 98 to 102 (project row) |
+| gain at 100 kHz after trim, model (dB) | -0.44 to -0.34 | -0.46 to -0.36 | -0.39 to -0.30 | -1.5 to 1.5 |
+| THD at 0.5 Vppd out, model (dB) | -105.9 to -101.8 | -106.0 to -101.7 | -103.2 to -92.5 | -55 (stretch -70) |
+| model's own lock against the extracted master's balance (%) | 0.419 | 0.291 | 0.001 | 1 |
+| tone gain at 100 kHz, whole circuit (dB) | -0.611 | -0.434 | -0.855 | -1.5 to 1.5 at tt, -3 to 3 at slow and fast |
+| f0 and Q from the same fit | 103.77 kHz, 3.951 | 102.28 kHz, 3.920 | 105.64 kHz, 4.039 | Q 3.8 to 4.2 (project row) |
+| loop settling from en to within 1% (us) | 3.94 | 3.44 | 3.94 | 20 |
+| output noise, 10 kHz to 1 MHz (uV rms) | 140.4 | 118.8 | 168.0 | 200 |
 | supply current (mA) | 0.890 | | | 1.1 at tt |
 | worst op-amp phase margin (deg) | 58.6 | 65.3 | 49.0 | 45 |
 | start-up settling, worst of en low and en tied high (us) | 5.01 | 5.26 | 4.64 | 20 |
 
-In that run every row of the specification was met or stood in `signoff/pending` (spec OPEN,
-42 of 48 items passed), and the run ended in SIGNOFF FAIL because the model's planted fault went
-uncaught: the trim refused the faulty part and the model bench gave no figure (CI time, below).
-Five block parameters and the disable margin at fast are not met and stand in `signoff/pending`.
-The datasheet gives every row with its source, the run's notes and the unmet rows (Results, Block
-parameters, Unmet rows).
+In that run every row of the specification and every project row was met or stood in
+`signoff/pending` (spec OPEN, 43 of 49 items passed), the three planted faults were caught, and the
+master's configuration ended SIGNOFF PASS. Five block parameters and the disable margin at fast are
+not met and stand in `signoff/pending`. The stretch row of 1% after trim is missed by one fast
+sample (101.11 kHz). The datasheet gives every row with its source, the run's notes and the unmet
+rows (Results, Block parameters, Unmet rows).
 
 ## Checking it
 
@@ -171,29 +171,22 @@ prints a bench's rows and says "Not a sign-off".
 CI must stay within 240 core-minutes with faults and build, and within 40 minutes on 8 cores.
 Neither is met yet, so `ci_budget` stands in `signoff/pending`. Core-minutes are the user and system
 time of the sign-off process and the children it reaped, read from `/proc` every 2 s while it ran
-(the 68f5ef4 and 2bafcf6 rows used `/usr/bin/time -v` on the whole tree).
+(the 68f5ef4 and 2bafcf6 rows used `/usr/bin/time -v` on the whole tree, and the e5675ef and
+b9a686f rows bash's `time`).
 
 | run | minutes on 8 cores | core-minutes | verdict |
 |---|---|---|---|
 | `make test` at 68f5ef4, the project's configuration and its faults | 68.6 | 434 | SIGNOFF FAIL (`ready_supply`) |
 | `.ci/run` on a clean clone of 2bafcf6, both configurations at once | 76.1 | 502 | SIGNOFF OPEN for the project, SIGNOFF PASS for the master |
 | `.ci/run` on a clean clone of c5b2880, the configurations in turn | 72.5 | 400 for the project's configuration | SIGNOFF FAIL (fault `half_unit_switch`), so the master's configuration did not run |
+| `.ci/run` on a clean clone of e5675ef, the configurations in turn | 63.3 | 351 (`time` on the whole of `.ci/run`) | SIGNOFF FAIL (whole circuit at slow), so the master's configuration did not run |
+| `.ci/run` on a clean clone of b9a686f, the configurations in turn | 65.8 | 360 (`time` on the whole of `.ci/run`) | SIGNOFF OPEN for the project, SIGNOFF PASS for the master |
 
-In the run of c5b2880 the model bench took 7.5 minutes on 8 cores for its 31 runs, 64 minutes in
-all from the times of their files (2.0 minutes a sample at tt, 1.0 to 2.7 at slow and fast, where
-the first samples ran the corner's shared decks), against 106 at 68f5ef4. The whole circuit started about 20 minutes in and its three runs took
-about 40 to 46 minutes each beside the start-up, clamp and THD runs, so the whole circuit alone
-sets the 72.5 minutes. The planted fault was not caught because the trim refused the part and the
-model bench exited without figures; the bench now prints the figures before trim for such a part
-(a0a4a55). On a clean clone of that commit `signoff run signoff/sandbar.toml --only faults` ran each
-planted fault's row, and each failed there: `f0_nominal` 120.93 kHz at fast, `latch_blanking`
-3.854 ns at fast and `logic_reset` 4. We stopped that run before its verdict, because it then
-reran the whole specification at two jobs as its clean reference. The master's configuration on
-the same clone ends SIGNOFF PASS. The full `.ci/run` has not been rerun on a0a4a55.
+In the run of b9a686f the model bench ran 61 times: 10 samples at each corner, 10 more at each
+corner's process at 105 C and 1.08 V for the after-trim row there, and the nominal run at fast.
 
-The faults' rerun emptied the run folder of c5b2880, so the table keeps each bench's runs and the
-minutes of one run in `make test` at 68f5ef4, from the
-times of the files in its run folder, with up to eight runs at once. The datasheet compares the
+The table below keeps each bench's runs and the minutes of one run in `make test` at 68f5ef4, from
+the times of the files in its run folder, with up to eight runs at once. The datasheet compares the
 long benches' time points before and after their step control (Step control).
 
 | bench | runs | minutes a run |
